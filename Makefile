@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim unit test signoff vcb_sweep cex_sweep crossings clean
+.PHONY: all sim unit test signoff layout vcb_sweep cex_sweep crossings clean
 
 all: sim
 
@@ -25,7 +25,24 @@ signoff:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-test: unit signoff
+test: unit layout signoff
+
+# drawn core: kit devices from KLayout's PCells, then one Magic script a cell.
+# Magic only warns when a generator clamps a size ("must be"), so such a line fails the build.
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+LAYOUT_CELLS := rolna_amp rolna_mirror rolna_vcb
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT)/klayout klayout -zz -r layout/kit_cells.py -rd out=build/layout
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+		echo "magic: $$cell"; \
+		(cd build/layout && magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc \
+			../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
+		if grep -n -i "must be\|^error\|invalid command\|can't read" build/layout/$$cell.log; then \
+			echo "layout: $$cell: see build/layout/$$cell.log" >&2; exit 1; fi; \
+		test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 # records outside CI, written into doc/records/
 vcb_sweep:

@@ -1,8 +1,24 @@
 * rolna_amp: input and cascode HBTs with the input and output networks
 .subckt rolna_amp gin e1 c2 rfout vb1 vcas vcc gnd
 
-* input DC block, large so that it does not move the input resonance
-xcin gin b1 cap_cmim w=116u l=116u
+* input DC block, 16 units of 29 um (one MIM holds 5,625 um2 at most),
+* large so that it does not move the input resonance
+xcin_1 gin b1 cap_cmim w=29u l=29u
+xcin_2 gin b1 cap_cmim w=29u l=29u
+xcin_3 gin b1 cap_cmim w=29u l=29u
+xcin_4 gin b1 cap_cmim w=29u l=29u
+xcin_5 gin b1 cap_cmim w=29u l=29u
+xcin_6 gin b1 cap_cmim w=29u l=29u
+xcin_7 gin b1 cap_cmim w=29u l=29u
+xcin_8 gin b1 cap_cmim w=29u l=29u
+xcin_9 gin b1 cap_cmim w=29u l=29u
+xcin_10 gin b1 cap_cmim w=29u l=29u
+xcin_11 gin b1 cap_cmim w=29u l=29u
+xcin_12 gin b1 cap_cmim w=29u l=29u
+xcin_13 gin b1 cap_cmim w=29u l=29u
+xcin_14 gin b1 cap_cmim w=29u l=29u
+xcin_15 gin b1 cap_cmim w=29u l=29u
+xcin_16 gin b1 cap_cmim w=29u l=29u
 
 * base feed, small for low base impedance at 8 MHz, large enough for noise
 xrb vb1 b1 gnd rppd w=1u l=5.6u b=0
@@ -49,9 +65,15 @@ xq2_16 c2 vcas x gnd npn13G2 Nx=8
 xq2_17 c2 vcas x gnd npn13G2 Nx=8
 
 * cascode base decoupling, 16 ohm at 2.44 GHz
-xccas vcas gnd cap_cmim w=52u l=52u
+xccas_1 vcas gnd cap_cmim w=26u l=26u
+xccas_2 vcas gnd cap_cmim w=26u l=26u
+xccas_3 vcas gnd cap_cmim w=26u l=26u
+xccas_4 vcas gnd cap_cmim w=26u l=26u
 * damping branch against the wiring inductance of the decoupling
-xcdamp vcas nd cap_cmim w=52u l=52u
+xcdamp_1 vcas nd cap_cmim w=26u l=26u
+xcdamp_2 vcas nd cap_cmim w=26u l=26u
+xcdamp_3 vcas nd cap_cmim w=26u l=26u
+xcdamp_4 vcas nd cap_cmim w=26u l=26u
 xrdamp nd gnd gnd rppd w=8u l=0.5u b=0
 
 * output match: series Cs and shunt Cp lift the port to about 100 ohm at c2
@@ -59,11 +81,21 @@ xcs c2 rfout cap_cmim w=22u l=22u
 xcp rfout gnd cap_cmim w=20u l=20u
 
 * supply decoupling
-xcvcc vcc gnd cap_cmim w=80u l=80u
+xcvcc_1 vcc gnd cap_cmim w=20u l=20u
+xcvcc_2 vcc gnd cap_cmim w=20u l=20u
+xcvcc_3 vcc gnd cap_cmim w=20u l=20u
+xcvcc_4 vcc gnd cap_cmim w=20u l=20u
+xcvcc_5 vcc gnd cap_cmim w=20u l=20u
+xcvcc_6 vcc gnd cap_cmim w=20u l=20u
+xcvcc_7 vcc gnd cap_cmim w=20u l=20u
+xcvcc_8 vcc gnd cap_cmim w=20u l=20u
+xcvcc_9 vcc gnd cap_cmim w=20u l=20u
+xcvcc_10 vcc gnd cap_cmim w=20u l=20u
+xcvcc_11 vcc gnd cap_cmim w=20u l=20u
+xcvcc_12 vcc gnd cap_cmim w=20u l=20u
+xcvcc_13 vcc gnd cap_cmim w=20u l=20u
+xcvcc_14 vcc gnd cap_cmim w=20u l=20u
+xcvcc_15 vcc gnd cap_cmim w=20u l=20u
+xcvcc_16 vcc gnd cap_cmim w=20u l=20u
 
-* estimated wire loads
-cwb1 b1 gnd 20f
-cwe1 e1 gnd 20f
-cwx x gnd 30f
-cwc2 c2 gnd 30f
 .ends rolna_amp

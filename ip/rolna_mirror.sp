@@ -17,20 +17,20 @@ xqc3_2 iref vcas c3 gnd npn13G2 Nx=1
 xqc3_3 iref vcas c3 gnd npn13G2 Nx=1
 xqc3_4 iref vcas c3 gnd npn13G2 Nx=1
 * 34 times the DC loss of the 0.9 nH Le coil (1.38 ohm)
-xre3 e3 gnd gnd rppd w=4u l=0.47u b=0
+xre3 e3 gnd gnd rppd w=4.16u l=0.5u b=0
 
 * ig sink: 4 emitters, same as Q3, 100 uA into the VCB generator
 xqg_1 ig bq eg gnd npn13G2 Nx=1
 xqg_2 ig bq eg gnd npn13G2 Nx=1
 xqg_3 ig bq eg gnd npn13G2 Nx=1
 xqg_4 ig bq eg gnd npn13G2 Nx=1
-xreg eg gnd gnd rppd w=4u l=0.47u b=0
+xreg eg gnd gnd rppd w=4.16u l=0.5u b=0
 
 * ip sink: 1 emitter, about 28 uA for the PMOS diode of the generator. Its
 * base hangs on vbm, off the matched base line, because at VCB near 1 V its
 * avalanche current would make Ic1 follow the supply.
 xqp ip vbm ep gnd npn13G2 Nx=1
-xrep ep gnd gnd rppd w=1u l=0.47u b=0
+xrep ep gnd gnd rppd w=1.04u l=0.5u b=0
 
 * beta helper
 xq4 vcc iref vbm gnd npn13G2 Nx=1
@@ -45,10 +45,9 @@ xcbq vbm bq cap_cmim w=10u l=10u
 
 * vb1 filter, outside the loop
 xrf vbm vb1 gnd rppd w=1u l=3.6u b=0
-xcf vb1 gnd cap_cmim w=45u l=45u
+xcf_1 vb1 gnd cap_cmim w=22.5u l=22.5u
+xcf_2 vb1 gnd cap_cmim w=22.5u l=22.5u
+xcf_3 vb1 gnd cap_cmim w=22.5u l=22.5u
+xcf_4 vb1 gnd cap_cmim w=22.5u l=22.5u
 
-* estimated wire loads
-cwbq bq gnd 10f
-cwvbm vbm gnd 10f
-cwc3 c3 gnd 10f
 .ends rolna_mirror

@@ -30,6 +30,4 @@ xqs_2 vcas ig gnd gnd npn13G2 Nx=1
 xqs_3 vcas ig gnd gnd npn13G2 Nx=1
 xqs_4 vcas ig gnd gnd npn13G2 Nx=1
 
-* estimated wire loads
-cwy y gnd 10f
 .ends rolna_vcb
