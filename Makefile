@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim unit test signoff layout vcb_sweep cex_sweep crossings clean
+.PHONY: all sim unit test signoff layout vcb_sweep cex_sweep convergence_sweep crossings clean
 
 all: sim
 
@@ -50,6 +50,9 @@ vcb_sweep:
 
 cex_sweep:
 	$(TCLSH) tools/sweep.tcl cex
+
+convergence_sweep:
+	$(TCLSH) tools/sweep.tcl convergence
 
 # corners that the box does not hold, with every short bench
 CROSSINGS := slow_devices_fast_passives fast_devices_slow_passives fast_hot_low_supply

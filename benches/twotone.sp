@@ -2,6 +2,9 @@ Rolna two-tone intermodulation at -30 dBm per tone
 .include ip/rolna.sp
 .include benches/loads/rolna_load.sp
 
+* The default reltol leaves a numerical IM3 floor near the real one.
+.option reltol=1e-5
+
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
 iref 0 iref 100u
@@ -21,7 +24,8 @@ xdut rfin rfout vcc 0 iref rolna
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 270n 0 5p
+* 20 ns and one common period of both tones to settle, then two more periods
+tran 5p 770n 0 5p
 let vout = v(rfout)
 let vce2 = v(xdut.c2) - v(xdut.xamp.x)
 wrdata twotone.dat vout vce2

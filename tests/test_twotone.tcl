@@ -8,19 +8,19 @@ source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set pi [expr {acos(-1.0)}]
 set f1 2.436e9
 set f2 2.444e9
-set options {--f1 2.436e9 --f2 2.444e9 --pin -30 --start 20e-9 --window 250e-9 --rload 50}
+set options {--f1 2.436e9 --f2 2.444e9 --pin -30 --start 20e-9 --window 250e-9 --drift 0.2 --rload 50}
 
-# A random, strongly non-uniform grid from 0 to 280 ns, with steps from 0.4
-# to 3.6 ps.
+# A random, strongly non-uniform grid from 0 to 530 ns, with steps from 0.6
+# to 5.4 ps. The windows are 20 to 270 ns and 270 to 520 ns.
 proc time_grid {} {
     expr {srand(17)}
     set times {}
     set time 0.0
-    while {$time < 280e-9} {
+    while {$time < 530e-9} {
         lappend times $time
-        set time [expr {$time + 2e-12 * (0.2 + 1.6 * rand())}]
+        set time [expr {$time + 3e-12 * (0.2 + 1.6 * rand())}]
     }
-    lappend times 280e-9
+    lappend times 530e-9
     return $times
 }
 set times [time_grid]
@@ -36,31 +36,39 @@ proc cubic_vout {x a1 a3} {
     }
 }
 
-# Two tones and two IM3 lines of chosen amplitudes.
-proc lines_vout {a1 a2 low high} {
+# Two tones and two IM3 lines of chosen amplitudes. The IM3 lines take the
+# amplitudes low_next and high_next from 270 ns on, the start of the second window.
+proc lines_vout {a1 a2 low high {low_next {}} {high_next {}}} {
     global times pi f1 f2
+    if {$low_next eq ""} {
+        set low_next $low
+        set high_next $high
+    }
     set w1 [expr {2 * $pi * $f1}]
     set w2 [expr {2 * $pi * $f2}]
     set wl [expr {2 * $pi * (2 * $f1 - $f2)}]
     set wh [expr {2 * $pi * (2 * $f2 - $f1)}]
     lmap time $times {
+        set later [expr {$time >= 270e-9}]
+        set al [expr {$later ? $low_next : $low}]
+        set ah [expr {$later ? $high_next : $high}]
         expr {$a1 * cos($w1 * $time + 0.3) + $a2 * cos($w2 * $time + 1.1)
-                + $low * cos($wl * $time + 0.7) + $high * cos($wh * $time + 2.1)}
+                + $al * cos($wl * $time + 0.7) + $ah * cos($wh * $time + 2.1)}
     }
 }
 
-# A cascode VCE of 1.5 V with a 0.2 V ripple and three spikes, of which only
-# the 2.25 V one at 100 ns lies inside the 20 to 270 ns window.
-proc vce_signal {} {
+# A cascode VCE of 1.5 V with a 0.2 V ripple and four spikes. Those at 10 and
+# 525 ns lie outside both windows, the other two are first and second given.
+proc vce_signal {first second} {
     global times pi f1
     set w1 [expr {2 * $pi * $f1}]
     set vce [lmap time $times {expr {1.5 + 0.2 * cos($w1 * $time)}}]
-    foreach {time value} {10e-9 3.5 100e-9 2.25 275e-9 3.0} {
+    foreach {time value} [list 10e-9 3.5 100e-9 $first 400e-9 $second 525e-9 3.0] {
         lset vce [lsearch -real -sorted -bisect $times $time] $value
     }
     return $vce
 }
-set vce [vce_signal]
+set vce [vce_signal 2.25 2.4]
 
 proc dbm {amplitude} {
     expr {10 * log10($amplitude ** 2 / 100 / 1e-3)}
@@ -90,14 +98,27 @@ test twotone-1.2 {cubic gain is 20 log10 a1} -body {
     near $figures gain_db [expr {20 * log10($a1)}] 0.05
 } -result ok
 
-test twotone-1.3 {peak VCE is taken inside the window only} -body {
+test twotone-1.3 {peak VCE is the larger of the two windows, later one larger} -body {
     set figures [figures [post twotone.tcl [list {*}$options cubic.dat]]]
-    near $figures vce_peak_v 2.25 1e-6
+    near $figures vce_peak_v 2.4 1e-6
 } -result ok
 
-test twotone-1.4 {figures are printed as name = number} -body {
+write_table cubic_early_peak.dat {time vout vce2} \
+        [list $times [cubic_vout $x $a1 $a3] [vce_signal 2.4 2.25]]
+
+test twotone-1.4 {peak VCE is the larger of the two windows, earlier one larger} -body {
+    set figures [figures [post twotone.tcl [list {*}$options cubic_early_peak.dat]]]
+    near $figures vce_peak_v 2.4 1e-6
+} -result ok
+
+test twotone-1.5 {figures are printed as name = number} -body {
     dict keys [figures [post twotone.tcl [list {*}$options [file join $work cubic.dat]]]]
-} -result {gain_db iip3_dbm iip3_low_dbm iip3_high_dbm vce_peak_v}
+} -result {gain_db iip3_dbm iip3_low_dbm iip3_high_dbm vce_peak_v iip3_next_dbm}
+
+test twotone-1.6 {steady cubic: the next window gives the same IIP3} -body {
+    set figures [figures [post twotone.tcl [list {*}$options cubic.dat]]]
+    near $figures iip3_next_dbm 0.0 0.1
+} -result ok
 
 # Unequal sides
 
@@ -135,10 +156,50 @@ test twotone-2.4 {rload scales the output powers} -body {
     near $figures gain_db [expr {([dbm $a1_line] + [dbm $a2_line]) / 2 + 30 + 10 * log10(2)}] 0.02
 } -result ok
 
+# Settling between the windows
+
+# The lower IM3 line grows between the windows. Its IIP3 moves by half its
+# change in dB, so 1.4 dB of IM3 is 0.7 dB of IIP3 and 0.2 dB of IM3 is 0.1 dB.
+set im3 2e-4
+proc grown {db} {
+    global im3
+    expr {$im3 * 10 ** ($db / 20.0)}
+}
+write_table drift_large.dat {time vout vce2} \
+        [list $times [lines_vout $a1_line $a2_line $im3 5e-5 [grown 1.4] 5e-5] $vce]
+write_table drift_small.dat {time vout vce2} \
+        [list $times [lines_vout $a1_line $a2_line $im3 5e-5 [grown 0.2] 5e-5] $vce]
+write_table drift_falling.dat {time vout vce2} \
+        [list $times [lines_vout $a1_line $a2_line $im3 5e-5 [grown -1.4] 5e-5] $vce]
+
+test twotone-4.1 {IM3 still growing by 0.7 dB of IIP3: refused} -body {
+    failed [post twotone.tcl [list {*}$options drift_large.dat]] "*not settled*"
+} -result ok
+
+test twotone-4.2 {IM3 still falling by 0.7 dB of IIP3: refused} -body {
+    failed [post twotone.tcl [list {*}$options drift_falling.dat]] "*not settled*"
+} -result ok
+
+test twotone-4.3 {a drift of 0.1 dB passes, and the first window is reported} -body {
+    set figures [figures [post twotone.tcl [list {*}$options drift_small.dat]]]
+    set first [expr {-30 + 10 * log10($a1_line / $im3)}]
+    list [near $figures iip3_dbm $first 0.02] [near $figures iip3_next_dbm [expr {$first - 0.1}] 0.02]
+} -result {ok ok}
+
+test twotone-4.4 {the drift bound is an option: 0.05 dB refuses the 0.1 dB drift} -body {
+    set arguments [string map {{--drift 0.2} {--drift 0.05}} $options]
+    failed [post twotone.tcl [list {*}$arguments drift_small.dat]] "*not settled*"
+} -result ok
+
+test twotone-4.5 {missing drift bound} -body {
+    set arguments [string map {{--drift 0.2} {}} $options]
+    failed [post twotone.tcl [list {*}$arguments cubic.dat]] "*missing option --drift*"
+} -result ok
+
 # Refused inputs
 
 write_text short.dat " time vout vce2\n 0 0 1\n 50e-9 0.1 1\n 100e-9 0 1\n"
-write_text sparse.dat " time vout vce2\n 0 0 1\n 150e-9 0.1 1\n 300e-9 0 1\n"
+write_text sparse.dat " time vout vce2\n 0 0 1\n 150e-9 0.1 1\n 600e-9 0 1\n"
 write_text no_vce.dat " time vout\n 0 0\n 300e-9 0\n"
 write_text garbled.dat " time vout vce2\n 0 0 1\n 1e-9 0.1x 1\n 300e-9 0 1\n"
 write_text short_row.dat " time vout vce2\n 0 0 1\n 1e-9 0.1\n 300e-9 0 1\n"
@@ -188,11 +249,11 @@ test twotone-3.10 {time out of order} -body {
 } -result ok
 
 test twotone-3.11 {missing option} -body {
-    failed [post twotone.tcl {--f1 2.436e9 --f2 2.444e9 --start 20e-9 --window 250e-9 cubic.dat}] \
+    failed [post twotone.tcl {--f1 2.436e9 --f2 2.444e9 --start 20e-9 --window 250e-9 --drift 0.2 cubic.dat}] \
             "*missing option --pin*"
 } -result ok
 
-test twotone-3.12 {window past the end by 1 ns} -body {
+test twotone-3.12 {second window past the end by 1 ns} -body {
     set arguments [string map {20e-9 31e-9} $options]
     failed [post twotone.tcl [list {*}$arguments cubic.dat]] "*do not cover*"
 } -result ok

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Recorded sweeps of the whole LNA on patched copies of the tree (vcb or cex)
+# Recorded sweeps of the whole LNA on patched copies of the tree (vcb, cex or convergence)
 
 package require Tcl 8.6
 package require csv
@@ -19,6 +19,26 @@ proc copy_tree {folder} {
         }
         file copy [file join $::root $entry] [file join $folder $entry]
     }
+}
+
+# Replaces text that must occur exactly once in a file of the copy.
+proc rewrite_text {folder file old new} {
+    set path [file join $folder $file]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set count 0
+    set index 0
+    while {[set index [string first $old $text $index]] >= 0} {
+        incr count
+        incr index [string length $old]
+    }
+    if {$count != 1} {
+        error "$file holds '$old' $count times, expected once"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $old $new] $text]
+    close $handle
 }
 
 # Rewrites the parameters of the one instance line that starts with name.
@@ -84,10 +104,13 @@ proc runner::start_next {} {
     set job [lindex $queue 0]
     set queue [lrange $queue 1 end]
 
+    # The sweeps rewrite the schematic, which the benches reach only with
+    # --schematic once the core has a layout.
     set folder [dict get $job folder]
+    set corner [expr {[dict exists $job corner] ? [dict get $job corner] : "tt"}]
     set command [list signoff sim $::config {*}[dict get $job benches] \
-            --corner tt --at temp=[dict get $job temp] \
-            --at vdd=[dict get $job vdd] --samples 0 \
+            --corner $corner --at temp=[dict get $job temp] \
+            --at vdd=[dict get $job vdd] --samples 0 --schematic \
             --out build/[dict get $job label] -j 1]
     cd $folder
     set channel [open |[list {*}$command 2>@1] r]
@@ -143,7 +166,7 @@ proc runner::parse {text benches} {
     foreach bench $benches {
         set found 0
         foreach line [split $text \n] {
-            if {![regexp "^$bench tt\[^:\]*: (.*)\$" $line -> payload]} {
+            if {![regexp "^$bench \[a-z_\]+\[^:\]*: (.*)\$" $line -> payload]} {
                 continue
             }
             set found 1
@@ -204,8 +227,9 @@ proc tree_state {} {
 
 proc provenance {sweep state points seconds} {
     set minutes [format %.1f [expr {$seconds / 60.0}]]
+    set where [expr {$sweep eq "convergence" ? "at the corner of each row" : "at process tt"}]
     return "# make ${sweep}_sweep (tclsh tools/sweep.tcl $sweep), started $state,\
-            figures from the schematic by signoff sim at process tt with --samples 0,\
+            figures from the schematic by signoff sim $where with --samples 0,\
             $points points in $minutes min"
 }
 
@@ -427,11 +451,107 @@ proc cex_sweep {} {
         gain_db s21_db s11_db status notes} $rows]
 }
 
+# Two-tone convergence
+
+# Every point changes one setting of the bench from reltol 1e-5, a 5 ps step
+# and -30 dBm per tone. The drift bound is lifted in the copies so that an
+# unsettled point still reports both windows. Window starts are read again
+# from the data of the base point.
+proc tone_emf {pin} {
+    format %.4gm [expr {20.0 * 10 ** (($pin + 30) / 20.0)}]
+}
+
+proc convergence_sweep {} {
+    set corners {tt {temp 27 vdd 2.5} fast_hot {temp 70 vdd 2.65}}
+    set settings {
+        base      {reltol 1e-5 step 5 pin -30}
+        reltol1e4 {reltol 1e-4 step 5 pin -30}
+        reltol1e6 {reltol 1e-6 step 5 pin -30}
+        step2p5   {reltol 1e-5 step 2.5 pin -30}
+        pin35     {reltol 1e-5 step 5 pin -35}
+        pin25     {reltol 1e-5 step 5 pin -25}
+        pin20     {reltol 1e-5 step 5 pin -20}
+    }
+    set starts {20e-9 145e-9}
+    set base_folder [file join $::root build sweeps convergence_sweep]
+
+    set points {}
+    set jobs {}
+    dict for {corner conditions} $corners {
+        dict for {setting values} $settings {
+            dict with values {}
+            set name ${corner}_$setting
+            set folder [file join $base_folder $name]
+            copy_tree $folder
+            rewrite_text $folder benches/twotone.sp ".option reltol=1e-5" ".option reltol=$reltol"
+            rewrite_text $folder benches/twotone.sp "tran 5p 770n 0 5p" "tran ${step}p 770n 0 ${step}p"
+            set emf [tone_emf $pin]
+            rewrite_text $folder benches/twotone.sp "sin(0 20m 2.436e9)" "sin(0 $emf 2.436e9)"
+            rewrite_text $folder benches/twotone.sp "sin(0 20m 2.444e9)" "sin(0 $emf 2.444e9)"
+            rewrite_text $folder signoff/rolna.toml "--pin -30 " "--pin $pin "
+            rewrite_text $folder signoff/rolna.toml "--drift 0.2 " "--drift 100 "
+            dict set points $name [dict create folder $folder corner $corner \
+                    reltol $reltol step $step pin $pin]
+            lappend jobs [dict create key $name folder $folder corner $corner \
+                    benches twotone temp [dict get $conditions temp] \
+                    vdd [dict get $conditions vdd] label twotone]
+        }
+    }
+    set results [runner::run_all $jobs]
+
+    set rows {}
+    dict for {name point} $points {
+        set result [dict get $results $name]
+        set errors [dict get $result errors]
+        lappend rows [list [dict get $point corner] [dict get $point reltol] \
+                [dict get $point step] [dict get $point pin] 270 \
+                {*}[rounded $result 3 {twotone.iip3_dbm twotone.iip3_next_dbm
+                    twotone.iip3_low_dbm twotone.iip3_high_dbm twotone.gain_db}] \
+                [round [figure $result twotone.vce_peak_v] 4] \
+                [expr {[llength $errors] ? "failed" : "ok"}] [join $errors "; "]]
+
+        if {![string match *_base $name] || [llength $errors]} {
+            continue
+        }
+        set data [lindex [glob -nocomplain [file join [dict get $point folder] build twotone \
+                spec twotone * twotone.dat]] 0]
+        foreach start $starts {
+            set figures {}
+            set errors {}
+            if {$data eq ""} {
+                lappend errors "no twotone.dat in the run folder"
+            } elseif {[catch {exec [info nameofexecutable] \
+                    [file join $::root benches post twotone.tcl] --f1 2.436e9 --f2 2.444e9 \
+                    --pin -30 --start $start --window 250e-9 --drift 100 --rload 50 \
+                    $data 2>@1} text]} {
+                lappend errors [string trim $text]
+            } else {
+                foreach line [split $text \n] {
+                    if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+                        dict set figures twotone.$key $value
+                    }
+                }
+            }
+            set reread [dict create figures $figures errors $errors]
+            lappend rows [list [dict get $point corner] [dict get $point reltol] \
+                    [dict get $point step] [dict get $point pin] \
+                    [format %.0f [expr {$start * 1e9}]] \
+                    {*}[rounded $reread 3 {twotone.iip3_dbm twotone.iip3_next_dbm
+                        twotone.iip3_low_dbm twotone.iip3_high_dbm twotone.gain_db}] \
+                    [round [figure $reread twotone.vce_peak_v] 4] \
+                    [expr {[llength $errors] ? "failed" : "ok"}] [join $errors "; "]]
+        }
+    }
+    return [list {corner reltol step_ps pin_dbm window_start_ns iip3_dbm
+        iip3_next_window_dbm iip3_low_dbm iip3_high_dbm gain_db vce_peak_v status
+        notes} $rows]
+}
+
 # Entry
 
 set sweep [lindex $argv 0]
-if {[llength $argv] != 1 || $sweep ni {vcb cex}} {
-    puts stderr "usage: tclsh tools/sweep.tcl vcb|cex"
+if {[llength $argv] != 1 || $sweep ni {vcb cex convergence}} {
+    puts stderr "usage: tclsh tools/sweep.tcl vcb|cex|convergence"
     exit 2
 }
 cd $root

@@ -249,19 +249,7 @@ proc measure::dbm {amplitude rload what} {
 # The window must hold a whole number of cycles of every line, else the tones
 # leak into the IM3 bins. We also ask for 20 samples per cycle of the highest
 # line on average, because the data are read as straight pieces.
-proc measure::two_tone {times vout vce f1 f2 pin start window rload} {
-    if {$window <= 0 || $rload <= 0} {
-        error "window and rload must be positive"
-    }
-    if {$f1 <= 0 || $f2 <= $f1} {
-        error "tones must satisfy 0 < f1 < f2 (f1 $f1, f2 $f2)"
-    }
-    if {2 * $f1 - $f2 <= 0} {
-        error "lower IM3 frequency 2*f1-f2 is not positive"
-    }
-    require_points $times 2 "time"
-    check_sorted $times "time"
-
+proc measure::two_tone_window {times vout vce f1 f2 pin start window rload} {
     set stop [expr {$start + $window}]
     lassign [clip $times $vout $start $stop vout] window_times window_vout
     lassign [clip $times $vce $start $stop vce2] - window_vce
@@ -276,7 +264,7 @@ proc measure::two_tone {times vout vce f1 f2 pin start window rload} {
     }
     set needed [expr {int(ceil(20 * $window * (2 * $f2 - $f1)))}]
     if {[llength $window_times] < $needed} {
-        error "only [llength $window_times] samples in the window, need at least $needed"
+        error "only [llength $window_times] samples in the window from $start, need at least $needed"
     }
 
     set power [dict create]
@@ -295,6 +283,37 @@ proc measure::two_tone {times vout vce f1 f2 pin start window rload} {
             iip3_low_dbm $iip3_low \
             iip3_high_dbm $iip3_high \
             vce_peak_v [tcl::mathfunc::max {*}$window_vce]]
+}
+
+# Figures of the window from start, checked against the window after it. The
+# response at the difference frequency builds up slowly at the base of Q1, so
+# an IIP3 that still moves by more than drift dB is refused as unsettled. The
+# VCE peak is the larger of the two windows.
+proc measure::two_tone {times vout vce f1 f2 pin start window rload drift} {
+    if {$window <= 0 || $rload <= 0 || $drift <= 0} {
+        error "window, rload and drift must be positive"
+    }
+    if {$f1 <= 0 || $f2 <= $f1} {
+        error "tones must satisfy 0 < f1 < f2 (f1 $f1, f2 $f2)"
+    }
+    if {2 * $f1 - $f2 <= 0} {
+        error "lower IM3 frequency 2*f1-f2 is not positive"
+    }
+    require_points $times 2 "time"
+    check_sorted $times "time"
+
+    set first [two_tone_window $times $vout $vce $f1 $f2 $pin $start $window $rload]
+    set next [two_tone_window $times $vout $vce $f1 $f2 $pin \
+            [expr {$start + $window}] $window $rload]
+    set moved [expr {[dict get $next iip3_dbm] - [dict get $first iip3_dbm]}]
+    if {abs($moved) > $drift} {
+        error [format "IIP3 moved by %.3f dB from the window at %g s to the next\
+                (%.3f to %.3f dBm), more than %g dB, so the response has not settled" \
+                $moved $start [dict get $first iip3_dbm] [dict get $next iip3_dbm] $drift]
+    }
+    dict set first iip3_next_dbm [dict get $next iip3_dbm]
+    dict set first vce_peak_v [expr {max([dict get $first vce_peak_v], [dict get $next vce_peak_v])}]
+    return $first
 }
 
 # Noise figure

@@ -5,8 +5,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc run {arguments} {
     set options [measure::options $arguments \
-            {f1 {} f2 {} pin {} start {} window {} rload 50} 1]
-    foreach key {f1 f2 pin start window rload} {
+            {f1 {} f2 {} pin {} start {} window {} rload 50 drift {}} 1]
+    foreach key {f1 f2 pin start window rload drift} {
         set $key [measure::option $options $key]
     }
 
@@ -15,7 +15,7 @@ proc run {arguments} {
     set vout [measure::column $table vout]
     set vce [measure::column $table vce2]
 
-    measure::two_tone $times $vout $vce $f1 $f2 $pin $start $window $rload
+    measure::two_tone $times $vout $vce $f1 $f2 $pin $start $window $rload $drift
 }
 
 measure::main twotone run $argv
