@@ -2,16 +2,17 @@
 
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim unit test signoff layout vcb_sweep cex_sweep convergence_sweep crossings clean
+.PHONY: all sim unit test signoff layout rules plots vcb_sweep cex_sweep convergence_sweep crossings clean
 
 all: sim
 
-# whole LNA at typical, every bench once
-sim:
+# whole LNA at typical, every bench once, on the extracted core
+sim: layout
 	$(SIGNOFF) sim signoff/rolna.toml $(BENCHES) --corner tt --at vdd=2.5 --at temp=27 --samples 0 -j $(JOBS)
 
 unit:
@@ -25,7 +26,7 @@ signoff:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-test: unit layout signoff
+test: unit layout rules signoff
 
 # drawn core: kit devices from KLayout's PCells, then one Magic script a cell.
 # Magic only warns when a generator clamps a size ("must be"), so such a line fails the build.
@@ -44,6 +45,14 @@ layout:
 		test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds" >&2; exit 1; }; \
 	done
 
+# own measurement of LU.b and the wide-metal spacing on the built cells
+rules:
+	$(PYTHON) tools/rule_margins.py $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# layout pictures for doc/, from a built core
+plots:
+	$(PYTHON) tools/layout_plots.py $(KIT)/klayout/tech/sg13g2.lyp doc $(LAYOUT_CELLS:%=build/layout/%.gds)
+
 # records outside CI, written into doc/records/
 vcb_sweep:
 	$(TCLSH) tools/sweep.tcl vcb
@@ -56,7 +65,7 @@ convergence_sweep:
 
 # corners that the box does not hold, with every short bench
 CROSSINGS := slow_devices_fast_passives fast_devices_slow_passives fast_hot_low_supply
-crossings:
+crossings: layout
 	@set -e; mkdir -p build/crossings; for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim tools/crossings.toml $(BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
 			--out build/crossings/$$corner > build/crossings/$$corner.log; \

@@ -6,6 +6,9 @@ specification and the plan and worked concrete cases through it by hand. The
 table keeps each finding with the fix that went into the design and the run that
 covers it. Rows S1 and S2 were found later in the first simulations of the
 bias mirror. They change the mirror, so they are kept here with the same fields.
+Rows S3 to S5 come from a review of the first circuit, in which its benches
+were rerun in scratch copies, and rows L1 to L4 from a review of the layout
+plan against the sign-off tool and the kit's generators and decks.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +99,66 @@ bias mirror. They change the mirror, so they are kept here with the same fields.
      - The ip sink takes its base from vbm, off the matched line. Its current
        is not critical.
      - project row ic1 over the supply box
+   * - S3
+     - The two-tone figure was read from 20 to 270 ns, before the response at
+       the 8 MHz difference frequency had settled through Cin and Rb, and at
+       the default reltol, whose numerical IM3 floor is of the same size. The
+       first window read 4.04 dBm at tt where the steady state is near 3.2 dBm.
+     - high
+     - The deck runs at reltol 1e-5 with a 5 ps step to 770 ns. The post
+       script reads the window from 270 to 520 ns and refuses the run when
+       the window from 520 to 770 ns gives an IIP3 more than 0.2 dB away.
+     - tests twotone-4.1 to 4.5 (an IM3 line that grows or falls between the
+       windows); ``make convergence_sweep`` (doc/records.rst)
+   * - S4
+     - The VCB sweep ran at a fixed supply, so the VCE of the cascode fell one
+       for one as VCB rose, and the sweep could not separate Q1 from Q2.
+     - medium
+     - Points above 0.6 V already hold the headroom. Holding it from 0.30 V
+       upward, and splitting the exponential, avalanche and Cbc terms with the
+       model, come with the model and its records.
+     - ``make vcb_sweep`` (doc/records.rst); the model's VCB record is
+       listed in signoff/pending
+   * - S5
+     - At -20 dBm per tone the cascode VCE peaks at 2.23 V at tt, so a strong
+       in-band pair drives Q2 past 2 V, the level that the specification
+       holds at -30 dBm.
+     - medium
+     - No circuit change, because the rows hold at -30 dBm. The datasheet
+       gives the VCE2 peak against tone power and the largest pair that keeps
+       it under 2 V.
+     - the -20 and -25 dBm points of ``make convergence_sweep``; the blocker
+       record of the datasheet is listed in signoff/pending
+   * - L1
+     - Once a leaf has a layout key, its extraction is what every bench
+       simulates, so a fault or sweep that edits only the schematic changes
+       nothing.
+     - high
+     - The mirror fault patches the layout script with the same slip and
+       rebuilds with ``make layout``. The sweeps pass --schematic.
+     - the faults check of signoff/rolna.toml; the sweep records
+   * - L2
+     - MIMs larger than 5,625 um2 break the kit's MIM.g, Magic's generator
+       clamps cap_cmim at 30 um a side, and rppd shorter than 0.5 um is
+       clamped too, with only a message on stderr.
+     - high
+     - Cin is 16 units of 29 um, Cvcc 16 units of 20 um, Ccas and Cdamp 4
+       units of 26 um each and Cf 4 units of 22.5 um. The short rppd are
+       0.5 um long and wider for the same value (Re3 and Reg 4.16 um, Rep
+       1.04 um). ``make layout`` fails on any clamp message.
+     - DRC and LVS of signoff/rolna_core.toml
+   * - L3
+     - A layout fault planted without a rebuild runs on the clean GDS, and a
+       rebuild on stale .mag files writes empty subcells.
+     - medium
+     - The layout fault has build = "make layout", which deletes
+       build/layout first.
+     - the faults check of signoff/rolna_core.toml
+   * - L4
+     - The kit's LU.b passes an N+ area that touches the 20 um zone of a tie
+       at one end only.
+     - medium
+     - tools/rule_margins.py measures the farthest sampled point of every N+
+       area from the nearest contacted tie, and the spacing beside wide lines
+       on every metal tier. ``make rules`` runs it on the built cells.
+     - tests rules-1.1 to 3.2 in tests/test_rules.tcl

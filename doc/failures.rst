@@ -58,3 +58,61 @@ VCE2 to 1.93 V at fast_hot in the two-tone run, against the 2 V row, because
 the gain there was 2.4 dB higher than at slow_cold. Ld = 4.0 nH flattens the
 gain over the corners (13.6 to 14.7 dB) and brings the peak down to 1.89 V
 (``signoff sim signoff/rolna.toml twotone --corner fast_hot``).
+
+Stale subcells in the layout build
+----------------------------------
+
+A first trial cell, built twice in the same folder, failed at ``gds write``
+with "Failure to read entire subtree of the cell" on a generated cap_cmim.
+Magic had saved the top cell as a .mag file that named generated subcells of
+the earlier run, which no longer existed. ``make layout`` now deletes
+build/layout before it builds, and every cell script writes GDS only.
+
+Clamp check tripped by the PMOS generator
+-----------------------------------------
+
+The first rolna_vcb build stopped on "Box tool must be present", which the
+build's check for clamp messages ("must be") caught. Magic's sg13_hv_pmos
+generator prints it when no box is set. The script now sets a box right
+after it loads the cell.
+
+One pull-up unit missing in rolna_vcb
+-------------------------------------
+
+LVS of the first rolna_vcb reported a total PMOS width of 320 um against
+360 um in the schematic. The row held 11 units where the schematic needs 12
+(Mp0, nine pull-ups and two end dummies). The row now has 12 units.
+
+DRC of the generated PMOS and the HBT ring ties
+-----------------------------------------------
+
+The first rolna_vcb failed the kit's DRC in four groups, all fixed in the
+layout script.
+
+- pSD.i and pSD.i1 (96 each): with gate contacts at one end only, the
+  generator leaves 0.22 um of pSD around the hv gate at the other end. The
+  gates are now contacted at both ends, and the sources reach vcc through
+  via stacks to a Metal3 bus.
+- Cnt.c (840) and npnG2.e (400): contacts painted over the whole 0.5 um side
+  of the HBT's substrate ring sat at its edge and too close to the device. The
+  ties are now a 0.18 um contact strip centred on each ring side (rolna_amp
+  and rolna_mirror paint it 0.07 um inside the ring, which passes too).
+- M1.c1 (20): the tie's Metal1 ended flush with the top contact, and now runs
+  past it.
+- M1.e (10): a wide vcc strip on Metal1 sat 0.185 um from the gate bar. vcc
+  now runs on Metal3.
+
+Loop bench voided by the extracted dummies
+------------------------------------------
+
+With the core extracted, the vcb_loop and mirror_loop benches failed in 3 of
+8 runs at 70 C. ngspice printed "Warning: singular matrix" at the internal
+nodes of the row-end dummy HBTs (every terminal on gnd) in the operating
+point before the AC runs, then cleared it by dynamic gmin stepping. The
+bench treated any line with "singular" as fatal. A 1 Tohm rshunt did not
+help, because it does not reach the model's internal nodes. The log is now
+read by measure::ngspice_errors, which clears a singular-matrix warning only
+when a completed stepping follows it. The bench still compares the operating
+point with the end of its power-up transient, so a wrong solution fails
+there (``signoff sim signoff/rolna.toml vcb_loop mirror_loop --corner tt``,
+extracted, now gives 64.2 to 66.3 degrees).

@@ -26,6 +26,11 @@ xqg_3 ig bq eg gnd npn13G2 Nx=1
 xqg_4 ig bq eg gnd npn13G2 Nx=1
 xreg eg gnd gnd rppd w=4.16u l=0.5u b=0
 
+* end dummies of the Q3 and ig row, so that the outer units see the same
+* neighbours as the inner ones. All terminals are on gnd, and LVS drops them.
+xqd_1 gnd gnd gnd gnd npn13G2 Nx=1
+xqd_2 gnd gnd gnd gnd npn13G2 Nx=1
+
 * ip sink: 1 emitter, about 28 uA for the PMOS diode of the generator. Its
 * base hangs on vbm, off the matched base line, because at VCB near 1 V its
 * avalanche current would make Ic1 follow the supply.

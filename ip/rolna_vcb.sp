@@ -15,6 +15,10 @@ xmp7 vcas ip vcc vcc sg13_hv_pmos w=40u l=1u ng=8 as=17p ad=12p ps=16.8u pd=4.8u
 xmp8 vcas ip vcc vcc sg13_hv_pmos w=40u l=1u ng=8 as=17p ad=12p ps=16.8u pd=4.8u
 xmp9 vcas ip vcc vcc sg13_hv_pmos w=40u l=1u ng=8 as=17p ad=12p ps=16.8u pd=4.8u
 
+* row-end dummies of the PMOS row, off with every terminal on vcc
+xmpd_1 vcc vcc vcc vcc sg13_hv_pmos w=40u l=1u ng=8 as=17p ad=12p ps=16.8u pd=4.8u
+xmpd_2 vcc vcc vcc vcc sg13_hv_pmos w=40u l=1u ng=8 as=17p ad=12p ps=16.8u pd=4.8u
+
 * Q2 replica, 4 emitters at the density of Q2
 xqr_1 vcas vcas y gnd npn13G2 Nx=1
 xqr_2 vcas vcas y gnd npn13G2 Nx=1
@@ -29,5 +33,9 @@ xqs_1 vcas ig gnd gnd npn13G2 Nx=1
 xqs_2 vcas ig gnd gnd npn13G2 Nx=1
 xqs_3 vcas ig gnd gnd npn13G2 Nx=1
 xqs_4 vcas ig gnd gnd npn13G2 Nx=1
+
+* row-end dummies of the HBT row, every terminal on gnd
+xqd_1 gnd gnd gnd gnd npn13G2 Nx=1
+xqd_2 gnd gnd gnd gnd npn13G2 Nx=1
 
 .ends rolna_vcb

@@ -124,5 +124,42 @@ test loop-2.8 {unknown option} -body {
     failed [post loop.tcl {--freq 1e6 two_pole.dat}] "*unknown option --freq*"
 } -result ok
 
+# ngspice log reading
+
+source [file join $root benches post measure.tcl]
+set singular "Warning: singular matrix:  check nodes q.x1#base and q.x1#emitter"
+set stepping "Note: Starting dynamic gmin stepping"
+set completed "Note: Dynamic gmin stepping completed"
+
+test loop-3.1 {a clean log gives no error} -body {
+    measure::ngspice_errors "Circuit: loop\nplot = tran1\nNote: vcc: dc value used for op"
+} -result {}
+
+test loop-3.2 {a singular matrix cleared by gmin stepping is no error} -body {
+    measure::ngspice_errors [join [list $singular $stepping $singular $completed "plot = op1"] \n]
+} -result {}
+
+test loop-3.3 {a singular matrix with no completed stepping is an error} -body {
+    measure::ngspice_errors [join [list "plot = tran1" $singular $stepping] \n]
+} -result [list $singular]
+
+test loop-3.4 {a later singular matrix after a cleared one is an error} -body {
+    llength [measure::ngspice_errors [join [list $singular $completed $singular] \n]]
+} -result 1
+
+test loop-3.5 {two warnings, each cleared by its own stepping} -body {
+    measure::ngspice_errors [join [list $singular $completed "plot = op1" $singular $completed] \n]
+} -result {}
+
+test loop-3.6 {a warning inside a model's debug line is read too} -body {
+    set line "OSDI(debug) n.x1.nr1: WARNING: V(i2,c) vo$singular"
+    list [measure::ngspice_errors $line] [measure::ngspice_errors [join [list $line $completed] \n]]
+} -result [list [list "OSDI(debug) n.x1.nr1: WARNING: V(i2,c) vo$singular"] {}]
+
+test loop-3.7 {errors, time-step failures and failed stepping are kept} -body {
+    measure::ngspice_errors [join [list "Error: no such vector vin" \
+            "doAnalyses: TRAN:  Timestep too small" "Note: Dynamic gmin stepping failed" $completed] \n]
+} -result {{Error: no such vector vin} {doAnalyses: TRAN:  Timestep too small} {Note: Dynamic gmin stepping failed}}
+
 file delete -force $work
 cleanupTests

@@ -15,6 +15,7 @@ set plots {tran1 op1 ac1 ac2}
 
 set root [pwd]
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. post measure.tcl]
 
 proc fail {message} {
     puts stderr "loop_gain: $message"
@@ -193,7 +194,7 @@ set status [catch {exec ngspice -b $deck > $log 2>@1}]
 # ngspice goes on after a failed analysis, and later lines can then read the
 # vectors of an older plot. Every error line and every plot name are checked.
 set text [slurp $log]
-set errors [regexp -all -inline -line -nocase {^.*(?:error|abort|too small|singular|failed).*$} $text]
+set errors [measure::ngspice_errors $text]
 if {$status || [llength $errors]} {
     fail "ngspice: [string trim [lindex [concat $errors {{exited non-zero}}] 0]] (see $log)"
 }

@@ -483,3 +483,25 @@ proc measure::phase_margin {frequencies real imag} {
             fc_hz $crossover \
             dc_gain_db [expr {20 * log10($dc)}]]
 }
+
+# ngspice logs
+
+# Lines of an ngspice log that void a run. ngspice only warns of a singular
+# matrix and then tries gmin or source stepping. A warning that a completed
+# stepping follows is cleared, because the caller still checks the operating
+# point it reached. The warning can land inside another line, because ngspice
+# and the device models write to the log unsynchronised.
+proc measure::ngspice_errors {text} {
+    set errors {}
+    set unresolved {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {stepping completed} $line]} {
+            set unresolved {}
+        } elseif {[regexp -nocase {warning: singular matrix} $line]} {
+            lappend unresolved [string trim $line]
+        } elseif {[regexp -nocase {error|abort|too small|singular|failed} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    concat $errors $unresolved
+}
