@@ -453,8 +453,8 @@ proc cex_sweep {} {
 
 # Two-tone convergence
 
-# Every point changes one setting of the bench from reltol 1e-5, a 5 ps step
-# and -30 dBm per tone. The drift bound is lifted in the copies so that an
+# Every point changes one or two settings of the bench from trapezoidal
+# integration, reltol 1e-5, a 5 ps step and -30 dBm per tone. The drift bound is lifted in the copies so that an
 # unsettled point still reports both windows. Window starts are read again
 # from the data of the base point.
 proc tone_emf {pin} {
@@ -464,13 +464,17 @@ proc tone_emf {pin} {
 proc convergence_sweep {} {
     set corners {tt {temp 27 vdd 2.5} fast_hot {temp 70 vdd 2.65}}
     set settings {
-        base      {reltol 1e-5 step 5 pin -30}
-        reltol1e4 {reltol 1e-4 step 5 pin -30}
-        reltol1e6 {reltol 1e-6 step 5 pin -30}
-        step2p5   {reltol 1e-5 step 2.5 pin -30}
-        pin35     {reltol 1e-5 step 5 pin -35}
-        pin25     {reltol 1e-5 step 5 pin -25}
-        pin20     {reltol 1e-5 step 5 pin -20}
+        base              {reltol 1e-5 step 5 pin -30 method trap}
+        reltol1e4         {reltol 1e-4 step 5 pin -30 method trap}
+        reltol1e6         {reltol 1e-6 step 5 pin -30 method trap}
+        step2p5           {reltol 1e-5 step 2.5 pin -30 method trap}
+        step1             {reltol 1e-5 step 1 pin -30 method trap}
+        reltol1e6_step2p5 {reltol 1e-6 step 2.5 pin -30 method trap}
+        reltol1e6_step1   {reltol 1e-6 step 1 pin -30 method trap}
+        gear              {reltol 1e-5 step 5 pin -30 method gear}
+        pin35             {reltol 1e-5 step 5 pin -35 method trap}
+        pin25             {reltol 1e-5 step 5 pin -25 method trap}
+        pin20             {reltol 1e-5 step 5 pin -20 method trap}
     }
     set starts {20e-9 145e-9}
     set base_folder [file join $::root build sweeps convergence_sweep]
@@ -483,7 +487,7 @@ proc convergence_sweep {} {
             set name ${corner}_$setting
             set folder [file join $base_folder $name]
             copy_tree $folder
-            rewrite_text $folder benches/twotone.sp ".option reltol=1e-5" ".option reltol=$reltol"
+            rewrite_text $folder benches/twotone.sp ".option reltol=1e-5" ".option reltol=$reltol method=$method"
             rewrite_text $folder benches/twotone.sp "tran 5p 770n 0 5p" "tran ${step}p 770n 0 ${step}p"
             set emf [tone_emf $pin]
             rewrite_text $folder benches/twotone.sp "sin(0 20m 2.436e9)" "sin(0 $emf 2.436e9)"
@@ -491,7 +495,7 @@ proc convergence_sweep {} {
             rewrite_text $folder signoff/rolna.toml "--pin -30 " "--pin $pin "
             rewrite_text $folder signoff/rolna.toml "--drift 0.2 " "--drift 100 "
             dict set points $name [dict create folder $folder corner $corner \
-                    reltol $reltol step $step pin $pin]
+                    reltol $reltol step $step pin $pin method $method]
             lappend jobs [dict create key $name folder $folder corner $corner \
                     benches twotone temp [dict get $conditions temp] \
                     vdd [dict get $conditions vdd] label twotone]
@@ -503,8 +507,8 @@ proc convergence_sweep {} {
     dict for {name point} $points {
         set result [dict get $results $name]
         set errors [dict get $result errors]
-        lappend rows [list [dict get $point corner] [dict get $point reltol] \
-                [dict get $point step] [dict get $point pin] 270 \
+        lappend rows [list [dict get $point corner] [dict get $point method] \
+                [dict get $point reltol] [dict get $point step] [dict get $point pin] 270 \
                 {*}[rounded $result 3 {twotone.iip3_dbm twotone.iip3_next_dbm
                     twotone.iip3_low_dbm twotone.iip3_high_dbm twotone.gain_db}] \
                 [round [figure $result twotone.vce_peak_v] 4] \
@@ -533,8 +537,8 @@ proc convergence_sweep {} {
                 }
             }
             set reread [dict create figures $figures errors $errors]
-            lappend rows [list [dict get $point corner] [dict get $point reltol] \
-                    [dict get $point step] [dict get $point pin] \
+            lappend rows [list [dict get $point corner] [dict get $point method] \
+                    [dict get $point reltol] [dict get $point step] [dict get $point pin] \
                     [format %.0f [expr {$start * 1e9}]] \
                     {*}[rounded $reread 3 {twotone.iip3_dbm twotone.iip3_next_dbm
                         twotone.iip3_low_dbm twotone.iip3_high_dbm twotone.gain_db}] \
@@ -542,7 +546,7 @@ proc convergence_sweep {} {
                     [expr {[llength $errors] ? "failed" : "ok"}] [join $errors "; "]]
         }
     }
-    return [list {corner reltol step_ps pin_dbm window_start_ns iip3_dbm
+    return [list {corner method reltol step_ps pin_dbm window_start_ns iip3_dbm
         iip3_next_window_dbm iip3_low_dbm iip3_high_dbm gain_db vce_peak_v status
         notes} $rows]
 }
