@@ -136,6 +136,56 @@ and raise IIP3 by 0.14 dB and gain by 0.7 dB at typical, while S11 moves from
 -18.1 to -16.0 dB. That is with the coils left as they are and at typical
 only, so it is a pointer for a retuned design, not a result.
 
+Two-tone convergence
+--------------------
+
+The two-tone bench integrates with the trapezoidal rule at reltol 1e-5 and a
+5 ps step, settles for 270 ns and reads IIP3 from the window of 270 to 520 ns,
+then refuses the run if the window of 520 to 770 ns gives an IIP3 more than
+0.2 dB away. ``make convergence_sweep`` varies one or two of these settings at
+a time at tt (27 C, 2.5 V) and fast_hot (70 C, 2.65 V), on the schematic. The
+full record is doc/records/convergence_sweep.csv.
+
+=====================================  ==========  ==========
+Setting                                tt (dBm)    fast_hot
+                                                   (dBm)
+=====================================  ==========  ==========
+bench (trap, 1e-5, 5 ps, 270 ns)       3.22        2.07
+reltol 1e-4                            3.19        2.10
+step 2.5 ps                            3.22        2.06
+step 1 ps                              3.15        2.06
+reltol 1e-6, step 2.5 ps               3.18        2.06
+reltol 1e-6, step 1 ps                 3.23        2.07
+reltol 1e-6, step 5 ps                 2.34        1.55
+gear, reltol 1e-5, step 5 ps           1.22        1.21
+window from 20 ns                      4.16        2.44
+window from 145 ns                     3.27        2.09
+=====================================  ==========  ==========
+
+The bench reads within 0.08 dB of the two runs at a 1 ps step, which we take
+as the reference. Two settings read far lower. With reltol 1e-6 and a 5 ps
+limit, ngspice cuts the step unevenly (1.3 to 5 ps) and the upper IM3 side
+moves by 1.8 dB, and gear integration reads about 2 dB low at tt. Neither
+moves the gain by more than 0.02 dB. The IM3 of this circuit is a sum of
+terms that partly cancel, and the two sides move apart (gear raises the lower
+side's IIP3 by 1.9 dB at tt and lowers the upper side's by 2.0 dB), so a small
+phase error of the integrator shows in IIP3 long before it shows in the gain.
+reltol 1e-5 with a 5 ps limit gives a nearly even step (4.5 to 5 ps), and we
+keep it, because the 1 ps runs take several times as long. A deck that
+tightens reltol must shorten the step with it.
+
+The first window, from 20 ns, reads 0.94 dB high at tt and 0.37 dB high at
+fast_hot, as the review of the first circuit found, and the window from 145 ns
+is still 0.05 dB off. From 270 ns the next window agrees within 0.015 dB at
+every point of the sweep, well inside the 0.2 dB that the bench allows.
+
+At -35, -30, -25 and -20 dBm per tone the IIP3 reads 3.18, 3.22, 3.33 and
+3.61 dBm at tt (2.00, 2.07, 2.25 and 2.71 dBm at fast_hot), so the IM3 keeps
+close to its 3:1 slope up to -25 dBm and bends a little above it. The peak VCE
+of the cascode reaches 1.86 V at -25 dBm and 2.22 V at -20 dBm at tt, and
+2.08 V already at -25 dBm at fast_hot, against the 2 V that the specification
+holds at -30 dBm.
+
 Crossings
 ---------
 
@@ -144,16 +194,16 @@ MOS devices, resistors and capacitors together). ``make crossings`` runs every
 short bench (op, sp, noise, twotone and both loops) at three corners of
 tools/crossings.toml that the box does not hold. The box rows still run over
 2.35 and 2.65 V and 0 and 70 C at each of them. Every row was met. The
-figures below are the worst of each run, from the schematic, with
+figures below are the worst of each run, on the extracted core with
 ``--samples 0``.
 
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
 Corner                      S21      NF       IIP3    S11     VCB    VCE2    PM vcb  PM mir
                             (dB)     (dB)     (dBm)   (dB)    (V)    (V)     (deg)   (deg)
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
-slow_devices_fast_passives  13.6     2.16     2.0     -15.1   0.28   1.53    62.9    63.5
-fast_devices_slow_passives  13.9     2.00     1.8     -17.3   0.34   1.52    69.8    66.6
-fast_hot_low_supply                           1.9                    1.60
+slow_devices_fast_passives  13.7     2.31     0.6     -12.2   0.28   1.53    60.8    63.8
+fast_devices_slow_passives  13.9     2.19     2.2     -13.6   0.34   1.52    67.4    66.7
+fast_hot_low_supply                           2.0                    1.60
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
 
 slow_devices_fast_passives is ss with wcs HBTs and bcs resistors and
@@ -161,40 +211,56 @@ capacitors at 2.35 V and 0 C. fast_devices_slow_passives is ff with bcs HBTs
 and wcs passives at 2.35 V and 70 C. fast_hot_low_supply is fast_hot at
 2.35 V, which only the two-tone rows need, because the box already holds that
 point for the other benches. The VCB column is the extreme of its range
-(0.280 to 0.299 V, and 0.324 to 0.337 V). Ic1 stays between 3.34 and 3.41 mA
-and power between 8.9 and 9.1 mW at these corners.
+(0.280 to 0.299 V, and 0.324 to 0.337 V). Ic1 stays between 3.34 and 3.41 mA,
+power between 8.9 and 9.1 mW, K above 2.03 and abs(delta) below 0.991 at these
+corners. The lowest IIP3, 0.6 dBm at slow_devices_fast_passives, is 10.6 dB
+above its row.
 
 Runs
 ----
 
-``make vcb_sweep`` and ``make cex_sweep`` run ``tclsh tools/sweep.tcl vcb``
-and ``tclsh tools/sweep.tcl cex``. Each point is a copy of the tree (without
-.git and build) under build/sweeps/vcb_sweep/POINT or build/sweeps/cex_sweep/POINT,
-with the xrset or xcex line rewritten. In the copy the tool runs, for example::
+``make vcb_sweep``, ``make cex_sweep`` and ``make convergence_sweep`` run
+``tclsh tools/sweep.tcl`` with vcb, cex or convergence. Each point is a copy of
+the tree (without .git and build) under build/sweeps/SWEEP/POINT, with the
+xrset or xcex line, or the two-tone deck and its post options, rewritten. In
+the copy the tool runs, for example::
 
-   signoff sim signoff/rolna.toml twotone --corner tt --at temp=27 --at vdd=2.5 --samples 0 --out build/twotone -j 1
+   signoff sim signoff/rolna.toml twotone --corner tt --at temp=27 --at vdd=2.5 --samples 0 --schematic --out build/twotone -j 1
 
-At most four runs go at once, each with one ngspice thread. A point whose run
-fails is kept in the CSV as failed, with the reason from signoff. The first
-line of each CSV names the run.
+The sweeps rewrite the schematic, so they run with --schematic, which keeps
+the benches on the schematic now that the core has a layout. At most four runs
+go at once, each with one ngspice thread. A point whose run fails is kept in
+the CSV as failed, with the reason from signoff. The first line of each CSV
+names the run.
 
-======  ========================  ==================================================  ======  ========
-Sweep   Started                   Tree                                                Points  Wall time
-======  ========================  ==================================================  ======  ========
-vcb     2026-12-23 22:23 UTC      commit ef99ead                                      60      10.1 min
-cex     2026-12-23 22:21 UTC      commit 07081d4                                      8       1.4 min
-======  ========================  ==================================================  ======  ========
+===========  ========================  ==================================================  ======  ========
+Sweep        Started                   Tree                                                Points  Wall time
+===========  ========================  ==================================================  ======  ========
+vcb          2026-12-23 22:23 UTC      commit ef99ead                                      60      10.1 min
+cex          2026-12-23 22:21 UTC      commit 07081d4                                      8       1.4 min
+convergence  2026-12-24 00:45 UTC      commit be31bfa                                      26      29.3 min
+===========  ========================  ==================================================  ======  ========
+
+The VCB and Cex sweeps ran before the core was drawn, on the schematic with
+its estimated wire loads inside the leaves and on the two-tone bench of that
+time, which read its window from 20 to 270 ns at the default reltol. Their
+IIP3 figures therefore sit about 0.9 dB above the steady state at tt (see the
+convergence record), and they have not been run again on the present bench.
 
 In the VCB sweep, 18 of the 60 points failed, all with a target of 0.8 V or
 more and all in the runaway region. Every failure is an ngspice stop with
 "timestep too small", either in the supply ramp of the op bench or in the
 operating point of the twotone bench. At 0 C and 1.1 V, and at 70 C and
 0.9 V, the first op run failed, so no supply could be set and the twotone
-bench was not run. The Cex sweep had no failed point.
+bench was not run. The Cex and convergence sweeps had no failed point.
 
-What was not run: the slow and fast process corners, the supply box, mismatch
-(every run had --samples 0), an extracted layout (none exists yet) and the
-Verilog-A model. The Cex sweep ran no op bench and did not retune the input
-match. The supplies of the VCB points above 0.6 V exist only in the bench,
-well above the 2.65 V top of the supply box, and reach 4.0 V at the runaway
-points.
+``make crossings`` ran on commit be31bfa (with uncommitted changes in README.md
+and doc/ only), with the core extracted, at
+2026-12-24 01:17 UTC, in 19 minutes.
+
+What was not run: the slow and fast process corners in the VCB and Cex
+sweeps, the supply box, mismatch (every run had --samples 0), an extracted
+layout in any sweep, and the Verilog-A model. The Cex sweep ran no op bench
+and did not retune the input match. The supplies of the VCB points above
+0.6 V exist only in the bench, well above the 2.65 V top of the supply box,
+and reach 4.0 V at the runaway points.

@@ -27,15 +27,16 @@ al., RF Linearity Characteristics of SiGe HBTs, sections V.C and V.D).
 ```
 
 The three coils are lumped models with a Q of 10 outside the drawn core. Every
-block is a hand-written SPICE subcircuit in ip/.
+block is a hand-written SPICE subcircuit in ip/, and each leaf is drawn by its
+own Magic Tcl script in layout/.
 
-| Block | File | Contents |
-|---|---|---|
-| rolna | ip/rolna.sp | the three leaves, the coils, estimated wire loads between blocks |
-| rolna_amp | ip/rolna_amp.sp | Q1 (136 emitters), cascode Q2, Cex, Cin, Rb, Ccas with damping, Cs and Cp, supply decoupling |
-| rolna_mirror | ip/rolna_mirror.sp | Q3 (4 emitters) with its cascode, beta helper Q4, ig and ip sinks, vb1 filter |
-| rolna_vcb | ip/rolna_vcb.sp | PMOS pull-up, Q2 replica, Rset (VCB = ig Rset), shunt HBT Qs |
-| rolna_coil | ip/rolna_coil.sp | L with a series loss for Q = 10 at 2.44 GHz |
+| Block | Schematic | Layout | Contents |
+|---|---|---|---|
+| rolna | ip/rolna.sp | not drawn | the three leaves, the coils, estimated wire loads between blocks |
+| rolna_amp | ip/rolna_amp.sp | layout/rolna_amp.tcl | Q1 (136 emitters), cascode Q2, Cex, Cin, Rb, Ccas with damping, Cs and Cp, supply decoupling |
+| rolna_mirror | ip/rolna_mirror.sp | layout/rolna_mirror.tcl | Q3 (4 emitters) with its cascode, beta helper Q4, ig and ip sinks, vb1 filter |
+| rolna_vcb | ip/rolna_vcb.sp | layout/rolna_vcb.tcl | PMOS pull-up, Q2 replica, Rset (VCB = ig Rset), shunt HBT Qs |
+| rolna_coil | ip/rolna_coil.sp | not drawn | L with a series loss for Q = 10 at 2.44 GHz |
 
 | Port | Direction | Function |
 |---|---|---|
