@@ -48,45 +48,84 @@ own Magic Tcl script in layout/.
 
 ## Results
 
-All figures come from the schematic (transistor level, kit models, estimated
-wire loads). No layout has been drawn yet. The typical column is the run of
-`make sim` (tt, 2.5 V, 27 C). The worst column is the run of `make test`, whose
-`signoff run signoff/rolna.toml` covers tt, slow_cold and fast_hot, each over
-2.35 and 2.65 V and 0 and 70 C where the row asks for it, and 30 mismatch samples
-for the mismatch rows.
+The core is drawn and every bench runs on its extraction (Magic,
+capacitance only), with the estimated wire loads between the blocks kept in
+ip/rolna.sp. The coils stay lumped models. The schematic column is the same
+run on the schematic leaves, `signoff sim signoff/rolna.toml op sp noise
+twotone vcb_loop mirror_loop --corner tt --at vdd=2.5 --at temp=27 --samples 0
+--schematic`. The typical column is the run of `make sim` (tt, 2.5 V, 27 C,
+extracted). The worst column is the run of `make test` on commit ffaa320,
+whose `signoff run signoff/rolna.toml` covers tt, slow_cold and fast_hot on
+the extracted core, each over 2.35 and 2.65 V and 0 and 70 C where the row asks
+for it, and 30 mismatch samples for the mismatch rows.
 
-| Row | Limit | Typical | Worst over corners | Where |
-|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.5 dB | 13.6 dB | slow_cold, 70 C, 2.65 V |
-| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.73 dB | 2.42 dB | slow_cold, 70 C, 2.65 V |
-| IIP3, two tones at -30 dBm | at least -10 dBm | 3.3 dBm | 1.8 dBm | fast_hot |
-| S11, 2.40 to 2.48 GHz | at most -9 dB | -18.1 dB | -14.9 dB | slow_cold, 70 C, 2.35 V |
-| Rollett K, 0.1 to 20 GHz | above 1 | 3.08 | 2.76 | fast_hot, 0 C, 2.65 V |
-| abs(delta), 0.1 to 20 GHz | below 1 | 0.974 | 0.975 | slow_cold, 0 C, 2.65 V |
-| power, reference included | at most 12 mW (tt) | 9.63 mW | 10.43 mW | mismatch sample 17 |
-| VCB of Q1 | 0.15 to 0.45 V | 0.306 V | 0.268 to 0.358 V | over corners |
-| VCB of Q1 over mismatch | 0.15 to 0.45 V | | 0.275 to 0.340 V | 30 samples |
-| headroom vcc - vcas at 2.35 V, 0 C | at least 0.1 V | 0.69 V (2.5 V, 27 C) | 0.43 V | slow_cold |
-| VCE peak of Q2 | at most 2 V | 1.67 V | 1.89 V | fast_hot |
-| generator loop phase margin | at least 45 deg | 67.0 deg | 62.4 deg | slow_cold, 0 C, 2.65 V |
-| mirror loop phase margin | at least 45 deg | 65.6 deg | 64.2 deg | slow_cold, 0 C, 2.65 V |
-| tone gain in the transient | at least 11 dB | 14.5 dB | 13.6 dB | fast_hot |
-| Ic1 (project row) | 3.06 to 3.74 mA | 3.37 mA | 3.34 mA | fast_hot, 0 C, 2.35 V |
-| model IIP3 less transistor IIP3 | within 1 dB | not built | not built | |
-| stretch: IIP3 at tt | at least -5 dBm | 3.3 dBm | | |
-| stretch: NF at tt | at most 3 dB | 1.73 dB | | |
+| Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst | Where |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 11 dB | 14.2 dB | 14.5 dB | 13.4 dB | slow_cold, 70 C, 2.35 V |
+| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.71 dB | 1.86 dB | 2.57 dB | slow_cold, 70 C, 2.65 V |
+| IIP3, two tones at -30 dBm | at least -10 dBm | 3.2 dBm | 2.1 dBm | 1.3 dBm | slow_cold |
+| S11, 2.40 to 2.48 GHz | at most -9 dB | -18.5 dB | -14.1 dB | -12.3 dB | slow_cold, 70 C, 2.35 V |
+| Rollett K, 0.1 to 20 GHz | above 1 | 3.03 | 2.15 | 1.97 | fast_hot, 0 C, 2.65 V |
+| abs(delta), 0.1 to 20 GHz | below 1 | 0.965 | 0.989 | 0.990 | fast_hot, 0 C, 2.65 V |
+| power, reference included | at most 12 mW (tt) | 9.63 mW | 9.63 mW | 10.33 mW | mismatch sample 3 |
+| VCB of Q1 | 0.15 to 0.45 V | 0.306 V | 0.306 V | 0.268 to 0.358 V | over corners |
+| VCB of Q1 over mismatch | 0.15 to 0.45 V | | | 0.275 to 0.354 V | 30 samples |
+| headroom vcc - vcas at 2.35 V, 0 C | at least 0.1 V | 0.69 V (2.5 V, 27 C) | 0.69 V (2.5 V, 27 C) | 0.43 V | slow_cold |
+| VCE peak of Q2 | at most 2 V | 1.66 V | 1.67 V | 1.90 V | fast_hot |
+| generator loop phase margin | at least 45 deg | 65.8 deg | 64.9 deg | 60.1 deg | slow_cold, 0 C, 2.65 V |
+| mirror loop phase margin | at least 45 deg | 65.4 deg | 65.8 deg | 64.5 deg | slow_cold, 0 C, 2.65 V |
+| tone gain in the transient | at least 11 dB | 14.2 dB | 14.5 dB | 13.9 dB | fast_hot |
+| Ic1 (project row) | 3.06 to 3.74 mA | 3.37 mA | 3.37 mA | 3.34 mA | fast_hot, 0 C, 2.35 V |
+| model IIP3 less transistor IIP3 | within 1 dB | not built | not built | not built | |
+| stretch: IIP3 at tt | at least -5 dBm | 3.2 dBm | 2.1 dBm | | |
+| stretch: NF at tt | at most 3 dB | 1.71 dB | 1.86 dB | | |
+
+Extraction lowers the typical IIP3 by 1.1 dB. The two IM3 sides now differ
+(2.1 dBm below the tones and 7.4 dBm above them at tt), which points to the
+added capacitance shifting the phases of terms that partly cancel in the
+IM3. We have not yet traced which net does it. S11 loses 4.4 dB and NF rises
+by 0.15 dB. The largest wiring load in the extracted netlist is 314 fF on b1,
+which carries the bottom plates of Cin. The IIP3 figure is read at steady
+state with an integration setting that agrees within 0.08 dB with a 1 ps
+step (doc/records.rst).
 
 The model row is open, because the Verilog-A model is not written yet. It is
-listed in signoff/pending with every other part not built yet (the layout and
-its configuration, the remaining planted faults, the control files and the
-datasheet). The crossings of process, passives and supply that the corner box
-does not hold were run once with `make crossings`, and every row was met
-there (doc/records.rst).
+listed in signoff/pending with the other parts not built yet (the model, the
+Cex fault, the control files, the datasheet and two records that the
+datasheet will carry). The crossings of process, passives and supply that the
+corner box does not hold were run with `make crossings` on the extracted
+core, and every row was met there (doc/records.rst).
+
+## Layout
+
+Each leaf is drawn by a short Magic Tcl script in layout/. The HBTs and the
+rppd resistors come from the kit's KLayout PCells (layout/kit_cells.py), the
+MIMs and PMOS devices from Magic's generators. `make layout` builds
+build/layout/CELL.gds from source and fails on any size that a generator
+clamps. signoff/rolna_core.toml holds the drawn core to the kit's DRC, to
+LVS against the schematic, and to the S21 row on its extraction. Area and
+wiring figures are from that configuration's run in `make test`.
+
+| Cell | Size | Area | Wiring | Matching |
+|---|---|---|---|---|
+| rolna_amp | 356 x 136 um | 48,555 um2 | 906 fF | Q1 and Q2 as two rows of 17 units, each Q2 unit over its Q1 unit, with the x strap between the rows |
+| rolna_mirror | 85 x 94 um | 7,944 um2 | 162 fF | Q3 and the ig sink as one row ABBAABBA with a dummy at each end, emitter resistors mirrored under the centre |
+| rolna_vcb | 163 x 24 um | 3,894 um2 | 223 fF | Qs and the Q2 replica interleaved in one row with end dummies, the PMOS units in one row with end dummies, Rset as one straight rppd |
+
+The pictures are doc/rolna_amp.png, doc/rolna_mirror.png and
+doc/rolna_vcb.png (`make plots`). Every part of every N+ area lies within
+2.2 um of a contacted substrate tie, and tools/rule_margins.py measures this
+and the wide-metal spacing on every build (`make rules`). Note that the
+extraction has no resistance or inductance. The e1 plate of rolna_amp is
+7 um wide on TopMetal1 and Metal5 but runs 348 um along the Q1 row to its port
+at the left edge, and the substrate rings reach gnd through the Metal5 plates
+of the decoupling capacitors. Neither shows in the figures above.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45, tclsh 8.6 and
-`signoff`, the sign-off tool installed on this machine. `signoff` is a tool the
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45, tclsh 8.6,
+Magic, KLayout with its Python module and numpy, and `signoff`, the sign-off
+tool installed on this machine. `signoff` is a tool the
 project needs, not part of it. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
@@ -95,22 +134,25 @@ Run the whole LNA at typical and print its figures:
 
     make sim
 
-Pass the tests (the measurement tests, then `signoff run` on every
-configuration in signoff/, then the open items):
+Pass the tests (the measurement tests, the layout build and its rule margins,
+then `signoff run` on every configuration in signoff/, then the open items):
 
     make test
 
-CI runs `.ci/run`, which installs what it needs and then runs `make test`.
-Other targets are `make vcb_sweep`, `make cex_sweep` and `make crossings`,
-whose results are kept in doc/records.rst.
+CI runs `.ci/run`, which installs what it needs and then runs `make test`
+(7 minutes on 8 cores). Other targets are `make layout`, `make rules`,
+`make plots`, and the records `make vcb_sweep`, `make cex_sweep`,
+`make convergence_sweep` and `make crossings`, whose results are kept in
+doc/records.rst.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | the circuit, one block a file |
+| layout/ | the Magic scripts of the three leaves and the kit device cells |
 | benches/ | ngspice decks, the output load, the post scripts in benches/post, the loop-gain bench in benches/loop |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the open items |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| tools/ | the sweep script and the crossing corners |
-| doc/ | the design review, the design failures and the records |
+| tools/ | the sweep script, the crossing corners, the rule margins and the layout pictures |
+| doc/ | the design review, the design failures, the records and the layout pictures |
