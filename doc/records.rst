@@ -6,9 +6,11 @@ with ig = 100 uA from the mirror and Rset (xrset in ip/rolna_vcb.sp) an rppd
 resistor, so the set point of 0.30 V is a 3 kohm resistor. The total input
 capacitance Ct = Cpi + Cex sets how IIP3 trades against NF, and Cex (xcex in
 ip/rolna_amp.sp) is a 30 um square MIM of about 1.35 pF. We sweep both on the
-whole LNA, because the set point of each was chosen from hand estimates. Every
-figure on this page comes from the schematic, at process tt. The full records,
-one row per point, are doc/records/vcb_sweep.csv and doc/records/cex_sweep.csv.
+whole LNA, because the set point of each was chosen from hand estimates. The
+two sweeps and the two-tone convergence record come from the schematic, the
+sweeps at process tt, and the crossings from the extracted core. The full
+records, one row per point, are doc/records/vcb_sweep.csv,
+doc/records/cex_sweep.csv and doc/records/convergence_sweep.csv.
 
 IIP3 against VCB
 ----------------

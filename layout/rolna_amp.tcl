@@ -137,10 +137,10 @@ for {set unit 0} {$unit < $units} {incr unit} {
     stack 2 5 [expr {$ux - 0.8}] -0.68 [expr {$ux + 13.75}] 0.67
 }
 
-# e1 plate over Q1 on Metal5 and TopMetal1, out to the left edge
+# e1 plate over Q1 on Metal5 and TopMetal1
 set left_edge -12.0
 rect m5 -10.0 -3.3 [expr {$last + 16.3}] 3.7
-rect m6 $left_edge -3.3 [expr {$last + 16.3}] 3.7
+rect m6 -10.0 -3.3 [expr {$last + 16.3}] 3.7
 for {set unit 0} {$unit < $units} {incr unit} {
     set ux [expr {$unit * $pitch}]
     rect via5 [expr {$ux - 2.5}] -2.9 [expr {$ux + 15.4}] 3.3
@@ -171,6 +171,14 @@ rect m6 [expr {$cex_x + 30.0}] -29.0 [expr {$cin_x - 2.2}] -11.0
 # gin down to the bottom edge
 set bottom_edge [expr {$cin_y - 1.6}]
 rect m6 [expr {$cin_x + 0.8}] $bottom_edge [expr {$cin_x + 20.0}] [expr {$cin_y + 2.0}]
+
+# e1 from the middle of the plate down to the bottom edge
+# Over the Cin top plates the strap adds about 16 fF from e1 to gin, in
+# parallel with Cex; a narrower strap trades that back for inductance.
+set e1_x [expr {($row_left + $row_right) / 2}]
+set e1_half 8.0
+rect via6 [expr {$e1_x - $e1_half}] -3.3 [expr {$e1_x + $e1_half}] 3.7
+rect m7 [expr {$e1_x - $e1_half}] $bottom_edge [expr {$e1_x + $e1_half}] 3.7
 
 # Rb between the b1 bus and vb1
 set rb_x 300.0
@@ -224,7 +232,7 @@ rect m6 [expr {$ccas_right - 1.5}] [expr {$upper_y + 4.0}] $right_edge [expr {$u
 rect m6 [expr {$cdamp_x + 4 * 27.2 - 1.5}] [expr {$upper_y + 19.0}] [expr {$ccas_x + 1.5}] [expr {$upper_y + 26.0}]
 
 # gnd from the rings up to the Ccas bottom plates
-stack 1 5 [expr {$last + 16.3}] [expr {$q2_y + 1.0}] [expr {$last + 17.5}] [expr {$q2_y + 3.4}]
+stack 1 5 [expr {$last + 16.3}] 8.0 [expr {$last + 17.5}] [expr {$q2_y + 3.4}]
 rect m5 [expr {$last + 16.24}] [expr {$q2_y + 1.0}] [expr {$last + 17.56}] [expr {$upper_y + 1.0}]
 
 # Cvcc on top, bottom plates on gnd
@@ -233,9 +241,42 @@ set cvcc_y [expr {$upper_y + 27.2 + 1.0}]
 lassign [mim_array cvcc 20 16 1 $cvcc_x $cvcc_y] cvcc_right cvcc_top
 rect m5 [expr {$ccas_x + 5.0}] [expr {$upper_y + 26.0}] [expr {$ccas_right - 5.0}] [expr {$cvcc_y + 1.0}]
 rect m5 [expr {$cp_x + 2.0}] [expr {$upper_y + 20.0}] [expr {$cp_x + 19.0}] [expr {$cvcc_y + 1.0}]
-rect m5 $left_edge [expr {$cvcc_y + 4.0}] $cvcc_x [expr {$cvcc_y + 10.0}]
+rect m5 $left_edge $cvcc_y $cvcc_x $cvcc_top
 set top_edge [expr {$cvcc_top + 1.0}]
 rect m6 [expr {$cvcc_x + 0.8}] [expr {$cvcc_top - 2.0}] [expr {$cvcc_x + 20.0}] $top_edge
+
+# gnd strap on TopMetal2 over Cvcc
+# Each landing is a Metal5 and TopMetal1 island on gnd with both via layers,
+# kept 1.8 um or more from the MIM top plates around it.
+set strap_bottom [expr {$cvcc_y + 2.0}]
+set strap_top [expr {$cvcc_top - 1.2}]
+set left_tie {-12.0 6.0 -3.5 13.0}
+set right_tie [list [expr {$last + 11.0}] 7.5 [expr {$last + 17.8}] 16.9]
+set rdamp_tie [list [expr {$rdamp_x - 0.7}] [expr {$upper_y + 1.7}] [expr {$rdamp_x + 8.8}] [expr {$rdamp_y - 1.3}]]
+set cp_tie [list [expr {$cp_x + 2.0}] [expr {$upper_y + 22.2}] [expr {$cp_x + 19.0}] [expr {$cvcc_y - 1.0}]]
+set cvcc_left_tie [list $left_edge $cvcc_y [expr {$cvcc_x - 1.2}] $cvcc_top]
+set cvcc_right_tie [list [expr {$cvcc_right + 1.0}] [expr {$cvcc_y - 3.0}] $right_edge $cvcc_top]
+
+rect m1 -9.0 7.5 -2.65 13.0
+stack 1 5 -8.5 8.0 -4.0 12.5
+rect m5 [expr {$last + 11.0}] 7.5 [expr {$last + 17.56}] [expr {$upper_y + 1.0}]
+rect m5 $rdamp_x [expr {$upper_y + 1.7}] [expr {$ccas_x + 1.0}] [expr {$rdamp_y - 0.15}]
+rect m5 $cvcc_right [expr {$cvcc_y - 3.0}] $right_edge $cvcc_top
+
+foreach tie [list $left_tie $right_tie $rdamp_tie $cp_tie $cvcc_left_tie $cvcc_right_tie] {
+    lassign $tie x0 y0 x1 y1
+    rect m5 $x0 $y0 $x1 $y1
+    rect m6 $x0 $y0 $x1 $y1
+    rect via5 [expr {$x0 + 0.4}] [expr {$y0 + 0.4}] [expr {$x1 - 0.4}] [expr {$y1 - 0.4}]
+    rect via6 $x0 $y0 $x1 $y1
+    rect m7 $x0 $y0 $x1 $y1
+}
+
+rect m7 $left_edge $strap_bottom $right_edge $strap_top
+rect m7 $left_edge [lindex $left_tie 1] -5.0 $strap_bottom
+rect m7 [lindex $right_tie 0] [lindex $right_tie 1] $right_edge $strap_bottom
+rect m7 [lindex $rdamp_tie 0] [lindex $rdamp_tie 1] [lindex $rdamp_tie 2] $strap_bottom
+rect m7 [lindex $cp_tie 0] [lindex $cp_tie 1] [lindex $cp_tie 2] $strap_bottom
 
 # ports and probed nets
 proc pin {name layer x y} {
@@ -243,7 +284,7 @@ proc pin {name layer x y} {
     label $name FreeSans 0.3 0 0 0 c $layer
 }
 pin gin m6 [expr {$cin_x + 10.0}] [expr {$bottom_edge + 0.5}]
-pin e1 m6 [expr {$left_edge + 1.0}] 0.2
+pin e1 m7 $e1_x [expr {$bottom_edge + 0.5}]
 pin c2 m6 [expr {$left_edge + 1.0}] [expr {[lindex $c2_bus 0] + 0.5}]
 pin rfout m5 [expr {$left_edge + 1.0}] [expr {$upper_y + 15.0}]
 pin vb1 m2 [expr {$right_edge - 0.5}] [expr {$rb_y - 0.3}]

@@ -115,11 +115,16 @@ wiring figures are from that configuration's run in `make test`.
 The pictures are doc/rolna_amp.png, doc/rolna_mirror.png and
 doc/rolna_vcb.png (`make plots`). Every part of every N+ area lies within
 2.2 um of a contacted substrate tie, and tools/rule_margins.py measures this
-and the wide-metal spacing on every build (`make rules`). Note that the
-extraction has no resistance or inductance. The e1 plate of rolna_amp is
-7 um wide on TopMetal1 and Metal5 but runs 348 um along the Q1 row to its port
-at the left edge, and the substrate rings reach gnd through the Metal5 plates
-of the decoupling capacitors. Neither shows in the figures above.
+and the wide-metal spacing on every build (`make rules`).
+
+Note that the extraction has no resistance or inductance, so the straps of
+rolna_amp are drawn for it by hand. The e1 plate (7 um wide on TopMetal1 and
+Metal5) covers the 348 um of the Q1 row and is fed from its middle by a
+TopMetal2 strap 16 um wide and 72 um long to the e1 port at the bottom edge.
+Fed from one end, the plate would add about a third of its inductance to Le,
+and fed from the middle about a twelfth. The substrate rings, the bottom
+plates of Ccas, Cvcc and Cp and the ground end of Rdamp meet on an 18 um
+TopMetal2 ground strap along the top of the cell.
 
 ## Getting started
 
