@@ -54,7 +54,7 @@ ip/rolna.sp. The coils stay lumped models. The schematic column is the same
 run on the schematic leaves, `signoff sim signoff/rolna.toml op sp noise
 twotone vcb_loop mirror_loop --corner tt --at vdd=2.5 --at temp=27 --samples 0
 --schematic`. The typical column is the run of `make sim` (tt, 2.5 V, 27 C,
-extracted). The worst column is the run of `make test` on commit ffaa320,
+extracted). The worst column is the run of `make test` on commit a16170e,
 whose `signoff run signoff/rolna.toml` covers tt, slow_cold and fast_hot on
 the extracted core, each over 2.35 and 2.65 V and 0 and 70 C where the row asks
 for it, and 30 mismatch samples for the mismatch rows.
@@ -62,10 +62,10 @@ for it, and 30 mismatch samples for the mismatch rows.
 | Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst | Where |
 |---|---|---|---|---|---|
 | S21 at 2.44 GHz | at least 11 dB | 14.2 dB | 14.5 dB | 13.4 dB | slow_cold, 70 C, 2.35 V |
-| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.71 dB | 1.86 dB | 2.57 dB | slow_cold, 70 C, 2.65 V |
+| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.71 dB | 1.88 dB | 2.59 dB | slow_cold, 70 C, 2.65 V |
 | IIP3, two tones at -30 dBm | at least -10 dBm | 3.2 dBm | 2.1 dBm | 1.3 dBm | slow_cold |
 | S11, 2.40 to 2.48 GHz | at most -9 dB | -18.5 dB | -14.1 dB | -12.3 dB | slow_cold, 70 C, 2.35 V |
-| Rollett K, 0.1 to 20 GHz | above 1 | 3.03 | 2.15 | 1.97 | fast_hot, 0 C, 2.65 V |
+| Rollett K, 0.1 to 20 GHz | above 1 | 3.03 | 2.15 | 1.98 | fast_hot, 0 C, 2.65 V |
 | abs(delta), 0.1 to 20 GHz | below 1 | 0.965 | 0.989 | 0.990 | fast_hot, 0 C, 2.65 V |
 | power, reference included | at most 12 mW (tt) | 9.63 mW | 9.63 mW | 10.33 mW | mismatch sample 3 |
 | VCB of Q1 | 0.15 to 0.45 V | 0.306 V | 0.306 V | 0.268 to 0.358 V | over corners |
@@ -78,13 +78,13 @@ for it, and 30 mismatch samples for the mismatch rows.
 | Ic1 (project row) | 3.06 to 3.74 mA | 3.37 mA | 3.37 mA | 3.34 mA | fast_hot, 0 C, 2.35 V |
 | model IIP3 less transistor IIP3 | within 1 dB | not built | not built | not built | |
 | stretch: IIP3 at tt | at least -5 dBm | 3.2 dBm | 2.1 dBm | | |
-| stretch: NF at tt | at most 3 dB | 1.71 dB | 1.86 dB | | |
+| stretch: NF at tt | at most 3 dB | 1.71 dB | 1.88 dB | | |
 
 Extraction lowers the typical IIP3 by 1.1 dB. The two IM3 sides now differ
 (2.1 dBm below the tones and 7.4 dBm above them at tt), which points to the
 added capacitance shifting the phases of terms that partly cancel in the
 IM3. We have not yet traced which net does it. S11 loses 4.4 dB and NF rises
-by 0.15 dB. The largest wiring load in the extracted netlist is 314 fF on b1,
+by 0.17 dB. The largest wiring load in the extracted netlist is 314 fF on b1,
 which carries the bottom plates of Cin. The IIP3 figure is read at steady
 state with an integration setting that agrees within 0.08 dB with a 1 ps
 step (doc/records.rst).
@@ -108,7 +108,7 @@ wiring figures are from that configuration's run in `make test`.
 
 | Cell | Size | Area | Wiring | Matching |
 |---|---|---|---|---|
-| rolna_amp | 356 x 136 um | 48,555 um2 | 906 fF | Q1 and Q2 as two rows of 17 units, each Q2 unit over its Q1 unit, with the x strap between the rows |
+| rolna_amp | 356 x 136 um | 48,555 um2 | 1,031 fF | Q1 and Q2 as two rows of 17 units, each Q2 unit over its Q1 unit, with the x strap between the rows |
 | rolna_mirror | 85 x 94 um | 7,944 um2 | 162 fF | Q3 and the ig sink as one row ABBAABBA with a dummy at each end, emitter resistors mirrored under the centre |
 | rolna_vcb | 163 x 24 um | 3,894 um2 | 223 fF | Qs and the Q2 replica interleaved in one row with end dummies, the PMOS units in one row with end dummies, Rset as one straight rppd |
 
