@@ -203,8 +203,8 @@ figures below are the worst of each run, on the extracted core with
 Corner                      S21      NF       IIP3    S11     VCB    VCE2    PM vcb  PM mir
                             (dB)     (dB)     (dBm)   (dB)    (V)    (V)     (deg)   (deg)
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
-slow_devices_fast_passives  13.7     2.31     0.6     -12.2   0.28   1.53    60.8    63.8
-fast_devices_slow_passives  13.9     2.19     2.2     -13.6   0.34   1.52    67.4    66.7
+slow_devices_fast_passives  13.7     2.33     0.6     -12.1   0.28   1.53    60.9    63.8
+fast_devices_slow_passives  13.9     2.21     2.2     -13.6   0.34   1.52    67.5    66.7
 fast_hot_low_supply                           2.0                    1.60
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
 
@@ -214,7 +214,7 @@ and wcs passives at 2.35 V and 70 C. fast_hot_low_supply is fast_hot at
 2.35 V, which only the two-tone rows need, because the box already holds that
 point for the other benches. The VCB column is the extreme of its range
 (0.280 to 0.299 V, and 0.324 to 0.337 V). Ic1 stays between 3.34 and 3.41 mA,
-power between 8.9 and 9.1 mW, K above 2.03 and abs(delta) below 0.991 at these
+power between 8.9 and 9.1 mW, K above 2.02 and abs(delta) below 0.991 at these
 corners. The lowest IIP3, 0.6 dBm at slow_devices_fast_passives, is 10.6 dB
 above its row.
 
@@ -256,9 +256,8 @@ operating point of the twotone bench. At 0 C and 1.1 V, and at 70 C and
 0.9 V, the first op run failed, so no supply could be set and the twotone
 bench was not run. The Cex and convergence sweeps had no failed point.
 
-``make crossings`` ran on commit be31bfa (with uncommitted changes in README.md
-and doc/ only), with the core extracted, at
-2026-12-24 01:17 UTC, in 19 minutes.
+``make crossings`` ran on commit a16170e (with uncommitted changes in README.md
+only), with the core extracted, at 2026-12-24 02:16 UTC, in 20 minutes.
 
 What was not run: the slow and fast process corners in the VCB and Cex
 sweeps, the supply box, mismatch (every run had --samples 0), an extracted
