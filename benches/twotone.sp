@@ -2,7 +2,9 @@ Rolna two-tone intermodulation at -30 dBm per tone
 .include ip/rolna.sp
 .include benches/loads/rolna_load.sp
 
-* The default reltol leaves a numerical IM3 floor near the real one.
+* The default reltol leaves a numerical IM3 floor near the real one. A tighter
+* reltol needs a shorter step too: at 1e-6 with the 5 ps limit the step comes
+* out uneven and IIP3 reads 0.9 dB low.
 .option reltol=1e-5
 
 vcc vcc 0 {vdd}

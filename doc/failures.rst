@@ -116,3 +116,18 @@ when a completed stepping follows it. The bench still compares the operating
 point with the end of its power-up transient, so a wrong solution fails
 there (``signoff sim signoff/rolna.toml vcb_loop mirror_loop --corner tt``,
 extracted, now gives 64.2 to 66.3 degrees).
+
+Emitter plate of Q1 fed from one end
+------------------------------------
+
+The first rolna_amp carried e1 on a plate 7 um wide on TopMetal1 and Metal5
+along the 348 um of the Q1 row, with its port at the left end, and tied the
+substrate rings to gnd through one via stack and the Metal5 plates of the
+decoupling capacitors. Extraction is capacitance only, so no run showed it,
+but an end-fed plate adds about a third of its inductance in series with Le.
+The plate is now fed from its middle by a TopMetal2 strap 16 um wide to the e1
+port at the bottom edge, and a TopMetal2 ground strap joins the rings, Ccas,
+Cvcc, Cp and Rdamp. The strap over the Cin array adds 16 fF from e1 to gin,
+which raised NF at typical from 1.864 to 1.881 dB
+(``signoff sim signoff/rolna.toml noise --corner tt --at vdd=2.5 --at temp=27``,
+extracted).
