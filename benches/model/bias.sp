@@ -1,0 +1,28 @@
+Rolna model bench: mirror and generator admittances at the difference frequency
+@COMMON@
+vcc vcc 0 {vdd}
+iref 0 iref 100u
+rref iref 0 1meg
+xmirror iref vb1 ig ip vcas vcc 0 rolna_mirror
+xvcb vcas ig ip vcc 0 rolna_vcb
+vport_vb1 vb1 0 dc @VB1@ ac 0
+vport_vcas vcas 0 dc @VCAS@ ac 0
+@WIRES@
+.control
+alter @vport_vb1[acmag] = 1
+ac lin 1 @FREQUENCY@ @FREQUENCY@
+let y = -i(vport_vb1)
+let y_vb1_re = real(y)
+let y_vb1_im = imag(y)
+echo "y_vb1_re = $&y_vb1_re"
+echo "y_vb1_im = $&y_vb1_im"
+alter @vport_vb1[acmag] = 0
+alter @vport_vcas[acmag] = 1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1e6 1e10
+let yr = real(-i(vport_vcas))
+let yi = imag(-i(vport_vcas))
+wrdata generator.dat yr yi
+.endc
+.end

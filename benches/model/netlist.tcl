@@ -1,0 +1,376 @@
+# Netlist reading and deck text for the Rolna model bench
+
+namespace eval netlist {
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
+
+# SPICE lines with their + continuations joined and comments dropped
+proc netlist::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string match {\**} $trimmed]} {
+            continue
+        }
+        if {[string match +* $trimmed] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $trimmed 1 end]"
+        } else {
+            lappend lines $trimmed
+        }
+    }
+    return $lines
+}
+
+proc netlist::words {line} {
+    regexp -all -inline {\S+} $line
+}
+
+# Ports and body lines of one subcircuit, which must be defined once
+proc netlist::subckt {lines cell} {
+    set found {}
+    set body {}
+    set inside 0
+    foreach line $lines {
+        set words [words $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            if {[llength $found]} {
+                error "$cell is defined twice"
+            }
+            set found [lrange $words 2 end]
+            set inside 1
+        } elseif {$keyword eq ".ends" && $inside} {
+            set inside 0
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {![llength $found]} {
+        error "no .subckt $cell"
+    }
+    if {$inside} {
+        error ".subckt $cell has no .ends"
+    }
+    dict create ports $found lines $body
+}
+
+# Nodes, model and parameters of a subcircuit call
+proc netlist::instance {line} {
+    set words [words $line]
+    if {![string match -nocase x* [lindex $words 0]]} {
+        return {}
+    }
+    set last [expr {[llength $words] - 1}]
+    for {set index 1} {$index < [llength $words]} {incr index} {
+        if {[string first = [lindex $words $index]] >= 0} {
+            set last [expr {$index - 1}]
+            break
+        }
+    }
+    dict create name [lindex $words 0] nodes [lrange $words 1 $last-1] \
+            model [string tolower [lindex $words $last]] \
+            parameters [lrange $words $last+1 end]
+}
+
+# Lines of the devices of one model whose first nodes are the given ones
+proc netlist::devices {cell model nodes} {
+    set found {}
+    foreach line [dict get $cell lines] {
+        set device [instance $line]
+        if {$device eq "" || [dict get $device model] ne $model} {
+            continue
+        }
+        set head [lrange [dict get $device nodes] 0 [llength $nodes]-1]
+        if {[string equal -nocase $head $nodes]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
+proc netlist::number {text} {
+    variable suffixes
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa unit]} {
+        error "'$text' is not a SPICE number"
+    }
+    set unit [string tolower $unit]
+    foreach {suffix scale} $suffixes {
+        if {[string match $suffix* $unit]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    expr {double($mantissa)}
+}
+
+# The three coils of the top cell, named by where they sit
+proc netlist::coils {lines} {
+    set roles {{rfin gin} lg {e1 gnd} le {vcc c2} ld}
+    set top [subckt $lines rolna]
+    set coils [dict create]
+    foreach line [dict get $top lines] {
+        set device [instance $line]
+        if {$device eq "" || [dict get $device model] ne "rolna_coil"} {
+            continue
+        }
+        set nodes [dict get $device nodes]
+        if {![dict exists $roles $nodes]} {
+            error "coil [dict get $device name] sits between $nodes, which the model does not know"
+        }
+        set role [dict get $roles $nodes]
+        if {[dict exists $coils $role]} {
+            error "two coils in the place of $role"
+        }
+        dict set coils $role [dict get $device parameters]
+    }
+    foreach role {lg le ld} {
+        if {![dict exists $coils $role]} {
+            error "no coil in the place of $role"
+        }
+    }
+    return $coils
+}
+
+# Wire loads of the top cell, node to gnd
+proc netlist::wire_loads {lines} {
+    set top [subckt $lines rolna]
+    set wires [dict create]
+    foreach line [dict get $top lines] {
+        set words [words $line]
+        if {![string match -nocase c* [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != 4 || [lindex $words 2] ne "gnd"} {
+            error "wire load '$line' is not a capacitor from a node to gnd"
+        }
+        dict set wires [lindex $words 1] [number [lindex $words 3]]
+    }
+    return $wires
+}
+
+# Wire loads on the given nodes of a deck. Each load must land in exactly one
+# deck, so a load on a node that no deck holds is refused where it is read.
+proc netlist::wire_lines {wires nodes} {
+    set text {}
+    dict for {node value} $wires {
+        if {[lsearch -exact $nodes $node] >= 0} {
+            append text "cwire_$node $node 0 $value\n"
+        }
+    }
+    return $text
+}
+
+proc netlist::rename {line map} {
+    set words [words $line]
+    set device [instance $line]
+    set count [llength [dict get $device nodes]]
+    for {set index 1} {$index <= $count} {incr index} {
+        set node [lindex $words $index]
+        if {[dict exists $map $node]} {
+            lset words $index [dict get $map $node]
+        }
+    }
+    join $words
+}
+
+# Device groups
+
+proc netlist::device_deck {q1_units q2_units} {
+    set text ".subckt q1_group c b e s\n"
+    foreach line $q1_units {
+        append text [rename $line {x c b1 b e1 e gnd s}]\n
+    }
+    append text ".ends q1_group\n.subckt q2_group c b e s\n"
+    foreach line $q2_units {
+        append text [rename $line {c2 c vcas b x e gnd s}]\n
+    }
+    append text ".ends q2_group\n"
+}
+
+proc netlist::gummel_point {index vbe vcb frequency} {
+    format {
+* Gummel point %1$d
+alter vbase = %2$.6f
+alter vcollector = %3$.6f
+op
+let ic_%1$d = -i(vcollector)
+let ib_%1$d = -i(vbase)
+echo "ic_%1$d = $&ic_%1$d"
+echo "ib_%1$d = $&ib_%1$d"
+alter @vbase[acmag] = 1
+alter @vcollector[acmag] = 0
+ac lin 1 %4$g %4$g
+let gm_%1$d = real(-i(vcollector))
+let cin_%1$d = imag(-i(vbase)) / (2 * pi * %4$g)
+echo "gm_%1$d = $&gm_%1$d"
+echo "cin_%1$d = $&cin_%1$d"
+alter @vbase[acmag] = 0
+alter @vcollector[acmag] = 1
+ac lin 1 %4$g %4$g
+let cbc_gummel_%1$d = imag(i(vbase)) / (2 * pi * %4$g)
+let ccs_%1$d = imag(-i(vcollector)) / (2 * pi * %4$g) - cbc_gummel_%1$d
+echo "cbc_gummel_%1$d = $&cbc_gummel_%1$d"
+echo "ccs_%1$d = $&ccs_%1$d"
+alter @vcollector[acmag] = 0
+} $index $vbe [expr {$vbe + $vcb}] $frequency
+}
+
+proc netlist::collector_base_point {index vbe vcb frequency} {
+    format {
+* collector-base point %1$d
+alter vbase = %2$.6f
+alter vcollector = %3$.6f
+alter @vcollector[acmag] = 1
+ac lin 1 %4$g %4$g
+let cbc_%1$d = imag(i(vbase)) / (2 * pi * %4$g)
+echo "cbc_%1$d = $&cbc_%1$d"
+alter @vcollector[acmag] = 0
+} $index $vbe [expr {$vbe + $vcb}] $frequency
+}
+
+# Emitter current forced, so that a falling base current is M - 1 alone and
+# not the collector current rising with VCB.
+proc netlist::avalanche_sweep {vbe ie start stop step count} {
+    set text [format {
+* avalanche, emitter current forced
+alter vforced = %1$.6f
+alter iforced = %2$.8g
+dc vforced_c %3$.6f %4$.6f %5$g
+let avl_ib = -i(vforced)
+let avl_ic = -i(vforced_c)
+} $vbe $ie [expr {$vbe + $start}] [expr {$vbe + $stop}] $step]
+    for {set index 0} {$index < $count} {incr index} {
+        append text [format {let avl_ib_%1$d = avl_ib[%1$d]
+let avl_ic_%1$d = avl_ic[%1$d]
+echo "avl_ib_%1$d = $&avl_ib_%1$d"
+echo "avl_ic_%1$d = $&avl_ic_%1$d"
+} $index]
+    }
+    return $text
+}
+
+proc netlist::cascode_point {frequency} {
+    format {
+* cascode at its own operating point
+op
+let ic_cascode = -i(vcascode_c)
+let ib_cascode = -i(vcascode_b)
+echo "ic_cascode = $&ic_cascode"
+echo "ib_cascode = $&ib_cascode"
+alter @vcascode_c[acmag] = 1
+ac lin 1 %1$g %1$g
+let cbc_cascode = imag(i(vcascode_b)) / (2 * pi * %1$g)
+let ccs_cascode = imag(-i(vcascode_c)) / (2 * pi * %1$g) - cbc_cascode
+echo "ccs_cascode = $&ccs_cascode"
+alter @vcascode_c[acmag] = 0
+} $frequency
+}
+
+# Passive network
+
+# rolna_amp without its HBTs, with inner nodes brought out as ports
+proc netlist::passive_amp {cell inner} {
+    set ports [dict get $cell ports]
+    set nodes {}
+    set text {}
+    foreach line [dict get $cell lines] {
+        set device [instance $line]
+        if {$device ne "" && [dict get $device model] eq "npn13g2"} {
+            continue
+        }
+        if {$device ne ""} {
+            lappend nodes {*}[dict get $device nodes]
+        } else {
+            lappend nodes {*}[lrange [words $line] 1 2]
+        }
+        append text $line\n
+    }
+    foreach node $inner {
+        if {[lsearch -exact $nodes $node] < 0} {
+            error "rolna_amp has no node $node"
+        }
+    }
+    return ".subckt rolna_amp_passive [join [concat $ports $inner]]\n$text.ends rolna_amp_passive\n"
+}
+
+proc netlist::coil_lines {coils} {
+    set text {}
+    dict for {role parameters} $coils {
+        append text "xcoil_$role coil_$role 0 rolna_coil [join $parameters]\n"
+        append text "vcoil_$role coil_$role 0 dc 0 ac 1\n"
+    }
+    return $text
+}
+
+proc netlist::network_commands {ports frequency} {
+    set text {}
+    foreach k $ports {
+        append text "\n* drive on $k\n"
+        foreach j $ports {
+            append text "alter @vport_$j\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n"
+        }
+        append text "ac lin 1 $frequency $frequency\n"
+        foreach j $ports {
+            append text [format {let y = -i(vport_%1$s)
+let y_%1$s_%2$s_re = real(y)
+let y_%1$s_%2$s_im = imag(y)
+echo "y_%1$s_%2$s_re = $&y_%1$s_%2$s_re"
+echo "y_%1$s_%2$s_im = $&y_%1$s_%2$s_im"
+} $j $k]
+        }
+    }
+    foreach j $ports {
+        append text "alter @vport_$j\[acmag\] = 0\n"
+    }
+    append text "ac lin 1 2.44e9 2.44e9\necho \"coil_frequency = 2.44e9\"\n"
+    foreach role {lg le ld} {
+        append text [format {let z = 1 / (-i(vcoil_%1$s))
+let z_%1$s_re = real(z)
+let z_%1$s_im = imag(z)
+echo "z_%1$s_re = $&z_%1$s_re"
+echo "z_%1$s_im = $&z_%1$s_im"
+} $role]
+    }
+    return $text
+}
+
+proc netlist::network_sources {ports} {
+    set text {}
+    foreach j $ports {
+        append text "vport_$j $j 0 dc 0 ac 0\n"
+    }
+    return $text
+}
+
+# Two-tone decks
+
+# Replaces a line that must occur exactly once in the bench.
+proc netlist::replace_line {text old new} {
+    set lines [split $text \n]
+    set hits [lsearch -all -exact $lines $old]
+    if {[llength $hits] != 1} {
+        error "two-tone bench holds '$old' [llength $hits] times, expected once"
+    }
+    join [lreplace $lines [lindex $hits 0] [lindex $hits 0] {*}$new] \n
+}
+
+proc netlist::twotone_transistors {bench common root} {
+    set text [replace_line $bench ".include ip/rolna.sp" \
+            [list {*}[split [string trim $common] \n] ".include $root/ip/rolna.sp"]]
+    replace_line $text ".include benches/loads/rolna_load.sp" \
+            [list ".include $root/benches/loads/rolna_load.sp"]
+}
+
+proc netlist::twotone_model {bench header root osdi card} {
+    set text [replace_line $bench ".include ip/rolna.sp" \
+            [list ".include $header" ".include $card"]]
+    set text [replace_line $text ".include benches/loads/rolna_load.sp" \
+            [list ".include $root/benches/loads/rolna_load.sp"]]
+    set text [replace_line $text "xdut rfin rfout vcc 0 iref rolna" \
+            [list "nlna rfin rfout vce 0 rolna_card" "rvce vce 0 1meg"]]
+    set text [replace_line $text ".save v(rfout) v(xdut.c2) v(xdut.xamp.x) v(xdut.vcas)" \
+            [list ".save v(rfout) v(vce)"]]
+    set text [replace_line $text "let vce2 = v(xdut.c2) - v(xdut.xamp.x)" [list "let vce2 = v(vce)"]]
+    set text [replace_line $text "let vcas_start = v(xdut.vcas)\[0\]" {}]
+    set text [replace_line $text {echo "vcas_start_v = $&vcas_start"} {}]
+    replace_line $text ".control" [list ".control" "pre_osdi $osdi"]
+}

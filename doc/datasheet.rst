@@ -1,0 +1,291 @@
+Rolna datasheet
+===============
+
+Rolna is a 2.4 GHz low-noise amplifier for the receiver of a body-area-network
+radio in a wearable patch. It is an inductively degenerated cascode of npn13G2
+HBTs on IHP SG13G2 and runs from 2.5 V over 0 to 70 C. The input HBT Q1 takes
+3.4 mA, set by a bias mirror from a 100 uA reference current. A cascode
+base-bias generator holds the collector-base voltage of Q1 at 0.30 V, well
+inside the 0.15 to 0.45 V window of the specification.
+
+On the extracted core at the typical corner (tt, 2.5 V, 27 C) Rolna gives
+14.5 dB of S21 and an S11 of -14.4 dB at 2.44 GHz, an NF of 1.88 dB, an IIP3
+of 2.1 dBm and draws 9.63 mW with the reference included. The S-parameters
+come from ``make datasheet_plots`` and the other three figures from the run
+that the specification table names. Both runs are described with their
+figures below.
+
+Block diagram
+-------------
+
+::
+
+                                      vcc
+                                       |
+                                    [Ld 4.0 nH]
+       rfin --[Lg 1.8 nH]-- gin --Cin-- b1       c2 --Cs--+-- rfout --> 50 ohm port
+       (50 ohm)                    |    \  Q2 /           |            + mixer input
+                                  Rb     Q1 x            Cp
+                                   |     |   base: vcas   |
+                                  vb1    e1              gnd
+                                   |     |
+                                   |  [Le 0.9 nH]   rolna_amp: Q1, Q2, Cex, Cin, Rb,
+                                   |    gnd         Ccas, Cs, Cp, supply decoupling
+       iref --> rolna_mirror ------+
+                  |  ig, ip sinks          rolna_vcb: PMOS pull-up, Q2 replica, Rset,
+                  +----------------------> shunt HBT Qs --> vcas
+
+The drawn core is three leaf cells. rolna_amp holds the signal path, with Q1
+as 17 units of eight emitters and the cascode Q2 of the same size. rolna_mirror
+mirrors the reference current into the base feed of Q1 (ratio 34) and sinks
+ig = 100 uA and ip of about 28 uA for the generator. rolna_vcb sets vcas so that
+VCB of Q1 equals ig Rset, with Rset a 3 kohm rppd resistor.
+
+Application
+-----------
+
+Rolna sits between the antenna filter and the mixer. The testbenches drive it
+the way the application does:
+
+- rfin is fed from a 50 ohm source. The input is DC-blocked on chip by Cin.
+- iref takes a 100 uA reference current, which flows into the pin and is
+  sunk by the mirror. The testbenches use an ideal source with a 1 Mohm shunt.
+- rfout drives a 50 ohm port in parallel with the mixer input
+  (benches/loads/rolna_load.sp), which is a 26 um MIM coupling capacitor into
+  the gates of two low-voltage NMOS devices biased from vdd_lv. The output is
+  DC-blocked on chip by Cs.
+- vcc is the 2.5 V supply and gnd the ground and substrate.
+
+The three coils sit outside the drawn core. ip/rolna.sp connects them to the
+pins of rolna_amp, and each is modelled by ip/rolna_coil.sp as an inductor with
+a series loss that gives Q = 10 at 2.44 GHz.
+
+======  ===========  =============  =========  =====================
+Coil    Connects     Inductance     Q          Series loss
+======  ===========  =============  =========  =====================
+Lg      rfin to gin  1.8 nH         10         2.76 ohm
+Le      e1 to gnd    0.9 nH         10         1.38 ohm
+Ld      vcc to c2    4.0 nH         10         6.13 ohm
+======  ===========  =============  =========  =====================
+
+ip/rolna.sp also holds estimated wire loads between the blocks and to the
+coils (40 fF on gin, e1 and c2, 30 fF on vcas and 20 fF on vb1, ig and ip),
+because the blocks are not yet placed together in one layout.
+
+Ports and pins
+--------------
+
+=======  =========  ==================================================
+Port     Direction  Function
+=======  =========  ==================================================
+rfin     input      RF input from a 50 ohm source, DC-blocked on chip
+rfout    output     RF output into 50 ohm and the mixer input, DC-blocked on chip
+vcc      supply     2.35 to 2.65 V
+gnd      ground     ground and substrate
+iref     input      100 uA reference current into the pin
+=======  =========  ==================================================
+
+The drawn core has three more pins for the coils and shares four nets between
+its leaves, which ip/rolna.sp wires together.
+
+=======  ==============================  ==========================================
+Pin      Cells                           Function
+=======  ==============================  ==========================================
+gin      rolna_amp                       input side of Cin, to Lg
+e1       rolna_amp                       emitter of Q1, to Le
+c2       rolna_amp                       collector of Q2, to Ld
+vb1      rolna_amp, rolna_mirror         filtered base feed of Q1, through Rb
+vcas     all three                       cascode base, held by rolna_vcb
+ig       rolna_mirror, rolna_vcb         100 uA sink that sets VCB across Rset
+ip       rolna_mirror, rolna_vcb         sink of the PMOS diode of the generator
+=======  ==============================  ==========================================
+
+Operating conditions
+--------------------
+
+=============================  =======  =======  =======  ======
+Condition                      Minimum  Typical  Maximum  Unit
+=============================  =======  =======  =======  ======
+supply vcc                     2.35     2.5      2.65     V
+temperature                    0        27       70       C
+reference current into iref             100               uA
+source impedance                        50                ohm
+port load at rfout                      50                ohm
+mixer supply vdd_lv            1.08     1.2      1.32     V
+=============================  =======  =======  =======  ======
+
+The mixer input sits in parallel with the 50 ohm port load. The typical
+corner tt runs every device at its typical process. slow_cold runs slow MOS
+devices and the worst-case HBT, resistor and capacitor corners (ss, wcs) at
+the minimum supply and temperature, and fast_hot the fast and best-case ones
+(ff, bcs) at the maximum supply and temperature.
+Rows that ask for it are also run over both supplies (2.35 and 2.65 V) and
+both temperatures (0 and 70 C) at every corner. The IIP3 rows use two tones of -30 dBm each at 2.436
+and 2.444 GHz.
+
+Specification
+-------------
+
+The table is generated by tools/datasheet_table.tcl (``make datasheet_table``)
+from the spec/values.csv of both sign-off configurations. The rolna
+configuration runs every bench on the extracted leaves (Magic, capacitance
+only) with the lumped coils, and rolna_core holds the drawn core to its S21
+row. A corner column gives the least and greatest value of the row at that
+corner, over the supply and temperature box where the row has one, or over
+30 mismatch samples. The Netlist column says whether the figures come from
+the extracted core, the schematic or the model.
+
+The model row (model IIP3 less transistor IIP3) is open, because the
+Verilog-A model and its agreement bench are not written yet.
+
+.. include:: datasheet_spec.rst
+
+Curves
+------
+
+S-parameters
+~~~~~~~~~~~~
+
+.. image:: sparams.png
+
+S21, S11 and S22 from 1 to 4 GHz at the three corners, on the extracted core,
+from ``make datasheet_plots`` (the sparams_curve bench of tools/datasheet.toml)
+on commit 34d9fe7 with uncommitted changes. The data are in
+doc/records/sparams.csv. The grey band is 2.40 to 2.48 GHz.
+
+S21 peaks at 14.6 dB near 2.5 GHz at tt and moves by 0.2 dB across the band.
+At fast_hot the peak moves up to 2.6 GHz, and S21 rises by 0.5 dB across the
+band. The input match is broad, with its minimum near 2.9 GHz
+(-16.3 dB at tt), so S11 falls slowly through the band. The output match is
+narrower. S22 reads -10.7 dB at 2.44 GHz at tt and -7.1 dB at fast_hot, where
+its minimum moves up to 2.62 GHz. No row of the specification bounds S22.
+
+Noise figure
+~~~~~~~~~~~~
+
+.. image:: nf.png
+
+NF from 2.0 to 2.9 GHz at the three corners, referred to 290 K, on the
+extracted core, from the same ``make datasheet_plots`` run (the nf_curve bench).
+The data are in doc/records/nf.csv. NF rises slowly with frequency, from
+1.85 dB at 2.40 GHz to 1.91 dB at 2.475 GHz at tt, and it is highest at
+fast_hot (1.95 to 2.00 dB over the same points).
+
+IIP3 against VCB
+~~~~~~~~~~~~~~~~
+
+This place is kept for doc/iip3_vcb.png, the IIP3 against VCB at 0, 27 and
+70 C, which comes with the VCB record that holds the headroom from 0.30 V up.
+
+IIP3 and IM3 against tone power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This place is kept for doc/iip3_power.png, the IIP3 and the IM3 products
+against the power of each tone, which is not recorded yet.
+
+Blocker record
+~~~~~~~~~~~~~~
+
+This place is kept for doc/blocker.png, the VCE peak of Q2 and the tone gain
+against tone power from -30 to -10 dBm, which is listed in signoff/pending.
+
+Layout
+~~~~~~
+
+.. image:: rolna_amp.png
+
+.. image:: rolna_mirror.png
+
+.. image:: rolna_vcb.png
+
+The three leaf cells as built by ``make layout`` and drawn by ``make plots``
+(README.md gives their sizes and matching).
+
+NF split between the core and its bias
+--------------------------------------
+
+We split the output noise of a .noise run at 2.44 GHz into groups of devices.
+The benches/control/noise_split.sp deck runs the point with a noise summary,
+so ngspice reports the output density of every noise generator.
+benches/post/noise_split.tcl then sorts the generators into the groups of
+benches/post/noise_groups.txt. The extracted cells renumber their devices, so
+a group names an instance by its block path and its nodes. Q1 is every HBT in
+xdut.xamp whose base is b1, and Rb is the rppd between b1 and vb1. Each coil
+loss is the r1 of its coil instance. A generator that no group claims, or
+that two groups claim, fails the run.
+
+Each group's share of F - 1 is its output noise over the output noise beyond
+the source. "NF alone" is the noise figure that the amplifier would have with
+that group as its only noise. The source resistor is at the circuit
+temperature, and F is referred to 290 K as in the noise bench. The groups add
+up to the NF that benches/noise.sp prints at the same point, and
+``make noise_split`` fails if the two differ by more than 0.02 dB. The load
+group is the mixer input, because the 50 ohm port is noiseless as the noise
+factor defines it. The rest of the amp is the damping resistor of the cascode
+decoupling and the series losses of the MIM capacitors.
+
+.. include:: datasheet_noise.rst
+
+Q1 makes about 62 % of F - 1 at tt, and the coil losses together 19 % (Lg
+alone 10.5 %). The bias network reaches the input through vb1 and Rb. Rb
+itself takes 8.7 % and the mirror and the generator together 3.6 %, so the
+bias adds less than 0.1 dB at tt and about 0.15 dB at slow_cold. The mixer
+input is far behind the gain of the amplifier and takes under 0.1 %. Note
+that the rppd resistors make thermal noise in .noise with this kit, which the
+share of Rb shows.
+
+The same split on the schematic at tt (``signoff sim tools/datasheet.toml
+noise noise_split --corner tt --at vdd=2.5 --at temp=27 --samples 0
+--schematic`` on commit 34d9fe7 with uncommitted changes) gives 1.71 dB. Of
+the 0.17 dB that extraction adds, nearly all is in Q1, whose NF alone rises
+from 1.05 to 1.26 dB, while that of the mirror falls from 0.12 to 0.07 dB.
+This is consistent with the wiring capacitance that extraction adds on b1.
+
+IIP3 split between the core and its bias
+----------------------------------------
+
+The bias network sets the impedance that the base of Q1 sees at the difference
+frequency of the two tones (8 MHz for the tones of the iip3 row) and at their
+second harmonic (near 4.9 GHz). Both terminations feed second-order products
+back into the IM3 of the core (Kim et al., Analysis of Nonlinear Behavior of
+Power HBTs, section V). The figures of this split come from the Verilog-A
+model and are filled in when the model exists.
+
+Where the optimum VCB lies
+--------------------------
+
+The generator holds VCB of Q1 at 0.30 V because of what the VCB sweep of
+doc/records.rst shows and what review finding S4 of doc/design_review.rst
+left open. The technique expects an IIP3 peak where avalanche multiplication
+at high VCB balances the nonlinearity of the collector-base capacitance at low
+VCB (Niu et al., RF Linearity Characteristics of SiGe HBTs, section V.C).
+
+The sweep (``make vcb_sweep`` on commit ef99ead, schematic, process tt)
+found no peak inside the window. Between 0.25 and 0.35 V IIP3 falls by
+0.10 dB at 0 C and 0.08 dB at 27 C, and at 70 C it has a broad maximum at the
+set point itself. As S4 notes, the VCE of Q2 fell one for one with VCB in
+that sweep, so it could not separate Q1 from Q2. The first point with the
+headroom restored, near 0.67 V, reads 0.49 dB above the 0.30 V point at 0 C
+and 0.24 dB above it at 27 C, but 1.12 dB below it at 70 C. Above about
+0.75 V avalanche shows as a loss of bias rather than as better linearity
+(Ic1 creeps up, and the cascode collapses in the two-tone run at 0.76 V and
+27 C).
+
+With this kit's HBT card the balance therefore lies above the 0.45 V edge of
+the window, near the onset of runaway at about 0.75 V, where a small shift of
+corner or temperature would lose the bias. The generator holds 0.30 V, the
+middle of the window, which keeps the corners (0.268 to 0.358 V) and 30
+mismatch samples (0.275 to 0.354 V) inside 0.15 to 0.45 V in the run of the
+specification table. Note that the sweep ran on the two-tone bench of that
+time, which read IIP3 about 0.9 dB above the steady state at tt. The record
+that holds the headroom from 0.30 V up, with the exponential, avalanche and
+Cbc terms apart on the model, will update this section.
+
+References
+----------
+
+- Niu et al., RF Linearity Characteristics of SiGe HBTs, section V (V.C and
+  V.D for avalanche and the collector-base capacitance).
+- Kim et al., Analysis of Nonlinear Behavior of Power HBTs, section V (the
+  terminations of the base at the difference frequency and the second
+  harmonic).

@@ -1,0 +1,228 @@
+# Tests of the model bench's fitting arithmetic and netlist reading
+
+set suite model
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+source [file join $root benches model fit.tcl]
+source [file join $root benches model netlist.tcl]
+
+set vt 0.025852
+
+proc relative {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "$value, expected $expected within [expr {100 * $tolerance}]%"
+}
+
+# Gummel slope
+
+# Ideal exponential with emitter resistance: vbe = n vt ln(ic / is) + ic re
+proc exponential_points {is n re currents} {
+    global vt
+    lmap ic $currents {
+        list [expr {$n * $vt * log($ic / $is) + $ic * $re}] $ic \
+                [expr {1.0 / ($n * $vt / $ic + $re)}]
+    }
+}
+
+test gummel-ideal {slope and saturation current of an ideal exponential} -body {
+    set fitted [fit::gummel [exponential_points 2e-16 1.0 0.0 {1e-3 2e-3 3.4e-3 5e-3 8e-3}] $vt]
+    list [relative [dict get $fitted n] 1.0 1e-9] [relative [dict get $fitted is] 2e-16 1e-6] \
+            [expr {abs([dict get $fitted re]) < 1e-9}]
+} -result {ok ok 1}
+
+test gummel-resistance {emitter resistance apart from the slope} -body {
+    set fitted [fit::gummel [exponential_points 1.7e-15 1.024 0.3 {2e-3 3e-3 3.4e-3 4e-3 5e-3}] $vt]
+    list [relative [dict get $fitted n] 1.024 1e-6] [relative [dict get $fitted re] 0.3 1e-6] \
+            [relative [dict get $fitted is] 1.7e-15 1e-5]
+} -result {ok ok ok}
+
+test gummel-order {points in any order give the same fit} -body {
+    set points [exponential_points 1e-16 1.1 0.5 {1e-3 2e-3 4e-3}]
+    set forward [fit::gummel $points $vt]
+    set backward [fit::gummel [lreverse $points] $vt]
+    list [relative [dict get $backward n] [dict get $forward n] 1e-9] \
+            [relative [dict get $backward is] [dict get $forward is] 1e-9]
+} -result {ok ok}
+
+test gummel-garbled {a non-numeric point fails} -body {
+    fit::gummel {{0.75 3e-3 0.11} {0.76 nan 0.12} {0.77 4e-3 0.15}} $vt
+} -returnCodes error -match glob -result {*not a number*}
+
+test gummel-short {two points are too few} -body {
+    fit::gummel [exponential_points 1e-16 1.0 0 {1e-3 2e-3}] $vt
+} -returnCodes error -match glob -result {*need at least 3*}
+
+test gummel-sign {negative transconductance fails} -body {
+    fit::gummel {{0.75 3e-3 -0.11} {0.76 3.5e-3 -0.12} {0.77 4e-3 -0.15}} $vt
+} -returnCodes error -match glob -result {*must be positive*}
+
+# Base-emitter charge
+
+test base-emitter-known {junction, its slope and the transit time} -body {
+    set points {}
+    foreach dv {-0.02 -0.01 0 0.01 0.02} {
+        set gm [expr {0.13 * exp($dv / $vt)}]
+        lappend points [list $dv $gm [expr {350e-15 * (1 + 0.6 * $dv) + 0.2e-12 * $gm}]]
+    }
+    set fitted [fit::base_emitter $points]
+    list [relative [dict get $fitted cje] 350e-15 1e-6] [relative [dict get $fitted kje] 0.6 1e-4] \
+            [relative [dict get $fitted tf] 0.2e-12 1e-5]
+} -result {ok ok ok}
+
+test base-emitter-double {a doubled transit time is seen} -body {
+    set points {}
+    foreach dv {-0.02 0 0.02} {
+        set gm [expr {0.13 * exp($dv / $vt)}]
+        lappend points [list $dv $gm [expr {350e-15 + 0.4e-12 * $gm}]]
+    }
+    relative [dict get [fit::base_emitter $points] tf] 0.4e-12 1e-5
+} -result ok
+
+# Collector-base depletion
+
+proc depletion_points {fixed junction phi m} {
+    lmap v {0 0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.5} {
+        list $v [expr {$fixed + $junction * pow(1 + $v / $phi, -$m)}]
+    }
+}
+
+test collector-base-known {depletion curve of known coefficients} -body {
+    set fitted [fit::collector_base [depletion_points 80e-15 150e-15 0.558 0.12]]
+    list [relative [dict get $fitted phi] 0.558 0.01] [relative [dict get $fitted m] 0.12 0.02] \
+            [relative [dict get $fitted fixed] 80e-15 0.02] [relative [dict get $fitted junction] 150e-15 0.02] \
+            [expr {[dict get $fitted rms_error] < 1e-4}]
+} -result {ok ok ok ok 1}
+
+test collector-base-steep {a steeper junction with no fixed part} -body {
+    set fitted [fit::collector_base [depletion_points 0 100e-15 0.8 0.4]]
+    list [relative [dict get $fitted m] 0.4 0.02] [relative [dict get $fitted phi] 0.8 0.02]
+} -result {ok ok}
+
+test collector-base-rising {capacitance rising with reverse bias fits no depletion curve} -body {
+    fit::collector_base [lmap v {0 0.2 0.4 0.6 0.8 1.0} {list $v [expr {100e-15 * (1 + $v)}]}]
+} -returnCodes error -match glob -result {*fits no depletion curve*}
+
+test collector-base-missing {too few points fail} -body {
+    fit::collector_base {{0 1e-13} {0.5 0.9e-13}}
+} -returnCodes error -match glob -result {*need at least 5*}
+
+# Avalanche
+
+proc multiplication_points {a b phi m} {
+    lmap v {0 0.2 0.4 0.6 0.8 1.0 1.2 1.5} {
+        list $v [fit::multiplication $v $a $b $phi $m]
+    }
+}
+
+test avalanche-known {M - 1 of known coefficients} -body {
+    set fitted [fit::avalanche [multiplication_points 2.4 10.81 0.558 0.12] 0.558 0.12 1e-6]
+    list [relative [dict get $fitted a] 2.4 1e-6] [relative [dict get $fitted b] 10.81 1e-6] \
+            [dict get $fitted points]
+} -result {ok ok 7}
+
+test avalanche-value {the kit's card gives about 1e-5 at 0.3 V} -body {
+    relative [fit::multiplication 0.3 2.4 10.81 0.558 0.12] 8.8e-6 0.02
+} -result ok
+
+test avalanche-floor {points under the floor are left out, and too few fail} -body {
+    fit::avalanche [multiplication_points 2.4 10.81 0.558 0.12] 0.558 0.12 1e-3
+} -returnCodes error -match glob -result {*need 4*}
+
+test avalanche-falling {M - 1 falling with VCB fails} -body {
+    fit::avalanche [lmap v {0.6 0.8 1.0 1.2 1.5} {list $v [expr {1e-3 / (1 + $v)}]}] 0.558 0.12 1e-6
+} -returnCodes error -match glob -result {*falling*}
+
+# Passive network
+
+# A 1 pF capacitor from a to b, 0.2 pF from b to gnd and 1 kohm from a to gnd
+proc network_matrix {omega} {
+    set yab [list 0.0 [expr {$omega * 1e-12}]]
+    set ybg [list 0.0 [expr {$omega * 0.2e-12}]]
+    set yag [list 1e-3 0.0]
+    dict create \
+            "a a" [list [expr {[lindex $yab 0] + [lindex $yag 0]}] [expr {[lindex $yab 1] + [lindex $yag 1]}]] \
+            "a b" [list [expr {-[lindex $yab 0]}] [expr {-[lindex $yab 1]}]] \
+            "b a" [list [expr {-[lindex $yab 0]}] [expr {-[lindex $yab 1]}]] \
+            "b b" [list [expr {[lindex $yab 0] + [lindex $ybg 0]}] [expr {[lindex $yab 1] + [lindex $ybg 1]}]]
+}
+
+test network-known {elements of a known network} -body {
+    set omega [expr {2 * acos(-1) * 1e8}]
+    set elements [fit::network_elements {a b} [network_matrix $omega] $omega]
+    list [relative [lindex [dict get $elements "a b"] 1] 1e-12 1e-9] \
+            [relative [lindex [dict get $elements "b gnd"] 1] 0.2e-12 1e-9] \
+            [relative [lindex [dict get $elements "a gnd"] 0] 1e-3 1e-9] \
+            [expr {abs([lindex [dict get $elements "a gnd"] 1]) < 1e-20}]
+} -result {ok ok ok 1}
+
+test network-missing {a missing admittance fails} -body {
+    set omega 1e9
+    set matrix [network_matrix $omega]
+    dict unset matrix "b a"
+    fit::network_elements {a b} $matrix $omega
+} -returnCodes error -match glob -result {*no admittance from a to b*}
+
+test network-asymmetric {an asymmetric matrix fails} -body {
+    set omega 1e9
+    set matrix [network_matrix $omega]
+    dict set matrix "b a" {0.0 -2e-3}
+    fit::network_elements {a b} $matrix $omega
+} -returnCodes error -match glob -result {*differs*}
+
+# Netlist reading
+
+set top_text {
+.subckt rolna rfin rfout vcc gnd iref
+xlg rfin gin rolna_coil l=1.8n q=10
+xle e1 gnd rolna_coil l=0.9n q=10
+xld vcc c2 rolna_coil l=4n q=10
+cwgin gin gnd 40f
+.ends rolna
+}
+
+test netlist-coils {coils found by their nodes} -body {
+    set coils [netlist::coils [netlist::logical_lines $top_text]]
+    list [dict get $coils lg] [dict get $coils ld]
+} -result {{l=1.8n q=10} {l=4n q=10}}
+
+test netlist-coil-missing {a coil out of its place fails} -body {
+    netlist::coils [netlist::logical_lines [string map {"xle e1 gnd" "xle e1 x"} $top_text]]
+} -returnCodes error -match glob -result {*model does not know*}
+
+test netlist-wires {wire loads in farads} -body {
+    relative [dict get [netlist::wire_loads [netlist::logical_lines $top_text]] gin] 40e-15 1e-9
+} -result ok
+
+test netlist-number {SPICE suffixes} -body {
+    list [relative [netlist::number 1.5meg] 1.5e6 1e-12] [relative [netlist::number 40f] 40e-15 1e-12] \
+            [relative [netlist::number 3] 3 1e-12] [relative [netlist::number 2m] 2e-3 1e-12]
+} -result {ok ok ok ok}
+
+test netlist-garbled-number {a garbled value fails} -body {
+    netlist::number 4x0f
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test netlist-devices {Q1 units by their nodes, continuation lines joined} -body {
+    set cell [netlist::subckt [netlist::logical_lines {
+.subckt rolna_amp gin e1 c2
+X1 x b1 e1 gnd npn13g2 nx=8
+X2 x b1
++ e1 gnd npn13g2 nx=8
+X3 c2 vcas x gnd npn13g2 nx=8
+X4 gin b1 cap_cmim l=29u w=29u
+.ends
+}] rolna_amp]
+    list [llength [netlist::devices $cell npn13g2 {x b1 e1}]] \
+            [llength [netlist::devices $cell npn13g2 {c2 vcas x}]]
+} -result {2 1}
+
+test netlist-no-cell {a missing subcircuit fails} -body {
+    netlist::subckt [netlist::logical_lines $top_text] rolna_amp
+} -returnCodes error -match glob -result {*no .subckt rolna_amp*}
+
+test netlist-bench-line {a bench line missing from the two-tone deck fails} -body {
+    netlist::twotone_model "title\n.control\n.endc" /h /r /o /c
+} -returnCodes error -match glob -result {*0 times, expected once*}
+
+cleanupTests
