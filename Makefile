@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim unit test signoff layout rules plots vcb_sweep cex_sweep convergence_sweep crossings clean
+.PHONY: all sim unit test signoff model model_power model_vcb model_ct model_split layout rules plots vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
 
 all: sim
 
@@ -26,7 +26,7 @@ signoff:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-test: unit layout rules signoff
+test: unit model layout rules signoff
 
 # drawn core: kit devices from KLayout's PCells, then one Magic script a cell.
 # Magic only warns when a generator clamps a size ("must be"), so such a line fails the build.
@@ -44,6 +44,13 @@ layout:
 			echo "layout: $$cell: see build/layout/$$cell.log" >&2; exit 1; fi; \
 		test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds" >&2; exit 1; }; \
 	done
+
+# Verilog-A model of the whole LNA, loaded by the model bench and the control files
+model: build/rolna.osdi
+
+build/rolna.osdi: models/rolna.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # own measurement of LU.b and the wide-metal spacing on the built cells
 rules:
@@ -63,6 +70,18 @@ cex_sweep:
 convergence_sweep:
 	$(TCLSH) tools/sweep.tcl convergence
 
+# extracted core, so it reads build/layout as built and does not rebuild it
+blocker_sweep:
+	$(TCLSH) tools/sweep.tcl blocker
+
+# plots of the records, into doc/
+record_plots:
+	$(PYTHON) tools/plot_records.py doc/records doc
+
+# records of the model, from the control files in benches/control
+model_power model_vcb model_ct model_split: model
+	$(TCLSH) tools/model_records.tcl $(@:model_%=%)
+
 # corners that the box does not hold, with every short bench
 CROSSINGS := slow_devices_fast_passives fast_devices_slow_passives fast_hot_low_supply
 crossings: layout
@@ -71,6 +90,56 @@ crossings: layout
 			--out build/crossings/$$corner > build/crossings/$$corner.log; \
 		grep '^row' build/crossings/$$corner.log; \
 	done
+
+# Datasheet records on the extracted core. They simulate the core that
+# build/layout holds and never rebuild it, because other runs may read it.
+.PHONY: noise_split datasheet_plots datasheet_table
+DATASHEET_POINTS := tt:2.5:27 slow_cold:2.35:0 fast_hot:2.65:70
+DATASHEET_CORNERS := tt slow_cold fast_hot
+DATASHEET_JOBS := 2
+DATASHEET_TREE = commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
+DATASHEET_LAYOUT = @for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds \
+	|| { echo "no build/layout/$$cell.gds, run make layout first" >&2; exit 1; }; done
+
+noise_split:
+	$(DATASHEET_LAYOUT)
+	@set -e; mkdir -p build/datasheet/noise_split; runs=; for point in $(DATASHEET_POINTS); do \
+		set -- $$(echo $$point | tr : ' '); \
+		echo "noise_split: $$1 at $$2 V and $$3 C"; \
+		$(SIGNOFF) sim tools/datasheet.toml noise noise_split --corner $$1 --at vdd=$$2 --at temp=$$3 \
+			--samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/noise_split/$$1 \
+			> build/datasheet/noise_split/$$1.log || { cat build/datasheet/noise_split/$$1.log; exit 1; }; \
+		runs="$$runs build/datasheet/noise_split/$$1"; \
+	done; \
+	$(TCLSH) tools/datasheet_records.tcl noise_split doc/records/noise_split.csv \
+		"$(DATASHEET_TREE), signoff sim tools/datasheet.toml noise noise_split --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0" \
+		$$runs
+	$(TCLSH) tools/datasheet_records.tcl noise_table doc/records/noise_split.csv doc/datasheet_noise.rst
+
+datasheet_plots:
+	$(DATASHEET_LAYOUT)
+	@set -e; mkdir -p build/datasheet/curves; runs=; for corner in $(DATASHEET_CORNERS); do \
+		echo "datasheet_plots: $$corner"; \
+		$(SIGNOFF) sim tools/datasheet.toml sparams_curve nf_curve --corner $$corner --samples 0 \
+			-j $(DATASHEET_JOBS) --out build/datasheet/curves/$$corner \
+			> build/datasheet/curves/$$corner.log || { cat build/datasheet/curves/$$corner.log; exit 1; }; \
+		runs="$$runs build/datasheet/curves/$$corner"; \
+	done; \
+	$(TCLSH) tools/datasheet_records.tcl curves doc/records/sparams.csv doc/records/nf.csv \
+		"$(DATASHEET_TREE), signoff sim tools/datasheet.toml sparams_curve nf_curve --corner CORNER --samples 0" \
+		$$runs
+	$(PYTHON) tools/plot_datasheet.py doc/records/sparams.csv doc/records/nf.csv doc
+
+# specification table of the datasheet from a finished signoff run of both
+# configurations; DATASHEET_RUN describes that run, for example
+# make datasheet_table DATASHEET_RUN="make test on commit 34d9fe7"
+DATASHEET_VALUES ?= build/signoff
+DATASHEET_RUN ?=
+datasheet_table:
+	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to a description of the run" >&2; exit 1; }
+	$(TCLSH) tools/datasheet_table.tcl --run "$(DATASHEET_RUN)" --pending signoff/pending --out doc/datasheet_spec.rst \
+		signoff/rolna.toml=$(DATASHEET_VALUES)/rolna/spec/values.csv \
+		signoff/rolna_core.toml=$(DATASHEET_VALUES)/rolna_core/spec/values.csv
 
 clean:
 	rm -rf build

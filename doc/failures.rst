@@ -131,3 +131,38 @@ Cvcc, Cp and Rdamp. The strap over the Cin array adds 16 fF from e1 to gin,
 which raised NF at typical from 1.864 to 1.881 dB
 (``signoff sim signoff/rolna.toml noise --corner tt --at vdd=2.5 --at temp=27``,
 extracted).
+
+Generator admittance taken at the difference frequency
+------------------------------------------------------
+
+The first model card gave the generator the conductance and capacitance that
+it shows at vcas at 8 MHz (132 ohm and 5.5 pF at tt), and held them at every
+frequency. The model then put 0.16 of the input on vcas at 2.4 GHz where the
+extracted core puts 0.29, and its gain read 0.5 dB high. The 5.5 pF is the
+regulating loop, which fades above its corner near 200 MHz, while the
+generator's own devices show about 0.1 pF at the tones. The model now carries
+the generator as its admittance at the tones plus a loop branch (a resistor in
+series with an inductor whose corner sits where the conductance has fallen
+halfway), and IIP3 at tt moved from 1.77 to 2.15 dBm against 2.10 dBm on the
+transistors (``signoff sim signoff/rolna.toml model --corner tt``, extracted).
+
+Base current of Q2 reversed at fast_hot
+---------------------------------------
+
+At fast_hot the cascode runs at VCB = 0.96 V, where its avalanche current is
+larger than its forward base current, so the net base current flows out of
+the base and the first model bench refused a negative beta. The base current
+that the device runs give is net of avalanche, and the model carries
+avalanche as its own term, so beta is now taken from the base current with
+the fitted M - 1 added back. The same correction moves beta of Q1 by less
+than 1%.
+
+Collector-substrate bias of the cascode
+---------------------------------------
+
+The first device deck held Q2 with its emitter at ground, so its collector
+sat 1.4 V above the substrate instead of 2.5 V, and the collector-substrate
+capacitance read 105 fF instead of 95 fF. The cascode is now held at the node
+voltages of the whole LNA's operating point. Model gain at tt fell from 14.84
+to 14.80 dB, 0.3 dB above the transistors' 14.50 dB, and that difference is
+still open. It moves IIP3, which is referred to the input, by much less.

@@ -90,6 +90,12 @@ proc value {values name} {
 
 # Environment
 
+switch -- $argv {
+    {} {set card_only 0}
+    --card {set card_only 1}
+    default {fail "usage: model.tcl ?--card?"}
+}
+
 foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
     if {![info exists env($variable)] || $env($variable) eq ""} {
         fail "$variable is not set"
@@ -174,7 +180,7 @@ foreach step $gummel_steps {
     if {$step == 0} {
         set ccs1 [value $values ccs_$index]
         set ic1 $ic
-        set beta1 [expr {$ic / [value $values ib_$index]}]
+        set ib1 [value $values ib_$index]
     }
     incr index
 }
@@ -207,13 +213,22 @@ if {[catch {fit::avalanche $points [dict get $collector_base phi] \
     fail $avalanche
 }
 set ic2 [value $values ic_cascode]
-set beta2 [expr {$ic2 / [value $values ib_cascode]}]
+
+# The base current that the simulation gives is net of the avalanche current,
+# which the model carries as its own term, so beta is taken without it. At
+# fast_hot the net base current of Q2 flows out of the base.
+set phi [dict get $collector_base phi]
+set grading [dict get $collector_base m]
+set beta1 [expr {$ic1 / ($ib1 + $ic1 * [fit::multiplication $vcb1 \
+        [dict get $avalanche a] [dict get $avalanche b] $phi $grading])}]
+set beta2 [expr {$ic2 / ([value $values ib_cascode] + $ic2 * [fit::multiplication $vcb2 \
+        [dict get $avalanche a] [dict get $avalanche b] $phi $grading])}]
 set ccs2 [value $values ccs_cascode]
 if {$ccs1 < 0 || $ccs2 < 0} {
     fail "collector-substrate capacitance is negative ($ccs1, $ccs2 F)"
 }
 if {$beta1 <= 0 || $beta2 <= 0} {
-    fail "base current of Q1 or Q2 flows out of the base (beta $beta1, $beta2)"
+    fail "forward base current of Q1 or Q2 flows out of the base (beta $beta1, $beta2)"
 }
 note [format "Q1 Ic %.4f mA, beta %.0f, n %.4f, re %.3f ohm, Is %.4g A" [expr {1e3 * $ic1}] \
         $beta1 [dict get $gummel n] [dict get $gummel re] [dict get $gummel is]]
@@ -351,6 +366,14 @@ dict for {name value} $parameters {
     append card [format "\n+ %s=%.8g" $name $value]
 }
 spit [file join $work rolna_card.lib] $card\n
+
+# The records take the card alone, with its operating point as figures.
+if {$card_only} {
+    puts [format "ic1_ma = %.5f" [expr {1e3 * $ic1}]]
+    puts [format "vcb1_v = %.5f" $vcb1]
+    puts [format "vcb2_v = %.5f" $vcb2]
+    exit 0
+}
 
 # Two-tone decks
 
