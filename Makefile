@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim unit test signoff model model_power model_vcb model_ct model_split layout rules plots vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
+.PHONY: all sim unit test signoff model model_power model_vcb model_ct model_split model_plots layout rules plots vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
 
 all: sim
 
@@ -81,6 +81,9 @@ record_plots:
 # records of the model, from the control files in benches/control
 model_power model_vcb model_ct model_split: model
 	$(TCLSH) tools/model_records.tcl $(@:model_%=%)
+
+model_plots:
+	$(PYTHON) tools/plot_model_records.py doc/records doc
 
 # corners that the box does not hold, with every short bench
 CROSSINGS := slow_devices_fast_passives fast_devices_slow_passives fast_hot_low_supply

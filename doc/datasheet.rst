@@ -248,8 +248,53 @@ The bias network sets the impedance that the base of Q1 sees at the difference
 frequency of the two tones (8 MHz for the tones of the iip3 row) and at their
 second harmonic (near 4.9 GHz). Both terminations feed second-order products
 back into the IM3 of the core (Kim et al., Analysis of Nonlinear Behavior of
-Power HBTs, section V). The figures of this split come from the Verilog-A
-model and are filled in when the model exists.
+Power HBTs, section V). In Rolna the base sees Rb (1.5 kohm) into vb1, where
+the mirror shows about 1 kohm in parallel with its 2.8 pF filter capacitor, and
+Cin into the source. At 8 MHz that is close to 1 kohm, far from the short
+that the core would like. At 4.9 GHz Rb isolates the mirror, so the second
+harmonic is terminated by the input network of the core itself (Lg, Cin, Cex
+and the base-emitter capacitance).
+
+We take the split from the model (models/rolna.va), whose terms can be switched
+off one at a time, with its card from the extracted core at each corner. The
+card comes from the model bench, which holds the model's IIP3 to the
+transistors' in the same two-tone deck (the model_iip3 row). The columns are:
+the whole model; the exponential alone, with avalanche off and the
+collector-base charge held linear at the operating point (in Q1 and in Q2);
+the whole model with Rb, the mirror and the generator replaced by ideal 1 uH
+chokes, which short the base and vcas at the difference frequency and leave
+them open at the tones; and the exponential alone with those chokes.
+
+==========  ===========  ============  ================  ============  ================
+Corner      Transistors  Model         Exponential only  Ideal bias    Ideal bias,
+                                                                       exponential only
+==========  ===========  ============  ================  ============  ================
+tt          2.10 dBm     2.14 dBm      3.00 dBm          3.59 dBm      4.00 dBm
+slow_cold   1.28 dBm     1.18 dBm      2.25 dBm          4.01 dBm      5.33 dBm
+fast_hot    2.03 dBm     2.22 dBm      2.86 dBm          2.04 dBm      2.41 dBm
+==========  ===========  ============  ================  ============  ================
+
+The model columns are the run of ``make model_split`` on commit 72a13bf with
+uncommitted changes in the model bench (doc/records/model_split.csv). The
+transistor column is the extracted core in the run of the specification table.
+The model's figure at each corner agrees with the transistors within 0.2 dB.
+
+At tt and slow_cold the bias terminations cost more than the charges do. With
+ideal chokes IIP3 rises by 1.5 dB at tt and 2.8 dB at slow_cold, and the two
+IM3 sides come within 0.6 to 1.3 dB of each other, while the lumped
+termination leaves the lower side 5.9 dB and 6.5 dB worse than the upper
+side. That asymmetry is the mark of a reactive termination at the difference
+frequency, whose second-order product adds to the third-order one at one IM3
+frequency and subtracts at the other. At fast_hot the terminations and the
+charge terms of the hotter, faster devices come out nearly in balance, and the
+ideal chokes read 0.2 dB lower. The charges (avalanche and the collector-base
+charge of Q1 and Q2 together) cost 0.6 to 1.1 dB. The exponential of Q1 with
+ideal terminations, 4.0 dBm at tt, is the core's own limit in this build.
+
+The ideal-choke and term-off cases are not run on transistors. The kit's HBT
+has no switch for its avalanche or charge terms, and the project keeps ideal
+elements out of the testbenches of the IP, so only the whole-model figure is
+checked against the transistors, at every corner.
 
 Where the optimum VCB lies
 --------------------------

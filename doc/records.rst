@@ -265,3 +265,60 @@ layout in any sweep, and the Verilog-A model. The Cex sweep ran no op bench
 and did not retune the input match. The supplies of the VCB points above
 0.6 V exist only in the bench, well above the 2.65 V top of the supply box,
 and reach 4.0 V at the runaway points.
+
+Cex fault
+---------
+
+The planted fault cex_quarter (tests/faults/cex_quarter.patch) draws Cex 15 um
+square instead of 30 um, in ip/rolna_amp.sp and in layout/rolna_amp.tcl. At
+the kit's typical capacitance that is 0.34 pF in place of 1.35 pF. The patched
+core still passes DRC and LVS, so the slip has to be caught by the S11 row (at
+most -9 dB from 2.40 to 2.48 GHz). The table gives the worst S11 in that band
+at every point of the sp bench, on the extracted core, with Cex as drawn and
+with the patch applied.
+
+==========  ======  ======  ==========  ==========  ======
+Corner      Temp    Supply  S11, Cex    S11, Cex    Change
+            \(C)    \(V)    30 um (dB)  15 um (dB)  (dB)
+==========  ======  ======  ==========  ==========  ======
+tt          0       2.35    -14.80      -9.38       +5.42
+tt          0       2.65    -14.81      -9.32       +5.49
+tt          70      2.35    -12.85      -9.86       +2.98
+tt          70      2.65    -12.89      -9.82       +3.07
+slow_cold   0       2.35    -14.74      -10.81      +3.93
+slow_cold   0       2.65    -14.75      -10.73      +4.02
+slow_cold   70      2.35    -12.27      -11.17      +1.10
+slow_cold   70      2.65    -12.30      -11.10      +1.20
+fast_hot    0       2.35    -14.16      -8.05       +6.11
+fast_hot    0       2.65    -14.16      -8.02       +6.15
+fast_hot    70      2.35    -13.14      -8.60       +4.54
+fast_hot    70      2.65    -13.19      -8.58       +4.60
+==========  ======  ======  ==========  ==========  ======
+
+As drawn, every point is at -12.27 dB or better. With the quarter Cex, all
+four fast_hot points miss the row, the worst by 0.98 dB (-8.02 dB at 0 C and
+2.65 V). tt stays 0.32 dB inside the limit and slow_cold 1.73 dB. The fast_hot
+corner takes the MIMs 10% below typical and slow_cold 10% above, which fits
+the order of the three corners. Note also that the slip makes 0 C the worse
+temperature at every corner, where 70 C is the worse one as drawn. The fault
+is therefore caught at one corner only and with less than 1 dB to spare, so
+a later change that lifts S11 at fast_hot by that much would hide it from
+this row.
+
+The runs were made in a clone of commit 34d9fe7, whose circuit, layout
+scripts, sp bench and sign-off rows are the same as in commit 578e9b9. Each
+corner ran ``signoff sim signoff/rolna.toml sp --corner CORNER --out
+build/base/CORNER`` after ``make layout`` on the tree as committed, and the
+same command with ``--out build/cex/CORNER`` after applying the patch and
+running ``make layout`` again. ``signoff run signoff/rolna_core.toml --only
+drc,lvs,pex`` passed on the patched core. ``signoff run signoff/rolna.toml
+--only faults -j 2``, with the cex_quarter entry added to signoff/rolna.toml,
+reported both planted faults caught. It ran once in the clone at 34d9fe7 and
+once with the clone moved to 578e9b9, each time with the new entry and the
+patch as the only uncommitted changes, and gave the same lines both times::
+
+   mirror_ratio_doubled: caught by spec:power: 15.8932 mW (at most 12) at tt
+   cex_quarter: caught by spec:s11: -8.0164 dB (at most -9) at fast_hot temp=0 vdd=2.65; 12 values from -11.166 to -8.0164, 4 outside
+
+That check took 1347 s on 34d9fe7 and 1390 s on 578e9b9, nearly all of it
+in the full specification run of the unpatched tree.

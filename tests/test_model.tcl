@@ -225,4 +225,67 @@ test netlist-bench-line {a bench line missing from the two-tone deck fails} -bod
     netlist::twotone_model "title\n.control\n.endc" /h /r /o /c
 } -returnCodes error -match glob -result {*0 times, expected once*}
 
+# Generator admittance
+
+# g + j w c in parallel with r in series with l, on a log grid
+proc generator_sweep {g c r l} {
+    set pi [expr {acos(-1)}]
+    set frequencies {}
+    set conductances {}
+    set capacitances {}
+    for {set i 0} {$i <= 160} {incr i} {
+        set f [expr {1e6 * 10 ** ($i / 40.0)}]
+        set w [expr {2 * $pi * $f}]
+        set denominator [expr {$r * $r + $w * $w * $l * $l}]
+        lappend frequencies $f
+        lappend conductances [expr {$g + $r / $denominator}]
+        lappend capacitances [expr {$c - $l / $denominator}]
+    }
+    list $frequencies $conductances $capacitances
+}
+
+test generator-known {loop branch of known size} -body {
+    lassign [generator_sweep 1e-3 0.1e-12 150.0 120e-9] f g c
+    set fitted [fit::loop_branch $f $g $c 8e6 2.44e9]
+    # at 8 MHz the branch is not quite its dc value, and the corner of a
+    # series r-l sits where its conductance has halved
+    list [relative [dict get $fitted r] 150.0 0.02] [relative [dict get $fitted l] 120e-9 0.05] \
+            [relative [dict get $fitted g] [expr {1e-3 + 150.0 / (150.0 ** 2 + (2 * acos(-1) * 2.44e9 * 120e-9) ** 2)}] 0.01]
+} -result {ok ok ok}
+
+test generator-none {no loop conductance fails} -body {
+    lassign [generator_sweep 1e-3 0.1e-12 1e12 1e-9] f g c
+    fit::loop_branch $f $g $c 8e6 2.44e9
+} -returnCodes error -match glob -result {*no loop conductance*}
+
+test generator-range {a sweep that misses the tone fails} -body {
+    lassign [generator_sweep 1e-3 0.1e-12 150.0 120e-9] f g c
+    fit::loop_branch [lrange $f 0 80] [lrange $g 0 80] [lrange $c 0 80] 8e6 2.44e9
+} -returnCodes error -match glob -result {*must hold*}
+
+# Simulation output
+
+test output-figures {figures read from a log} -body {
+    set values [netlist::printed_values "Note: x\nic_0 = 3.37e-03\ngm_0 = 1.2e-01\n"]
+    list [netlist::figure $values ic_0] [netlist::figure $values gm_0]
+} -result {0.00337 0.12}
+
+test output-missing {a figure that the log lacks fails} -body {
+    netlist::figure [netlist::printed_values "ic_0 = 3.37e-03\n"] gm_0
+} -returnCodes error -match glob -result {*no figure gm_0*}
+
+test output-garbled {a figure that ngspice printed as nan fails} -body {
+    netlist::figure [netlist::printed_values "gm_0 = nan\n"] gm_0
+} -returnCodes error -match glob -result {*not a number*}
+
+test output-bench-environment {the bench fails without its environment} -body {
+    set saved [array get env]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+        unset -nocomplain env($name)
+    }
+    set status [catch {exec [info nameofexecutable] [file join $root benches model model.tcl] 2>@1} output]
+    array set env $saved
+    list $status [string match "*SIGNOFF_DIR is not set*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -23,23 +23,23 @@ set variants {
 
 set records {
     power {
-        deck model_power.sp reltol 1e-6 step 2.5p
+        deck model_power.sp reltol 1e-7 step 1p each_point 1
         points {-40 -37.5 -35 -32.5 -30 -27.5 -25 -22.5 -20 -17.5 -15 -12.5 -10}
         cards {{tt 27}} variants {all}
     }
     vcb {
-        deck model_vcb.sp reltol 1e-5 step 5p
+        deck model_vcb.sp reltol 1e-5 step 5p each_point 0
         points {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
         cards {{tt 0} {tt 27} {tt 70}}
         variants {all exponential_only no_avalanche no_cbc}
     }
     ct {
-        deck model_ct.sp reltol 1e-5 step 5p
+        deck model_ct.sp reltol 1e-5 step 5p each_point 0
         points {0.5e-12 0.75e-12 1.0e-12 1.25e-12 1.5e-12 1.75e-12 2.0e-12 2.5e-12 3.0e-12}
         cards {{tt 27}} variants {all}
     }
     split {
-        deck model_power.sp reltol 1e-5 step 5p
+        deck model_power.sp reltol 1e-5 step 5p each_point 0
         points {-30}
         cards {{tt 27} {slow_cold 0} {fast_hot 70}}
         variants {all exponential_only ideal_bias ideal_bias_exponential_only}
@@ -69,9 +69,9 @@ proc spit {file text} {
 # Characterises the blocks at one corner and temperature through the model
 # bench and returns the folder that holds the card, its header and the
 # start-up file that signoff wrote for that run.
-proc model_card {corner temp} {
+proc model_card {record corner temp} {
     global root config
-    set out [file join build records card_${corner}_$temp]
+    set out [file join build records $record card_${corner}_$temp]
     file delete -force [file join $root $out]
     set command [list signoff sim $config model_card --corner $corner --at temp=$temp \
             --samples 0 --out $out -j 1]
@@ -100,7 +100,7 @@ proc model_card {corner temp} {
 
 # Decks
 
-proc deck_text {record card variant} {
+proc deck_text {record card variant points} {
     global root osdi variants
     set folder [dict get $card folder]
     set switches {}
@@ -112,7 +112,7 @@ proc deck_text {record card variant} {
             @RELTOL@ [dict get $record reltol]] \
             [slurp [file join $root benches control model_twotone.inc]]]
     set deck [string map [list @OSDI@ $osdi @SWITCHES@ $switches @STEP@ [dict get $record step] \
-            @POINTS@ [join [dict get $record points]]] \
+            @POINTS@ [join $points]] \
             [slurp [file join $root benches control [dict get $record deck]]]]
     list $fixture $deck
 }
@@ -237,37 +237,48 @@ if {![file isfile $osdi]} {
 }
 set state [tree_state]
 set started [clock seconds]
+file delete -force [file join $root build records $name]
 
 puts "model cards"
 set cards [dict create]
 foreach pair [dict get $record cards] {
     lassign $pair corner temp
-    dict set cards $pair [model_card $corner $temp]
+    dict set cards $pair [model_card $name $corner $temp]
     puts "  $corner, $temp C: [dict get $cards $pair figures]"
 }
 
+# The long runs of the power record go one point a deck, so that they share
+# the cores.
 set jobs {}
 foreach pair [dict get $record cards] {
     lassign $pair corner temp
     foreach variant [dict get $record variants] {
-        set folder [file join $root build records $name ${corner}_${temp}_$variant]
-        file delete -force $folder
-        file mkdir $folder
-        lassign [deck_text $record [dict get $cards $pair] $variant] fixture deck
-        spit [file join $folder fixture.sp] $fixture
-        spit [file join $folder deck.sp] [string map [list @FIXTURE@ [file join $folder fixture.sp]] $deck]
-        lappend jobs [dict create folder $folder spice [dict get $cards $pair spice] \
-                corner $corner temp $temp variant $variant]
+        set groups [expr {[dict get $record each_point] ?
+                [lmap point [dict get $record points] {list $point}] :
+                [list [dict get $record points]]}]
+        foreach points $groups {
+            set label ${corner}_${temp}_$variant
+            if {[dict get $record each_point]} {
+                append label _$points
+            }
+            set folder [file join $root build records $name $label]
+            file mkdir $folder
+            lassign [deck_text $record [dict get $cards $pair] $variant $points] fixture deck
+            spit [file join $folder fixture.sp] $fixture
+            spit [file join $folder deck.sp] [string map [list @FIXTURE@ [file join $folder fixture.sp]] $deck]
+            lappend jobs [dict create folder $folder spice [dict get $cards $pair spice] \
+                    corner $corner temp $temp variant $variant points $points]
+        }
     }
 }
-puts "control files: [llength $jobs] decks of [llength [dict get $record points]] points"
+puts "control files: [llength $jobs] decks"
 set statuses [runner::run_all $jobs]
 
 set rows {}
 foreach job $jobs {
     dict with job {}
     set deck_error [dict get $statuses $folder]
-    foreach point [dict get $record points] {
+    foreach point $points {
         set pin [expr {$name eq "power" || $name eq "split" ? $point : -30}]
         set file [file join $folder point_$point]
         if {$deck_error ne "" && ![file isfile $file]} {

@@ -8,7 +8,7 @@ set wr_vecnames
 @SWITCHES@
 foreach cex @POINTS@
   altermod rolna_card c_b1_e1 = $cex
-  tran @STEP@ 770n 0 @STEP@
+  tran @STEP@ 770n 260n @STEP@
   let vout = v(rfout)
   let vce2 = v(vce)
   wrdata point_$cex vout vce2

@@ -8,7 +8,7 @@ set wr_vecnames
 @SWITCHES@
 foreach vcb @POINTS@
   altermod rolna_card vcb1 = $vcb
-  tran @STEP@ 770n 0 @STEP@
+  tran @STEP@ 770n 260n @STEP@
   let vout = v(rfout)
   let vce2 = v(vce)
   wrdata point_$vcb vout vce2

@@ -63,26 +63,12 @@ proc simulate {name text} {
     if {$status || [llength $errors]} {
         fail "$name: [string trim [lindex [concat $errors {{ngspice exited non-zero}}] 0]] (see $log)"
     }
-    printed_values $output
-}
-
-proc printed_values {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z_0-9]+) = (\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
+    netlist::printed_values $output
 }
 
 # A figure that a deck must have printed, as a number
 proc value {values name} {
-    if {![dict exists $values $name]} {
-        fail "no figure $name in the simulation output"
-    }
-    set value [dict get $values $name]
-    if {[catch {measure::number $value $name} number]} {
+    if {[catch {netlist::figure $values $name} number]} {
         fail $number
     }
     return $number

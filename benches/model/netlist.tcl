@@ -4,6 +4,28 @@ namespace eval netlist {
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
+# Figures that a deck printed as "name = value"
+proc netlist::printed_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z_0-9]+) = (\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc netlist::figure {values name} {
+    if {![dict exists $values $name]} {
+        error "no figure $name in the simulation output"
+    }
+    set value [dict get $values $name]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$name: '$value' is not a number"
+    }
+    expr {double($value)}
+}
+
 # SPICE lines with their + continuations joined and comments dropped
 proc netlist::logical_lines {text} {
     set lines {}
