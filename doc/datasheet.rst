@@ -135,8 +135,9 @@ corner, over the supply and temperature box where the row has one, or over
 30 mismatch samples. The Netlist column says whether the figures come from
 the extracted core, the schematic or the model.
 
-The model row (model IIP3 less transistor IIP3) is open, because the
-Verilog-A model and its agreement bench are not written yet.
+The model row (model IIP3 less transistor IIP3) comes from the model bench,
+which runs the Verilog-A model and the extracted transistors in the same
+two-tone deck at each corner.
 
 .. include:: datasheet_spec.rst
 
@@ -180,8 +181,28 @@ This place is kept for doc/iip3_vcb.png, the IIP3 against VCB at 0, 27 and
 IIP3 and IM3 against tone power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This place is kept for doc/iip3_power.png, the IIP3 and the IM3 products
-against the power of each tone, which is not recorded yet.
+.. image:: iip3_power.png
+
+The tone and IM3 at the output and the IIP3 against the power of each tone,
+at tt and 27 C, from the model with its card from the extracted core
+(``make model_power`` and ``make model_plots``, doc/records/model_power.csv,
+reltol 1e-7 with a 1 ps step). IM3 rises by 3.0 dB per dB up to -30 dBm,
+where IIP3 holds at 2.05 dBm within 0.05 dB. From about -27 dBm the
+fifth-order terms lift the lower IIP3 and lower the upper one. The points
+from -15 dBm up stopped with "timestep too small" in the mixer input of the
+load and are not drawn.
+
+IIP3 against Ct
+~~~~~~~~~~~~~~~
+
+.. image:: iip3_ct.png
+
+IIP3 and tone gain against the b1 to e1 capacitance (Cex with its wiring,
+1.42 pF as drawn), from the model at tt and 27 C with Lg and Le as they are
+(``make model_ct``, doc/records/model_ct.csv). Ct adds about 0.40 pF of
+Q1's base-emitter capacitance. IIP3 rises with Ct and the gain falls, and NF
+rises with Ct too (the Cex sweep of doc/records.rst), so the drawn 1.42 pF is
+the trade of the design.
 
 Blocker record
 ~~~~~~~~~~~~~~
@@ -325,6 +346,60 @@ specification table. Note that the sweep ran on the two-tone bench of that
 time, which read IIP3 about 0.9 dB above the steady state at tt. The record
 that holds the headroom from 0.30 V up, with the exponential, avalanche and
 Cbc terms apart on the model, will update this section.
+
+Verilog-A model
+---------------
+
+models/rolna.va describes the whole LNA as its small equivalent circuit, for
+the long records that the transistors would take hours to run. ``make model``
+compiles it with OpenVAF into build/rolna.osdi. A deck loads it with
+``pre_osdi build/rolna.osdi`` in its .control block and instantiates it as
+``nlna rfin rfout vce 0 rolna_card``, with the card that the model bench
+writes at the corner (rolna_card.lib in the bench's run folder, or
+``signoff sim tools/datasheet.toml model_card --corner CORNER``).
+
+=======  =========  ==================================================
+Port     Direction  Function
+=======  =========  ==================================================
+rfin     input      RF input, to the 50 ohm source as on the chip
+rfout    output     RF output, to the 50 ohm port and the mixer input
+vce      output     VCE of the cascode Q2, in volts, for its peak
+gnd      ground     ground and the AC ground of vcc
+=======  =========  ==================================================
+
+Every node voltage of the model is its deviation from the operating point, so
+rfin and rfout sit at 0 V, and the supply and the reference current are not
+ports. The card holds these groups, each from a short simulation of the
+extracted leaves at the corner:
+
+==========================  ==================================================
+Group                       Parameters
+==========================  ==================================================
+coils                       lg, rlg, le, rle, ld, rld
+amp passives and wiring     c_NODE and c_NODE_NODE, r_b1_vb1 (Rb), r_nd (Rdamp)
+mirror at vb1               g_mirror, c_mirror (at 8 MHz)
+generator at vcas           g_generator, c_generator (at the tones),
+                            r_loop, l_loop (the regulating loop)
+HBT terms                   nf, re, cje, kje, tf, cbc_fixed, cbc_junction,
+                            phi_c, m_c, avl_a, avl_b, ccs1, ccs2
+operating point             ic1, beta1, vcb1, ic2, beta2, vcb2, vce2
+switches                    exponential, avalanche, cbc_charge, bias_network
+==========================  ==================================================
+
+The transfer current of each HBT is ic (exp(vbe / (nf vt)) - 1) behind an
+emitter resistance re, its base-emitter charge cje (vbe + kje vbe^2 / 2) plus
+tf times that current, its collector-base charge the integral of
+cbc_fixed + cbc_junction / (1 + VCB / phi_c)^m_c, and its avalanche current
+(M - 1) times the collector current, with
+M - 1 = avl_a (VCB + phi_c) exp(-avl_b (VCB + phi_c)^(m_c - 1)) (the terms of
+Niu et al., RF Linearity Characteristics of SiGe HBTs, section II). A switch
+at 0 holds its term linear at the operating point, and bias_network = 0
+replaces Rb, the mirror and the generator by ideal chokes.
+
+The model's IIP3 agrees with the extracted transistors within 0.2 dB at every
+corner, and its gain reads about 0.3 dB high. It makes no noise, holds the
+operating point fixed (so it cannot show the runaway of the bias at high VCB),
+and sees the bias blocks only through their admittances.
 
 References
 ----------

@@ -65,8 +65,12 @@ plan against the sign-off tool and the kit's generators and decks.
        moves neither IIP3 measurably.
      - medium
      - The first circuit fault doubles the mirror ratio and is caught by the
-       power row. The model-moving fault (Cex at a quarter) comes with the model.
-     - fault mirror_ratio_doubled; the Cex fault is listed in signoff/pending
+       power row. The model-moving fault draws Cex at a quarter in the
+       schematic and the layout script. It is caught by the s11 row at
+       fast_hot only (-8.02 dB), and the model's own IIP3 falls by 2.5 dB at
+       tt, not the 12 dB of the hand estimate.
+     - faults mirror_ratio_doubled and cex_quarter; the Cex fault section of
+       doc/records.rst
    * - R7
      - An instance temperature on the source resistor may put it at 317 K, an
        error too small for a factor-of-2 test to see.
@@ -114,11 +118,12 @@ plan against the sign-off tool and the kit's generators and decks.
      - The VCB sweep ran at a fixed supply, so the VCE of the cascode fell one
        for one as VCB rose, and the sweep could not separate Q1 from Q2.
      - medium
-     - Points above 0.6 V already hold the headroom. Holding it from 0.30 V
-       upward, and splitting the exponential, avalanche and Cbc terms with the
-       model, come with the model and its records.
-     - ``make vcb_sweep`` (doc/records.rst); the model's VCB record is
-       listed in signoff/pending
+     - The sweep holds the headroom from 0.30 V upward. The model splits the
+       exponential, avalanche and Cbc terms over 0 to 1.5 V with the bias
+       held, and puts the balance near 1.0 to 1.1 V, beyond the runaway of
+       the transistors' bias, so 0.30 V stays.
+     - ``make vcb_sweep`` and ``make model_vcb`` (doc/records.rst); the
+       datasheet's IIP3 against VCB curve
    * - S5
      - At -20 dBm per tone the cascode VCE peaks at 2.23 V at tt, so a strong
        in-band pair drives Q2 past 2 V, the level that the specification
@@ -127,8 +132,8 @@ plan against the sign-off tool and the kit's generators and decks.
      - No circuit change, because the rows hold at -30 dBm. The datasheet
        gives the VCE2 peak against tone power and the largest pair that keeps
        it under 2 V.
-     - the -20 and -25 dBm points of ``make convergence_sweep``; the blocker
-       record of the datasheet is listed in signoff/pending
+     - ``make blocker_sweep`` (doc/records.rst) and the blocker curve of the
+       datasheet
    * - L1
      - Once a leaf has a layout key, its extraction is what every bench
        simulates, so a fault or sweep that edits only the schematic changes

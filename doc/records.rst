@@ -322,3 +322,171 @@ patch as the only uncommitted changes, and gave the same lines both times::
 
 That check took 1347 s on 34d9fe7 and 1390 s on 578e9b9, nearly all of it
 in the full specification run of the unpatched tree.
+
+Model records
+-------------
+
+The Verilog-A model (models/rolna.va) is the LNA as its small equivalent
+circuit, with every voltage and current taken from the operating point. Its
+card comes from the model bench (benches/model/model.tcl), which simulates the
+extracted leaves at the corner: the whole LNA's operating point from a supply
+ramp, Q1 and Q2 as devices (the Gummel slope and emitter resistance from the
+small-signal gm at five base voltages, the base-emitter charge at the same
+points, Cbc at 16 points from 0 to 1.5 V, M - 1 from the base current with the
+emitter current held, and the collector-substrate capacitance), the
+admittance matrix of the amp's passives at 100 MHz, the coils, and the mirror
+and generator admittances. The bench then runs the model and the transistors
+in the two-tone deck of benches/twotone.sp and prints the difference, which
+the model_iip3 row holds within 1 dB.
+
+==========  ===========  ===========  ==========  =============  =============
+Corner      Transistors  Model        Difference  Gain, model    Gain, transistors
+==========  ===========  ===========  ==========  =============  =============
+tt          2.096 dBm    2.149 dBm    +0.05 dB    14.80 dB       14.50 dB
+slow_cold   1.283 dBm    1.203 dBm    -0.08 dB    14.81 dB       14.51 dB
+fast_hot    2.029 dBm    2.221 dBm    +0.19 dB    14.12 dB       13.86 dB
+==========  ===========  ===========  ==========  =============  =============
+
+These are ``signoff sim signoff/rolna.toml model --corner CORNER`` on commit
+72a13bf with the model bench as in commit 578e9b9, extracted. The gain of the
+model reads 0.3 dB high at every corner, and doc/failures.rst keeps that as
+open. At tt the card holds n = 1.024, re = 0.30 ohm, cje = 372 fF with a slope
+of 0.61 per volt, tf = 0.21 ps, Cbc = 108 fF + 146 fF / (1 + VCB / 0.58 V)^0.15,
+M - 1 = 1.0e-5 at the set point, Cex 1.42 pF and Cin 20.3 pF with their wiring,
+and the generator as 132 ohm at 8 MHz falling to 830 ohm and 0.10 pF at the
+tones.
+
+The records below are control files in benches/control, run on the model by
+``make model_power``, ``make model_vcb``, ``make model_ct`` and
+``make model_split`` (tools/model_records.tcl), each with a card made at its
+corner and temperature on the extracted core. Each writes
+doc/records/model_RECORD.csv with the run in its first line, and
+``make model_plots`` draws doc/iip3_power.png and doc/iip3_ct.png.
+
+IIP3 against tone power
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt and 27 C, from -40 to -10 dBm per tone, at reltol 1e-7 with a 1 ps
+step. At the bench's reltol 1e-5 and 5 ps the model reads 2.78 dBm at
+-40 dBm and 2.14 dBm at -30 dBm, because its IM3 is then close to the
+numerical floor, while at 1 ps the two points agree within 0.03 dB.
+
+============  ==========  ===========  ==========  ==========
+Tone (dBm)    IIP3 (dBm)  Upper side   IM3 below   VCE2 peak
+                          (dBm)        (dBm)       (V)
+============  ==========  ===========  ==========  ==========
+-40           2.07        8.28         -109.3      1.50
+-35           2.03        8.36         -94.3       1.56
+-30           2.05        8.29         -79.3       1.68
+-25           2.14        7.91         -64.5       1.88
+-22.5         2.25        7.52         -57.2       2.04
+-20           2.41        6.94         -50.1       2.24
+-17.5         2.57        6.27         -43.0       2.52
+-15 to -10    failed      failed       failed      failed
+============  ==========  ===========  ==========  ==========
+
+The IM3 below the tones rises by 3.0 dB per dB from -40 to -30 dBm, and IIP3
+stays within 0.05 dB of 2.05 dBm there. From -27.5 dBm upward the lower IIP3
+rises and the upper one falls, so the fifth-order terms set in near -27 dBm,
+3 dB above the test level. The three top points stopped with "timestep too
+small" in the mixer input's tail resistor, where rfout swings past 1 V, so
+they are recorded as failed. The VCE peak of the model passes 2 V near
+-23 dBm per tone.
+
+IIP3 against VCB with the terms apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The card's VCB of Q1 is set from 0 to 1.5 V at 0, 27 and 70 C, with the
+operating current and Q2 held. The model therefore holds the bias and the
+headroom at every point, which the transistors cannot do above about 0.75 V.
+Each temperature runs four variants: the whole model, without avalanche,
+without the collector-base charge's nonlinearity (held linear at its
+operating point), and the exponential alone. The switches act on Q1 and Q2
+together, and Q2's terms do not move with VCB of Q1.
+
+======  ==================================  ==================================  ==================================
+VCB     0 C                                 27 C                                70 C
+------  ----------------------------------  ----------------------------------  ----------------------------------
+\(V)    all     no aval.  no Cbc   exp.     all     no aval.  no Cbc   exp.     all     no aval.  no Cbc   exp.
+======  ======  ========  =======  =======  ======  ========  =======  =======  ======  ========  =======  =======
+0.0     2.15    2.19      3.19     3.23     2.09    2.13      2.95     2.99     1.99    2.06      2.64     2.73
+0.3     2.22    2.26      3.24     3.27     2.14    2.18      2.97     3.00     2.02    2.11      2.64     2.74
+0.6     2.32    2.30      3.34     3.30     2.19    2.20      3.01     3.01     2.04    2.12      2.64     2.73
+0.8     2.65    2.32      3.71     3.31     2.41    2.21      3.22     3.02     2.14    2.13      2.72     2.73
+1.0     4.02    2.33      5.13     3.33     3.36    2.21      4.10     3.02     2.70    2.13      3.17     2.72
+1.1     3.51    2.34      4.38     3.33     3.83    2.22      4.26     3.02     3.35    2.13      3.55     2.72
+1.2     failed  2.34      failed   3.34     failed  2.22      failed   3.03     failed  2.13      failed   2.72
+1.4     -3.27   2.36      failed   3.35     -2.37   2.23      failed   3.03     failed  2.12      -2.66    2.71
+1.5     failed  2.36      failed   3.35     failed  2.23      failed   3.03     -3.97   2.12      3.34     2.72
+======  ======  ========  =======  =======  ======  ========  =======  =======  ======  ========  =======  =======
+
+All figures are IIP3 in dBm. The whole CSV (doc/records/model_vcb.csv) holds
+every 0.1 V step. The failed points are refused by the two-tone reading
+because IIP3 moved by 0.24 to 16 dB from one window to the next, or because
+the run stopped with "timestep too small" at 1.5 V.
+
+Without avalanche, the collector-base charge alone lifts IIP3 by only 0.1 dB
+from 0 to 1.5 V, as its capacitance flattens with reverse bias. Avalanche costs
+0.04 dB at the 0.30 V set point (0.09 dB at 70 C), and from about 0.6 V it
+starts to cancel the other terms. The cancellation peaks near 1.0 V at 0 C
+and 1.1 V at 27 and 70 C, 1.8 dB, 1.7 dB and 1.3 dB above the set point, and
+past 1.2 V avalanche dominates and IIP3 collapses. The collector-base charge
+costs 1.0, 0.8 and 0.6 dB at the set point at 0, 27 and 70 C. Most of that is not
+Q1's own term, which the no-avalanche column shows to be nearly flat, and we
+take it to come from the cascode Q2, whose collector carries the whole output
+swing.
+
+So in this kit the balance of avalanche and Cbc lies near 1.0 to 1.1 V,
+outside the 0.15 to 0.45 V window of the specification and beyond the 0.75 V
+where the transistors' bias runs away through the avalanche current in Rb and
+the mirror. The generator holds 0.30 V, where the model sits 1.3 to 1.8 dB
+below that peak and within 0.1 dB of its figure at VCB = 0.
+
+IIP3 against Cex
+~~~~~~~~~~~~~~~~
+
+At tt and 27 C the card's b1 to e1 capacitance (Cex with its wiring, 1.42 pF
+as drawn) is set from 0.5 to 3 pF, with Lg and Le as they are. Ct is that
+plus about 0.40 pF of Q1's own base-emitter capacitance at its operating
+point.
+
+=========  ==========  ==========  ========
+Cex (pF)   IIP3 (dBm)  Upper side  Gain
+                       (dBm)       (dB)
+=========  ==========  ==========  ========
+0.50       -0.01       4.99        16.71
+0.75       0.76        8.49        16.16
+1.00       1.38        15.49       15.64
+1.25       1.87        9.92        15.13
+1.50       2.23        7.50        14.65
+2.00       2.68        5.59        13.75
+3.00       3.20        4.58        12.16
+=========  ==========  ==========  ========
+
+IIP3 rises with Ct and the gain falls, as the voltage across the base-emitter
+junction falls for a given source power. The transistor sweep of Cex earlier
+in this file peaked near 1 pF, but it ran the two-tone bench of that time,
+which read IIP3 about 0.9 dB high before the steady state, on the schematic.
+
+The model bench tracks the slip, because it characterises the patched
+extraction. With the patch applied in a clone of commit 38810d9 and
+``make layout`` run there, ``signoff sim signoff/rolna.toml model --corner
+CORNER`` gave the figures below. The unpatched figures are those of the model
+records above.
+
+==========  ==============  ==============  ==============  ==============
+Corner      Transistors,    Model, Cex      Difference,     Model, Cex
+            Cex 15 um       15 um           Cex 15 um       30 um
+==========  ==============  ==============  ==============  ==============
+tt          -0.24 dBm       -0.33 dBm       -0.10 dB        2.15 dBm
+slow_cold   -1.22 dBm       -1.39 dBm       -0.17 dB        1.20 dBm
+fast_hot    0.80 dBm        0.81 dBm        +0.00 dB        2.22 dBm
+==========  ==============  ==============  ==============  ==============
+
+The quarter Cex lowers the model's IIP3 by 2.5, 2.6 and 1.4 dB at tt,
+slow_cold and fast_hot, and raises its gain by 2.1 dB. The plan's hand
+estimate of a 12 dB fall does not hold with this input network. Lg and Le
+stay, so the smaller Ct detunes the input resonance, and the voltage across
+the base-emitter junction rises by about the 2 dB of the gain rather than
+fourfold. The model_iip3 row is still
+met under the slip, so it is the s11 row that catches this fault.

@@ -317,7 +317,9 @@ foreach row $rows {
 set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
 set cards_text [join [lmap pair [dict get $record cards] {
     lassign $pair corner temp
-    format "%s at %s C (%s)" $corner $temp [string map {" " ", "} [dict get $cards $pair figures]]
+    set figures [dict get $cards $pair figures]
+    format "%s at %s C (Ic1 %s mA, VCB1 %s V, VCB2 %s V)" $corner $temp \
+            [dict get $figures ic1_ma] [dict get $figures vcb1_v] [dict get $figures vcb2_v]
 }] "; "]
 file mkdir [file join $root doc records]
 set output [file join $root doc records model_$name.csv]

@@ -81,7 +81,7 @@ def plot_ct(records, out):
     twin.set_ylabel("gain (dB)")
     lines = axis.get_legend_handles_labels()
     extra = twin.get_legend_handles_labels()
-    axis.legend(lines[0] + extra[0], lines[1] + extra[1], loc="lower right", fontsize=8)
+    axis.legend(lines[0] + extra[0], lines[1] + extra[1], loc="center right", fontsize=8)
     axis.set_title("Model, tt, 27 C (make model_ct)", fontsize=9)
     save(fig, out / "iip3_ct.png", provenance)
 
