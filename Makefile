@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim unit test signoff model model_power model_vcb model_ct model_split model_plots layout rules plots vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
+.PHONY: all sim unit test signoff model model_power model_vcb model_vcb_schematic model_ct model_split model_plots layout rules plots vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
 
 all: sim
 
@@ -79,7 +79,7 @@ record_plots:
 	$(PYTHON) tools/plot_records.py doc/records doc
 
 # records of the model, from the control files in benches/control
-model_power model_vcb model_ct model_split: model
+model_power model_vcb model_vcb_schematic model_ct model_split: model
 	$(TCLSH) tools/model_records.tcl $(@:model_%=%)
 
 model_plots:

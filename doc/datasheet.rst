@@ -295,8 +295,9 @@ slow_cold   1.28 dBm     1.18 dBm      2.25 dBm          4.01 dBm      5.33 dBm
 fast_hot    2.03 dBm     2.22 dBm      2.86 dBm          2.04 dBm      2.41 dBm
 ==========  ===========  ============  ================  ============  ================
 
-The model columns are the run of ``make model_split`` on commit 72a13bf with
-uncommitted changes in the model bench (doc/records/model_split.csv). The
+The model columns are the run of ``make model_split`` on commit 38810d9 with
+uncommitted changes in the docs and the record runner
+(doc/records/model_split.csv). The
 transistor column is the extracted core in the run of the specification table.
 The model's figure at each corner agrees with the transistors within 0.2 dB.
 

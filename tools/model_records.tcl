@@ -33,6 +33,12 @@ set records {
         cards {{tt 0} {tt 27} {tt 70}}
         variants {all exponential_only no_avalanche no_cbc}
     }
+    vcb_schematic {
+        deck model_vcb.sp reltol 1e-5 step 5p each_point 0 schematic 1
+        points {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
+        cards {{tt 0} {tt 27} {tt 70}}
+        variants {all}
+    }
     ct {
         deck model_ct.sp reltol 1e-5 step 5p each_point 0
         points {0.5e-12 0.75e-12 1.0e-12 1.25e-12 1.5e-12 1.75e-12 2.0e-12 2.5e-12 3.0e-12}
@@ -69,12 +75,15 @@ proc spit {file text} {
 # Characterises the blocks at one corner and temperature through the model
 # bench and returns the folder that holds the card, its header and the
 # start-up file that signoff wrote for that run.
-proc model_card {record corner temp} {
+proc model_card {record corner temp schematic} {
     global root config
     set out [file join build records $record card_${corner}_$temp]
     file delete -force [file join $root $out]
     set command [list signoff sim $config model_card --corner $corner --at temp=$temp \
             --samples 0 --out $out -j 1]
+    if {$schematic} {
+        lappend command --schematic
+    }
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "model card at $corner, $temp C: $output"
     }
@@ -232,6 +241,8 @@ if {[llength $argv] != 1 || ![dict exists $records [lindex $argv 0]]} {
 }
 set name [lindex $argv 0]
 set record [dict get $records $name]
+set schematic [expr {[dict exists $record schematic] && [dict get $record schematic]}]
+set source [expr {$schematic ? "the schematic" : "the extracted core"}]
 if {![file isfile $osdi]} {
     fail "no compiled model $osdi (make model)"
 }
@@ -243,7 +254,7 @@ puts "model cards"
 set cards [dict create]
 foreach pair [dict get $record cards] {
     lassign $pair corner temp
-    dict set cards $pair [model_card $name $corner $temp]
+    dict set cards $pair [model_card $name $corner $temp $schematic]
     puts "  $corner, $temp C: [dict get $cards $pair figures]"
 }
 
@@ -324,7 +335,7 @@ set cards_text [join [lmap pair [dict get $record cards] {
 file mkdir [file join $root doc records]
 set output [file join $root doc records model_$name.csv]
 spit $output "# make model_$name (tclsh tools/model_records.tcl $name), started $state,\
-        figures from the model (models/rolna.va) with its card from the extracted core by\
+        figures from the model (models/rolna.va) with its card from $source by\
         signoff sim of the model bench with --card, at reltol [dict get $record reltol] with\
         a step of at most [dict get $record step], [llength $rows] points in $minutes min.\
         Cards: $cards_text\n[csv::join $header]\n[join $lines \n]\n"

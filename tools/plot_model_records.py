@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots of the model records: IIP3 and IM3 against tone power, IIP3 against Cex."""
+"""Datasheet plots of the model records: IIP3 against tone power, Cex and VCB."""
 
 import csv
 import sys
@@ -86,12 +86,57 @@ def plot_ct(records, out):
     save(fig, out / "iip3_ct.png", provenance)
 
 
+def broken(rows, temp, variant):
+    """VCB and IIP3 of one curve, with a gap wherever a point failed."""
+    points = sorted((float(row["point"]), number(row, "iip3_dbm") if row["status"] == "ok"
+                     else float("nan")) for row in rows
+                    if row["temp_c"] == temp and row["variant"] == variant)
+    if not points:
+        sys.exit(f"plot_model_records: no {variant} points at {temp} C")
+    return zip(*points)
+
+
+def plot_vcb(records, out):
+    """Transistors and the model on the schematic, and the model's terms on the extracted core."""
+    transistor_provenance, transistors = read_record(records / "vcb_sweep.csv")
+    schematic_provenance, schematic = read_record(records / "model_vcb_schematic.csv")
+    terms_provenance, terms = read_record(records / "model_vcb.csv")
+    colours = {"0": "tab:blue", "27": "tab:green", "70": "tab:red"}
+    fig, (left, right) = plt.subplots(1, 2, figsize=(9, 4), dpi=100, sharey=True)
+    for axis in (left, right):
+        axis.grid(True, linewidth=0.4, alpha=0.6)
+        axis.set_xlabel("VCB of Q1 (V)")
+    for temp, colour in colours.items():
+        points = [(number(row, "vcb_v"), number(row, "iip3_dbm")) for row in transistors
+                  if row["temp_c"] == temp and row["status"] == "ok"]
+        if not points:
+            sys.exit(f"plot_model_records: no good transistor point at {temp} C in vcb_sweep.csv")
+        left.plot(*zip(*sorted(points)), "o", color=colour, markersize=4,
+                  label=f"transistors, {temp} C")
+        left.plot(*broken(schematic, temp, "all"), "-", color=colour, label=f"model, {temp} C")
+        for variant, style in (("all", "-"), ("no_avalanche", "--"), ("no_cbc", ":"),
+                               ("exponential_only", "-.")):
+            label = variant.replace("_", " ") if temp == "27" else None
+            right.plot(*broken(terms, temp, variant), style, color=colour, label=label)
+    for axis in (left, right):
+        axis.axvspan(0.15, 0.45, color="0.9", zorder=0)
+    left.set_ylabel("IIP3 (dBm)")
+    left.set_ylim(-4, 6)
+    left.set_title("schematic: transistors and model", fontsize=9)
+    right.set_title("extracted, model terms (27 C labelled)", fontsize=9)
+    left.legend(fontsize=7, loc="lower left")
+    right.legend(fontsize=7, loc="lower left")
+    save(fig, out / "iip3_vcb.png",
+         " | ".join([transistor_provenance, schematic_provenance, terms_provenance]))
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_model_records.py RECORDS_DIR OUT_DIR")
     records, out = Path(sys.argv[1]), Path(sys.argv[2])
     plot_power(records, out)
     plot_ct(records, out)
+    plot_vcb(records, out)
 
 
 if __name__ == "__main__":

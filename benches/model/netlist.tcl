@@ -296,13 +296,13 @@ proc netlist::passive_amp {cell inner} {
     set text {}
     foreach line [dict get $cell lines] {
         set device [instance $line]
-        if {$device ne "" && [dict get $device model] eq "npn13g2"} {
-            continue
-        }
         if {$device ne ""} {
             lappend nodes {*}[dict get $device nodes]
         } else {
             lappend nodes {*}[lrange [words $line] 1 2]
+        }
+        if {$device ne "" && [dict get $device model] eq "npn13g2"} {
+            continue
         }
         append text $line\n
     }

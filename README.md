@@ -28,7 +28,10 @@ al., RF Linearity Characteristics of SiGe HBTs, sections V.C and V.D).
 
 The three coils are lumped models with a Q of 10 outside the drawn core. Every
 block is a hand-written SPICE subcircuit in ip/, and each leaf is drawn by its
-own Magic Tcl script in layout/.
+own Magic Tcl script in layout/. models/rolna.va is a Verilog-A model of the
+whole LNA for OpenVAF, whose parameters the model bench takes from the
+extracted leaves at each corner. The datasheet is doc/datasheet.rst, and the
+records behind it are in doc/records.rst.
 
 | Block | Schematic | Layout | Contents |
 |---|---|---|---|
@@ -128,9 +131,10 @@ TopMetal2 ground strap along the top of the cell.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45, tclsh 8.6,
-Magic, KLayout with its Python module and numpy, and `signoff`, the sign-off
-tool installed on this machine. `signoff` is a tool the
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45, OpenVAF,
+tclsh 8.6, Magic, KLayout with its Python module and numpy, and `signoff`, the
+sign-off tool installed on this machine. The plots of the datasheet also need
+matplotlib, which CI does not use. `signoff` is a tool the
 project needs, not part of it. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
@@ -144,11 +148,20 @@ then `signoff run` on every configuration in signoff/, then the open items):
 
     make test
 
-CI runs `.ci/run`, which installs what it needs and then runs `make test`
-(7 minutes on 8 cores). Other targets are `make layout`, `make rules`,
-`make plots`, and the records `make vcb_sweep`, `make cex_sweep`,
-`make convergence_sweep` and `make crossings`, whose results are kept in
-doc/records.rst.
+CI runs `.ci/run`, which installs what it needs and then runs `make test`.
+Other targets build parts (`make model`, `make layout`, `make rules`) and run
+the records outside CI, whose results are kept in doc/records.rst and
+doc/records/:
+
+| Target | Record | Netlist |
+|---|---|---|
+| `make model_power`, `make model_vcb`, `make model_ct`, `make model_split` | IIP3 against tone power, VCB (terms apart), Cex, and the split between core and bias | model |
+| `make vcb_sweep` | IIP3 against VCB with the headroom held | schematic |
+| `make blocker_sweep` | VCE2 peak and tone gain against tone power | extracted |
+| `make noise_split`, `make datasheet_plots`, `make datasheet_table` | NF split, S-parameter and NF curves, the datasheet's table | extracted |
+| `make cex_sweep`, `make convergence_sweep` | IIP3 and NF against Cex, two-tone convergence | schematic |
+| `make crossings` | every short bench at the crossings of the corner box | extracted |
+| `make plots`, `make record_plots`, `make model_plots` | the pictures in doc/ | |
 
 ## Layout of the repository
 
@@ -156,8 +169,9 @@ doc/records.rst.
 |---|---|
 | ip/ | the circuit, one block a file |
 | layout/ | the Magic scripts of the three leaves and the kit device cells |
-| benches/ | ngspice decks, the output load, the post scripts in benches/post, the loop-gain bench in benches/loop |
+| models/ | the Verilog-A model of the LNA |
+| benches/ | ngspice decks, the output load, the post scripts in benches/post, the loop-gain bench in benches/loop, the model bench in benches/model, the control files of the records in benches/control |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the open items |
 | tests/ | tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| tools/ | the sweep script, the crossing corners, the rule margins and the layout pictures |
-| doc/ | the design review, the design failures, the records and the layout pictures |
+| tools/ | the sweep and record scripts, the side configurations (crossings, datasheet), the rule margins and the plots |
+| doc/ | the datasheet, the design review, the design failures, the records and the pictures |
