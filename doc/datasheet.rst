@@ -175,8 +175,16 @@ fast_hot (1.95 to 2.00 dB over the same points).
 IIP3 against VCB
 ~~~~~~~~~~~~~~~~
 
-This place is kept for doc/iip3_vcb.png, the IIP3 against VCB at 0, 27 and
-70 C, which comes with the VCB record that holds the headroom from 0.30 V up.
+.. image:: iip3_vcb.png
+
+Left: IIP3 against VCB of Q1 at 0, 27 and 70 C on the schematic, for the
+transistors (``make vcb_sweep``, doc/records/vcb_sweep.csv, the headroom held
+from 0.30 V up, runaway points left out) and for the model with its card from
+the schematic (``make model_vcb_schematic``). Right: the model with its card
+from the extracted core, whole and with avalanche, the collector-base charge or
+both switched off (``make model_vcb``). The grey band is the 0.15 to 0.45 V
+window. Drawn by ``make model_plots``. The section on the optimum VCB below
+reads these curves.
 
 IIP3 and IM3 against tone power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,8 +215,33 @@ the trade of the design.
 Blocker record
 ~~~~~~~~~~~~~~
 
-This place is kept for doc/blocker.png, the VCE peak of Q2 and the tone gain
-against tone power from -30 to -10 dBm, which is listed in signoff/pending.
+.. image:: blocker.png
+
+The VCE peak of the cascode Q2 and the tone gain against the power of each of
+two in-band tones, at tt (2.5 V, 27 C) and fast_hot (2.65 V, 70 C), on the
+extracted core (``make blocker_sweep`` on commit 342b878 with uncommitted
+changes in the sweep script, doc/records/blocker_sweep.csv, drawn by
+``make record_plots``).
+
+==========  ===========  ==========  ===========  ==========
+Tone (dBm)  VCE2, tt     Gain, tt    VCE2,        Gain,
+                                     fast_hot     fast_hot
+==========  ===========  ==========  ===========  ==========
+-30         1.67 V       14.50 dB    1.90 V       13.86 dB
+-25         1.87 V       14.48 dB    2.10 V       13.87 dB
+-20         2.22 V       14.44 dB    2.46 V       13.90 dB
+-15         2.85 V       14.37 dB    3.15 V       14.01 dB
+-10         4.15 V       13.55 dB    4.60 V       13.79 dB
+==========  ===========  ==========  ===========  ==========
+
+The gain holds within 0.2 dB up to -15 dBm per tone, so the amplifier itself
+does not limit a strong pair. The cascode does: VCE2 stays under 2 V up to
+-23.1 dBm per tone at tt and -27.5 dBm per tone at fast_hot (linear
+interpolation between the recorded points). Above that the specification's
+2 V level for Q2 is exceeded, so a receiver that expects in-band pairs
+stronger than about -27 dBm per tone should limit them ahead of Rolna. The
+model, which carries VCE2 as an output, reads 1.68, 1.88 and 2.24 V at -30,
+-25 and -20 dBm at tt, within 0.03 V of the transistors.
 
 Layout
 ~~~~~~
@@ -321,32 +354,37 @@ checked against the transistors, at every corner.
 Where the optimum VCB lies
 --------------------------
 
-The generator holds VCB of Q1 at 0.30 V because of what the VCB sweep of
-doc/records.rst shows and what review finding S4 of doc/design_review.rst
-left open. The technique expects an IIP3 peak where avalanche multiplication
-at high VCB balances the nonlinearity of the collector-base capacitance at low
-VCB (Niu et al., RF Linearity Characteristics of SiGe HBTs, section V.C).
+The technique expects an IIP3 peak where avalanche multiplication at high VCB
+balances the nonlinearity of the collector-base capacitance at low VCB (Niu
+et al., RF Linearity Characteristics of SiGe HBTs, section V.C). Two records
+of doc/records.rst place that balance for this kit's npn13G2, and both are in
+the IIP3 against VCB curve above.
 
-The sweep (``make vcb_sweep`` on commit ef99ead, schematic, process tt)
-found no peak inside the window. Between 0.25 and 0.35 V IIP3 falls by
-0.10 dB at 0 C and 0.08 dB at 27 C, and at 70 C it has a broad maximum at the
-set point itself. As S4 notes, the VCE of Q2 fell one for one with VCB in
-that sweep, so it could not separate Q1 from Q2. The first point with the
-headroom restored, near 0.67 V, reads 0.49 dB above the 0.30 V point at 0 C
-and 0.24 dB above it at 27 C, but 1.12 dB below it at 70 C. Above about
-0.75 V avalanche shows as a loss of bias rather than as better linearity
-(Ic1 creeps up, and the cascode collapses in the two-tone run at 0.76 V and
-27 C).
+On the transistors (``make vcb_sweep``, schematic, process tt, the supply
+raised from the 0.30 V point up so that the headroom vcc - vcas stays at its
+value there), IIP3 stays within 0.1 dB from 0 to 0.5 V at every temperature
+(3.15 to 3.22 dBm at 27 C), then rises to 3.65 dBm at 0.67 V and 27 C and
+5.26 dBm at 0.75 V and 0 C. At 0.76 V and 27 C the cascode collapses, and from
+about 0.9 V the bias runs away (Ic1 above 200 mA in the op bench). The rise
+comes with Ic1 creeping up with the avalanche current of Q1 (3.52 mA at
+0.67 V, 27 C), so the transistors cannot show the balance itself.
 
-With this kit's HBT card the balance therefore lies above the 0.45 V edge of
-the window, near the onset of runaway at about 0.75 V, where a small shift of
-corner or temperature would lose the bias. The generator holds 0.30 V, the
-middle of the window, which keeps the corners (0.268 to 0.358 V) and 30
-mismatch samples (0.275 to 0.354 V) inside 0.15 to 0.45 V in the run of the
-specification table. Note that the sweep ran on the two-tone bench of that
-time, which read IIP3 about 0.9 dB above the steady state at tt. The record
-that holds the headroom from 0.30 V up, with the exponential, avalanche and
-Cbc terms apart on the model, will update this section.
+The model holds the bias and the headroom by construction, and with its terms
+switched off in turn (``make model_vcb``, card from the extracted core) it
+shows that avalanche costs only 0.04 dB at 0.30 V and that the collector-base
+charge alone lifts IIP3 by 0.1 dB from 0 to 1.5 V. From about 0.6 V avalanche
+starts to cancel the other terms, and IIP3 peaks near 1.0 V at 0 C and 1.1 V
+at 27 and 70 C, 1.3 to 1.8 dB above the set point, before it collapses past
+1.2 V. With its card from the schematic (``make model_vcb_schematic``) the
+model reads within 0.03 dB of the transistors near 0.30 V at all three
+temperatures, and rises later than they do, because it holds Ic1.
+
+So in this kit the balance lies near 1.0 to 1.1 V, outside the 0.15 to
+0.45 V window of the specification and beyond the 0.75 V at which the
+transistors' bias is lost. Between 0.15 and 0.45 V IIP3 is flat to within
+0.1 dB, so the generator holds 0.30 V, the middle of the window, which keeps
+the corners (0.268 to 0.358 V) and 30 mismatch samples (0.275 to 0.354 V)
+inside it with the most margin.
 
 Verilog-A model
 ---------------

@@ -8,9 +8,10 @@ capacitance Ct = Cpi + Cex sets how IIP3 trades against NF, and Cex (xcex in
 ip/rolna_amp.sp) is a 30 um square MIM of about 1.35 pF. We sweep both on the
 whole LNA, because the set point of each was chosen from hand estimates. The
 two sweeps and the two-tone convergence record come from the schematic, the
-sweeps at process tt, and the crossings from the extracted core. The full
-records, one row per point, are doc/records/vcb_sweep.csv,
-doc/records/cex_sweep.csv and doc/records/convergence_sweep.csv.
+sweeps at process tt, and the blocker record and the crossings from the
+extracted core. The full records, one row per point, are
+doc/records/vcb_sweep.csv, doc/records/cex_sweep.csv,
+doc/records/convergence_sweep.csv and doc/records/blocker_sweep.csv.
 
 IIP3 against VCB
 ----------------
@@ -19,86 +20,90 @@ VCB is moved the way the circuit moves it, by the length of Rset (w = 1 um,
 about 260 ohm per um plus 67 ohm). The point near 0 V uses a short wide rppd
 (w = 10 um, l = 0.5 um). Targets run from 0 to 1.5 V in 0.1 V steps, with
 0.05 V steps from 0.1 to 0.5 V, at 0, 27 and 70 C. The VCB in the table is the
-one the op bench measures at that point, not the target.
+one the op bench measures at that point, not the target. Every figure is from
+the schematic (``make vcb_sweep``, which runs with --schematic because it
+changes Rset).
 
-The cascode base sits at vcas = VBE1 + VCB + VBE2, so vcas rises with VCB and
-the PMOS pull-up of the generator loses headroom. Points up to 0.6 V run at
-2.5 V. Above 0.6 V the supply is raised so that vcc - vcas equals its value at
-the 0.30 V point and 2.5 V (0.634, 0.688 and 0.777 V at 0, 27 and 70 C). The
-supply is found from a first op run, then the op bench is run again at that
-supply, and the twotone bench runs at it too. The supply and the headroom of
-every point are in the CSV. In the healthy range the raised supply is 2.87 to
-2.96 V.
+The cascode base sits at vcas = VBE1 + VCB + VBE2, so at a fixed supply the
+headroom vcc - vcas, and with it the VCE of the cascode Q2, falls one for one
+as VCB rises. To see Q1 alone, every point from the 0.30 V reference up runs
+at the supply that keeps vcc - vcas at its value at 0.30 V and 2.5 V (0.634,
+0.688 and 0.777 V at 0, 27 and 70 C). Points below 0.30 V run at 2.5 V, with
+more headroom than the reference. The supply is first estimated as 2.5 V plus
+the rise of the target above 0.30 V, then set from the vcas of an op run at
+that estimate. The op bench runs again wherever the supply moved by more than
+5 mV, and the twotone bench runs at that supply too. The supply and the
+headroom of every point are in the CSV. In the healthy range the supply goes
+from 2.55 V at 0.35 V to 2.96 V at 0.8 V, and the headroom stays within 6 mV
+of the reference, so the VCE2 peak stays at 1.653 to 1.662 V at 0 C, 1.664 to
+1.670 V at 27 C and 1.685 to 1.689 V at 70 C.
 
-======  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
-Target  0 C                                 27 C                                70 C
-------  ----------------------------------  ----------------------------------  ----------------------------------
-VCB     VCB     IIP3 (dBm)          Gain    VCB     IIP3 (dBm)          Gain    VCB     IIP3 (dBm)          Gain
-\(V)    \(V)                        (dB)    \(V)                        (dB)    \(V)                        (dB)
-======  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
-0.00    0.015   4.17                14.9    0.019   3.45                14.4    0.025   2.67                13.8
-0.10    0.110   3.93                14.9    0.114   3.35                14.4    0.121   2.67                13.8
-0.15    0.158   3.88                14.9    0.162   3.33                14.4    0.170   2.69                13.8
-0.20    0.206   3.84                14.9    0.210   3.32                14.4    0.218   2.72                13.8
-0.25    0.254   3.80                14.9    0.258   3.31                14.5    0.267   2.73                13.8
-0.30    0.301   3.76                14.9    0.306   3.28                14.5    0.315   2.73                13.8
-0.35    0.348   3.70                14.9    0.353   3.23                14.5    0.362   2.73                13.8
-0.40    0.395   3.64                14.9    0.400   3.16                14.5    0.410   2.71                13.8
-0.45    0.441   3.56                14.9    0.447   3.08                14.5    0.457   2.67                13.9
-0.50    0.487   3.46                15.0    0.493   3.04                14.5    0.503   2.64                13.9
-0.60    0.578   3.27                15.0    0.584   2.89                14.6    0.594   2.51                14.0
-0.70    0.668   4.25                15.1    0.674   3.52                14.6    0.686   1.61                14.1
-0.80    0.755   3.53                15.2    0.762   -26.36 (collapsed)  8.0     failed  failed              failed
-0.90    failed  failed              failed  failed  failed              failed  failed  failed              failed
-1.00    failed  failed              failed  failed  failed              failed  failed  failed              failed
-1.10    failed  failed              failed  failed  failed              failed  failed  failed              failed
-1.20    1.056   9.23 (runaway)      -7.4    failed  failed              failed  failed  failed              failed
-1.30    failed  failed              failed  failed  failed              failed  failed  failed              failed
-1.40    1.067   9.34 (runaway)      -7.5    failed  failed              failed  1.143   7.61 (runaway)      -7.1
-1.50    1.072   9.36 (runaway)      -7.5    failed  failed              failed  failed  failed              failed
-======  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
+============  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
+Target        0 C                                 27 C                                70 C
+------------  ----------------------------------  ----------------------------------  ----------------------------------
+VCB (V)       VCB     IIP3 (dBm)          Gain    VCB     IIP3 (dBm)          Gain    VCB     IIP3 (dBm)          Gain
+              \(V)                        (dB)    \(V)                        (dB)    \(V)                        (dB)
+============  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
+0.00          0.015   4.01                14.6    0.019   3.20                14.2    0.025   2.47                13.5
+0.10          0.110   3.93                14.6    0.114   3.15                14.2    0.121   2.44                13.5
+0.15          0.158   3.94                14.6    0.162   3.16                14.2    0.170   2.46                13.5
+0.20          0.206   3.96                14.6    0.210   3.17                14.2    0.218   2.48                13.5
+0.25          0.254   3.97                14.6    0.258   3.20                14.2    0.267   2.50                13.5
+0.30          0.301   3.94                14.6    0.306   3.22                14.2    0.315   2.53                13.6
+0.35          0.348   3.96                14.6    0.353   3.19                14.2    0.362   2.50                13.6
+0.40          0.395   3.96                14.6    0.401   3.17                14.2    0.410   2.48                13.6
+0.45          0.442   3.97                14.7    0.448   3.17                14.2    0.458   2.48                13.6
+0.50          0.488   failed              failed  0.494   3.19                14.2    0.504   2.50                13.6
+0.60          0.579   4.15                14.7    0.586   3.32                14.3    0.597   2.61                13.7
+0.70          0.668   4.51                14.8    0.674   3.65                14.4    0.686   3.08                13.8
+0.80          0.755   5.26                15.0    0.762   -17.17 (collapsed)  6.6     failed  failed              failed
+0.90 to 1.50  failed  failed              failed  failed  failed              failed  failed  failed              failed
+============  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
 
-Up to 0.6 V the measured VCB is within 25 mV of its target, and Ic1 stays
-within 2% of 3.37 mA. In that range IIP3 moves by less than 1 dB at any
-temperature.
+Up to 0.7 V the measured VCB is within 32 mV of its target. Ic1 stays between
+3.368 and 3.406 mA up to 0.5 V and creeps up to 3.54 mA at 0.7 V.
 
-- At 0 C and 27 C the IIP3 is highest at the lowest VCB (4.17 and 3.45 dBm)
-  and falls slowly as VCB rises. Inside 0.25 to 0.35 V it falls by 0.10 dB at
-  0 C and 0.08 dB at 27 C, so there is no peak in the window.
-- At 70 C the curve has a broad maximum of 2.73 dBm at 0.315 V, which is the
-  set point itself at that temperature. Every point from 0.025 to 0.46 V lies
-  within 0.07 dB of it.
+- Inside the 0.15 to 0.45 V window IIP3 is flat. It moves by 0.03 dB at 0 C
+  (3.94 to 3.97 dBm), 0.06 dB at 27 C (3.16 to 3.22 dBm) and 0.07 dB at 70 C
+  (2.46 to 2.53 dBm). The highest points in the window are the set point
+  itself at 27 and 70 C, but only by a few hundredths of a dB, which is less
+  than the 0.08 dB to which the bench agrees with a 1 ps step (see Two-tone
+  convergence). So there is no peak to place inside the window.
+- Above 0.45 V IIP3 rises at every temperature. Over its value at the set
+  point it is 0.21, 0.10 and 0.08 dB higher at about 0.59 V and 0.57, 0.43 and
+  0.55 dB higher at about 0.68 V (0, 27 and 70 C). At 0 C it reaches 5.26 dBm
+  at 0.755 V, 1.32 dB above the set point. Ic1 and the gain rise with it
+  (3.44, 3.52 and 3.66 mA and 0.08, 0.17 and 0.35 dB more gain at 0.58, 0.67
+  and 0.75 V, 0 C) as avalanche sets in. The VCE2 peak stays within 10 mV, so
+  the rise belongs to Q1. This agrees with the model record (IIP3 against VCB
+  with the terms apart), in which avalanche starts to cancel the other terms
+  from about 0.6 V.
 
-Note that at 2.5 V the headroom, and with it the VCE of the cascode Q2, falls
-one for one with VCB (the VCE2 peak goes from 1.96 V at 0.02 V to 1.40 V at
-0.58 V, at 27 C). The first raised point shows how much that matters. At about
-0.67 V with the reference headroom restored, IIP3 is 0.98 dB higher at 0 C and
-0.64 dB higher at 27 C than at 0.58 V on 2.5 V, and 0.90 dB lower at 70 C.
-Compared at the same headroom, the 0.67 V point is 0.49 dB above the 0.30 V
-point at 0 C, 0.24 dB above it at 27 C and 1.12 dB below it at 70 C. So part
-of the slow fall below 0.6 V at 0 and 27 C comes from Q2, and this record
-cannot place an IIP3 peak of Q1 alone between 0.3 and 0.7 V at those two
-temperatures. A sweep with the headroom held from 0.30 V upward would separate
-the two.
+The record at a fixed 2.5 V that this one replaces (commit ef99ead, on the
+two-tone bench of that time) had IIP3 falling by 0.48 dB at 0 C and 0.40 dB
+at 27 C from 0.30 to 0.58 V. With the headroom held it rises by 0.21 and
+0.10 dB over the same span, so that fall came from the shrinking VCE of Q2
+and not from Q1.
 
-Above about 0.75 V the bias is lost rather than the linearity rolling off.
-Ic1 creeps up with avalanche (3.52 mA at 0.67 V and 3.69 mA at 0.76 V, 27 C).
-At 0.76 V and 27 C the op bench still settles, but within 50 ns of the
-two-tone run the VCE of Q2 collapses from 1.42 V to 0.15 V, and the IIP3 of
--26 dBm describes that collapsed state. From a target of 0.9 V (0.8 V at 70 C)
-the base of Q1 rises from about 0.76 V to 1.0 to 1.25 V, Ic1 runs away to
-more than 130 mA (210 to 250 mA in the recorded rows), and the measured VCB
-sticks near 1.05 to 1.15 V whatever the length of Rset. The rows marked runaway are runs that finished in that state, with a
-gain of about -7 dB, so their IIP3 says nothing about the amplifier.
+Above about 0.75 V the bias is lost. At 27 C and 0.762 V the op bench still
+settles (Ic1 3.69 mA), but in the two-tone run the VCE of Q2 collapses to a
+peak of 0.29 V, and the IIP3 of -17.17 dBm with a gain of 6.6 dB describes
+that collapsed state, not the amplifier. At 70 C the op run at the 0.8 V
+target already fails. From a target of 0.9 V Ic1 runs away to 210 to 250 mA
+in the op runs that finished, and the measured VCB sticks near 1.04 to
+1.15 V whatever the length of Rset. No two-tone run finished in that region
+(the reasons are under Runs).
 
 The paper behind the technique (Niu et al., RF Linearity Characteristics of
 SiGe HBTs, section V.C) finds an IIP3 peak where avalanche and CB capacitance
-nonlinearity balance. With this kit and this input network the balance does
-not show as a peak in the range where the bias holds, which agrees with the
-estimate that the exponential of Q1 dominates there. Avalanche shows up as a
-loss of bias above 0.75 V instead. Apart from the flat maximum at the set
-point at 70 C there is no peak inside 0.25 to 0.35 V, so the sweep gives no
-reason to move VCB from 0.30 V.
+nonlinearity balance. With the headroom held, the transistors show the start
+of that balance as the rise above 0.45 V, but their bias runs away before it
+can peak, and the model places the peak near 1.0 to 1.1 V. Inside the 0.15 to
+0.45 V window the curve is flat within the accuracy of the bench, so the sweep
+gives no reason to move VCB from 0.30 V. ``make record_plots`` draws the
+curves in doc/iip3_vcb_transistors.png, with the model's curves from
+doc/records/model_vcb.csv beside them, and leaves out the collapsed and
+runaway points (Ic1 or tone gain outside their rows).
 
 IIP3 and NF against Cex
 -----------------------
@@ -188,6 +193,59 @@ of the cascode reaches 1.86 V at -25 dBm and 2.22 V at -20 dBm at tt, and
 2.08 V already at -25 dBm at fast_hot, against the 2 V that the specification
 holds at -30 dBm.
 
+VCE2 peak against tone power
+----------------------------
+
+A strong in-band pair drives the cascode Q2 harder than the -30 dBm tones of
+the specification, whose VCE2 row (at most 2 V) holds at that level only.
+``make blocker_sweep`` runs the twotone bench on the extracted core at tt
+(2.5 V, 27 C) and fast_hot (2.65 V, 70 C) with -30, -25, -20, -15 and
+-10 dBm per tone. Each point rewrites the two tone sources of the deck in its
+copy to an EMF of 20 mV * 10^((P + 30) / 20) and passes the same P to the post
+script as --pin. The post script keeps its 0.2 dB drift bound. Where it
+refuses a run, the sweep reads the tone gain and the VCE2 peak again from
+twotone.dat with benches/post/tone_gain.tcl, which takes the same two windows
+and checks the gain for the same drift, and records the reason. No point
+needed that here. The full record is doc/records/blocker_sweep.csv, and
+``make record_plots`` draws it in doc/blocker.png.
+
+======  ======  ======  ======  ======  ======  ======  ======
+Tone    EMF     tt, 2.5 V, 27 C         fast_hot, 2.65 V, 70 C
+------  ------  ----------------------  ----------------------
+\(dBm)  \(mV)   VCE2    Gain    IIP3    VCE2    Gain    IIP3
+                \(V)    (dB)    (dBm)   \(V)    (dB)    (dBm)
+======  ======  ======  ======  ======  ======  ======  ======
+-30     20.00   1.670   14.50   2.10    1.900   13.86   2.03
+-25     35.57   1.867   14.48   2.17    2.098   13.87   2.13
+-20     63.25   2.217   14.44   2.45    2.462   13.90   2.46
+-15     112.50  2.846   14.37   2.31    3.155   14.01   2.82
+-10     200.00  4.149   13.55   0.77    4.604   13.79   0.94
+======  ======  ======  ======  ======  ======  ======  ======
+
+The largest pair that keeps VCE2 under 2 V is found by linear interpolation
+between the recorded points on either side of the first crossing. It is
+-23.1 dBm per tone at tt (between 1.867 V at -25 dBm and 2.217 V at
+-20 dBm) and -27.5 dBm per tone at fast_hot (between 1.900 V at -30 dBm and
+2.098 V at -25 dBm). So at fast_hot a pair only 2.5 dB above the test level
+takes Q2 past 2 V, and at tt 6.9 dB above it. The model record (IIP3 against
+tone power) puts the crossing near -23 dBm at tt as well.
+
+The VCE2 peak reaches 2.85 V at tt and 3.15 V at fast_hot at -15 dBm, and
+4.15 and 4.60 V at -10 dBm. The tone gain stays within 0.15 dB of its -30 dBm
+value up to -15 dBm at both corners (it falls slightly at tt and rises
+slightly at fast_hot). At -10 dBm it is 0.95 dB lower at tt and 0.08 dB lower
+at fast_hot, and the tone-gain row (at least 11 dB) holds at every point.
+The IIP3 rises by 0.35 dB up to -20 dBm at tt and by 0.79 dB up to -15 dBm at
+fast_hot, and at -10 dBm it falls to 0.77 and 0.94 dBm with the upper IM3
+side now the worse one. At those levels the IM3 no longer
+follows its 3:1 slope, so the IIP3 there describes the point rather than a
+third-order intercept. The next window agreed within 0.003 dB at every
+point.
+
+At -30 dBm the figures are those of ``make sim`` at tt (IIP3 2.10 dBm, gain
+14.50 dB, VCE2 1.670 V) and the fast_hot VCE2 of 1.90 V that the Results
+table of README.md gives as the worst case.
+
 Crossings
 ---------
 
@@ -221,49 +279,67 @@ above its row.
 Runs
 ----
 
-``make vcb_sweep``, ``make cex_sweep`` and ``make convergence_sweep`` run
-``tclsh tools/sweep.tcl`` with vcb, cex or convergence. Each point is a copy of
-the tree (without .git and build) under build/sweeps/SWEEP/POINT, with the
-xrset or xcex line, or the two-tone deck and its post options, rewritten. In
-the copy the tool runs, for example::
+``make vcb_sweep``, ``make cex_sweep``, ``make convergence_sweep`` and
+``make blocker_sweep`` run ``tclsh tools/sweep.tcl`` with vcb, cex,
+convergence or blocker. Each point is a copy of the tree (without .git and
+build) under build/sweeps/SWEEP/POINT, with the xrset or xcex line, or the
+two-tone deck and its post options, rewritten. In the copy the tool runs, for
+example::
 
    signoff sim signoff/rolna.toml twotone --corner tt --at temp=27 --at vdd=2.5 --samples 0 --schematic --out build/twotone -j 1
 
-The sweeps rewrite the schematic, so they run with --schematic, which keeps
-the benches on the schematic now that the core has a layout. At most four runs
-go at once, each with one ngspice thread. A point whose run fails is kept in
-the CSV as failed, with the reason from signoff. The first line of each CSV
-names the run.
+The VCB and Cex sweeps rewrite the schematic, so they run with --schematic,
+which keeps the benches on the schematic now that the core has a layout, and
+the convergence sweep runs on the schematic too. The blocker sweep changes
+only the two-tone deck, so each of its copies also holds build/layout as it
+was built and runs without --schematic, on the extracted core. Its record
+names the time of that build. At most three runs go at once, each with one
+ngspice thread. A point whose run fails is kept in the CSV as failed, with the
+reason from signoff. The first line of each CSV names the run.
 
 ===========  ========================  ==================================================  ======  ========
 Sweep        Started                   Tree                                                Points  Wall time
 ===========  ========================  ==================================================  ======  ========
-vcb          2026-12-23 22:23 UTC      commit ef99ead                                      60      10.1 min
+vcb          2026-12-24 03:08 UTC      commit 34d9fe7, uncommitted changes in tools        60      111.7 min
 cex          2026-12-23 22:21 UTC      commit 07081d4                                      8       1.4 min
 convergence  2026-12-24 00:45 UTC      commit be31bfa                                      26      29.3 min
+blocker      2026-12-24 05:01 UTC      commit 342b878, uncommitted changes in benches,     10      35.7 min
+                                       tools
 ===========  ========================  ==================================================  ======  ========
 
-The VCB and Cex sweeps ran before the core was drawn, on the schematic with
-its estimated wire loads inside the leaves and on the two-tone bench of that
-time, which read its window from 20 to 270 ns at the default reltol. Their
-IIP3 figures therefore sit about 0.9 dB above the steady state at tt (see the
-convergence record), and they have not been run again on the present bench.
+The Cex sweep ran before the core was drawn, on the schematic with its
+estimated wire loads inside the leaves and on the two-tone bench of that time,
+which read its window from 20 to 270 ns at the default reltol. Its IIP3
+figures therefore sit about 0.9 dB above the steady state at tt (see the
+convergence record), and it has not been run again on the present bench. The
+VCB sweep ran again on the present bench and schematic with the headroom held
+from 0.30 V up. Its uncommitted change was that hold in tools/sweep.tcl. The
+blocker sweep's uncommitted changes were benches/post/tone_gain.tcl, which no
+point needed, and tools/sweep.tcl.
 
-In the VCB sweep, 18 of the 60 points failed, all with a target of 0.8 V or
-more and all in the runaway region. Every failure is an ngspice stop with
-"timestep too small", either in the supply ramp of the op bench or in the
-operating point of the twotone bench. At 0 C and 1.1 V, and at 70 C and
-0.9 V, the first op run failed, so no supply could be set and the twotone
-bench was not run. The Cex and convergence sweeps had no failed point.
+In the VCB sweep, 23 of the 60 points failed. One is at 0 C and 0.50 V, in the
+healthy range (Ic1 3.40 mA, headroom held). Its two-tone run started from an
+operating point with vcas at 2.59 V and 22 mA drawn from vcc, and ngspice
+stopped with "timestep too small" at 50 fs in the mirror's cascode (xqc3_1).
+The other 22 are every point with a target of 0.9 V or more, and 0.8 V at
+70 C, all in the runaway region. At four of them (27 C and 0.9 V, 70 C and
+0.8, 1.0 and 1.1 V) the first op run stopped with "timestep too small" in the
+supply ramp, so no supply could be set and the twotone bench was not run. Of
+the rest, nine two-tone runs failed in their operating point, three stopped
+with "timestep too small" in the transient, and six (0 C from 1.0 to 1.5 V)
+had not finished when signoff stopped them after 30 minutes, which is most of
+the sweep's wall time. The blocker, Cex and convergence sweeps had no failed
+point.
 
 ``make crossings`` ran on commit a16170e (with uncommitted changes in README.md
 only), with the core extracted, at 2026-12-24 02:16 UTC, in 20 minutes.
 
 What was not run: the slow and fast process corners in the VCB and Cex
 sweeps, the supply box, mismatch (every run had --samples 0), an extracted
-layout in any sweep, and the Verilog-A model. The Cex sweep ran no op bench
-and did not retune the input match. The supplies of the VCB points above
-0.6 V exist only in the bench, well above the 2.65 V top of the supply box,
+layout in the VCB, Cex and convergence sweeps, the blocker record at
+slow_cold, and tone powers between the recorded 5 dB steps. The Cex sweep ran
+no op bench and did not retune the input match. The supplies of the VCB points
+from 0.5 V up exist only in the bench, above the 2.65 V top of the supply box,
 and reach 4.0 V at the runaway points.
 
 Cex fault
@@ -404,21 +480,19 @@ without the collector-base charge's nonlinearity (held linear at its
 operating point), and the exponential alone. The switches act on Q1 and Q2
 together, and Q2's terms do not move with VCB of Q1.
 
-======  ==================================  ==================================  ==================================
-VCB     0 C                                 27 C                                70 C
-------  ----------------------------------  ----------------------------------  ----------------------------------
-\(V)    all     no aval.  no Cbc   exp.     all     no aval.  no Cbc   exp.     all     no aval.  no Cbc   exp.
-======  ======  ========  =======  =======  ======  ========  =======  =======  ======  ========  =======  =======
-0.0     2.15    2.19      3.19     3.23     2.09    2.13      2.95     2.99     1.99    2.06      2.64     2.73
-0.3     2.22    2.26      3.24     3.27     2.14    2.18      2.97     3.00     2.02    2.11      2.64     2.74
-0.6     2.32    2.30      3.34     3.30     2.19    2.20      3.01     3.01     2.04    2.12      2.64     2.73
-0.8     2.65    2.32      3.71     3.31     2.41    2.21      3.22     3.02     2.14    2.13      2.72     2.73
-1.0     4.02    2.33      5.13     3.33     3.36    2.21      4.10     3.02     2.70    2.13      3.17     2.72
-1.1     3.51    2.34      4.38     3.33     3.83    2.22      4.26     3.02     3.35    2.13      3.55     2.72
-1.2     failed  2.34      failed   3.34     failed  2.22      failed   3.03     failed  2.13      failed   2.72
-1.4     -3.27   2.36      failed   3.35     -2.37   2.23      failed   3.03     failed  2.12      -2.66    2.71
-1.5     failed  2.36      failed   3.35     failed  2.23      failed   3.03     -3.97   2.12      3.34     2.72
-======  ======  ========  =======  =======  ======  ========  =======  =======  ======  ========  =======  =======
+=======  =======  ============  ==========  ========  ========  =============  ===========  =========  ========  =============  ===========  =========
+VCB (V)  0 C all  0 C no aval.  0 C no Cbc  0 C exp.  27 C all  27 C no aval.  27 C no Cbc  27 C exp.  70 C all  70 C no aval.  70 C no Cbc  70 C exp.
+=======  =======  ============  ==========  ========  ========  =============  ===========  =========  ========  =============  ===========  =========
+0.0      2.15     2.19          3.19        3.23      2.08      2.13           2.95         2.99       1.99      2.06           2.64         2.73
+0.3      2.22     2.26          3.24        3.27      2.14      2.18           2.97         3.00       2.02      2.10           2.64         2.74
+0.6      2.32     2.30          3.33        3.30      2.19      2.20           3.01         3.01       2.04      2.12           2.64         2.73
+0.8      2.65     2.32          3.71        3.31      2.41      2.21           3.22         3.02       2.14      2.13           2.72         2.73
+1.0      4.02     2.33          5.13        3.33      3.36      2.21           4.10         3.02       2.70      2.13           3.17         2.72
+1.1      3.51     2.34          4.38        3.33      3.83      2.22           4.26         3.02       3.35      2.13           3.55         2.72
+1.2      failed   2.34          failed      3.34      failed    2.22           failed       3.03       failed    2.12           failed       2.72
+1.4      -3.27    2.36          failed      3.35      -2.37     2.23           failed       3.03       failed    2.12           -2.66        2.71
+1.5      failed   2.36          failed      3.35      failed    2.23           failed       3.03       -3.97     2.12           3.34         2.71
+=======  =======  ============  ==========  ========  ========  =============  ===========  =========  ========  =============  ===========  =========
 
 All figures are IIP3 in dBm. The whole CSV (doc/records/model_vcb.csv) holds
 every 0.1 V step. The failed points are refused by the two-tone reading

@@ -5,25 +5,8 @@ source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # Signals
 
-set pi [expr {acos(-1.0)}]
-set f1 2.436e9
-set f2 2.444e9
-set options {--f1 2.436e9 --f2 2.444e9 --pin -30 --start 20e-9 --window 250e-9 --drift 0.2 --rload 50}
-
-# A random, strongly non-uniform grid from 0 to 530 ns, with steps from 0.6
-# to 5.4 ps. The windows are 20 to 270 ns and 270 to 520 ns.
-proc time_grid {} {
-    expr {srand(17)}
-    set times {}
-    set time 0.0
-    while {$time < 530e-9} {
-        lappend times $time
-        set time [expr {$time + 3e-12 * (0.2 + 1.6 * rand())}]
-    }
-    lappend times 530e-9
-    return $times
-}
-set times [time_grid]
+source [file join [file dirname [file normalize [info script]]] two_tone_signals.tcl]
+set times [time_grid 17]
 
 # Memoryless cubic driven by two tones of amplitude x each.
 proc cubic_vout {x a1 a3} {
@@ -57,22 +40,8 @@ proc lines_vout {a1 a2 low high {low_next {}} {high_next {}}} {
     }
 }
 
-# A cascode VCE of 1.5 V with a 0.2 V ripple and four spikes. Those at 10 and
-# 525 ns lie outside both windows, the other two are first and second given.
-proc vce_signal {first second} {
-    global times pi f1
-    set w1 [expr {2 * $pi * $f1}]
-    set vce [lmap time $times {expr {1.5 + 0.2 * cos($w1 * $time)}}]
-    foreach {time value} [list 10e-9 3.5 100e-9 $first 400e-9 $second 525e-9 3.0] {
-        lset vce [lsearch -real -sorted -bisect $times $time] $value
-    }
-    return $vce
-}
 set vce [vce_signal 2.25 2.4]
 
-proc dbm {amplitude} {
-    expr {10 * log10($amplitude ** 2 / 100 / 1e-3)}
-}
 
 # Cubic
 

@@ -57,19 +57,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Model cards
 
 # Characterises the blocks at one corner and temperature through the model
@@ -119,10 +106,10 @@ proc deck_text {record card variant points} {
     set fixture [string map [list @HEADER@ [file join $folder header.spice] \
             @CARD@ [file join $folder rolna_card.lib] @ROOT@ $root \
             @RELTOL@ [dict get $record reltol]] \
-            [slurp [file join $root benches control model_twotone.inc]]]
+            [measure::read_text [file join $root benches control model_twotone.inc]]]
     set deck [string map [list @OSDI@ $osdi @SWITCHES@ $switches @STEP@ [dict get $record step] \
             @POINTS@ [join $points]] \
-            [slurp [file join $root benches control [dict get $record deck]]]]
+            [measure::read_text [file join $root benches control [dict get $record deck]]]]
     list $fixture $deck
 }
 
@@ -181,7 +168,7 @@ proc runner::collect {channel job unused} {
     fconfigure $channel -blocking 1
     set code [catch {close $channel}]
     set folder [dict get $job folder]
-    spit [file join $folder deck.log] $log($channel)
+    measure::write_text [file join $folder deck.log] $log($channel)
     set errors [measure::ngspice_errors $log($channel)]
     unset log($channel)
     set status($folder) [expr {$code || [llength $errors] ?
@@ -275,8 +262,8 @@ foreach pair [dict get $record cards] {
             set folder [file join $root build records $name $label]
             file mkdir $folder
             lassign [deck_text $record [dict get $cards $pair] $variant $points] fixture deck
-            spit [file join $folder fixture.sp] $fixture
-            spit [file join $folder deck.sp] [string map [list @FIXTURE@ [file join $folder fixture.sp]] $deck]
+            measure::write_text [file join $folder fixture.sp] $fixture
+            measure::write_text [file join $folder deck.sp] [string map [list @FIXTURE@ [file join $folder fixture.sp]] $deck]
             lappend jobs [dict create folder $folder spice [dict get $cards $pair spice] \
                     corner $corner temp $temp variant $variant points $points]
         }
@@ -334,7 +321,7 @@ set cards_text [join [lmap pair [dict get $record cards] {
 }] "; "]
 file mkdir [file join $root doc records]
 set output [file join $root doc records model_$name.csv]
-spit $output "# make model_$name (tclsh tools/model_records.tcl $name), started $state,\
+measure::write_text $output "# make model_$name (tclsh tools/model_records.tcl $name), started $state,\
         figures from the model (models/rolna.va) with its card from $source by\
         signoff sim of the model bench with --card, at reltol [dict get $record reltol] with\
         a step of at most [dict get $record step], [llength $rows] points in $minutes min.\

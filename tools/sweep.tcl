@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
-# Recorded sweeps of the whole LNA on patched copies of the tree (vcb, cex or convergence)
+# Recorded sweeps of the whole LNA on patched copies of the tree (vcb, cex, convergence or blocker)
 
 package require Tcl 8.6
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set config signoff/rolna.toml
-set max_runs 4
+set max_runs 3
+set layout_cells {rolna_amp rolna_mirror rolna_vcb}
 
 # Tree copies
 
@@ -104,14 +105,17 @@ proc runner::start_next {} {
     set job [lindex $queue 0]
     set queue [lrange $queue 1 end]
 
-    # The sweeps rewrite the schematic, which the benches reach only with
-    # --schematic once the core has a layout.
+    # A sweep that rewrites the schematic reaches the benches only with
+    # --schematic once the core has a layout. Bench-only changes run extracted.
     set folder [dict get $job folder]
     set corner [expr {[dict exists $job corner] ? [dict get $job corner] : "tt"}]
     set command [list signoff sim $::config {*}[dict get $job benches] \
             --corner $corner --at temp=[dict get $job temp] \
-            --at vdd=[dict get $job vdd] --samples 0 --schematic \
+            --at vdd=[dict get $job vdd] --samples 0 \
             --out build/[dict get $job label] -j 1]
+    if {![dict exists $job schematic] || [dict get $job schematic]} {
+        lappend command --schematic
+    }
     cd $folder
     set channel [open |[list {*}$command 2>@1] r]
     cd $::root
@@ -215,7 +219,7 @@ proc tree_state {} {
         set commit "commit $commit"
     }
     if {![catch {exec git -C $::root status --porcelain --untracked-files=all \
-            -- ip benches signoff tools} changes] && $changes ne ""} {
+            -- ip layout benches signoff tools} changes] && $changes ne ""} {
         set folders {}
         foreach line [split $changes \n] {
             lappend folders [lindex [file split [string range $line 3 end]] 0]
@@ -227,17 +231,33 @@ proc tree_state {} {
 
 proc provenance {sweep state points seconds} {
     set minutes [format %.1f [expr {$seconds / 60.0}]]
-    set where [expr {$sweep eq "convergence" ? "at the corner of each row" : "at process tt"}]
+    set sources [dict create \
+            vcb "the schematic by signoff sim at process tt" \
+            cex "the schematic by signoff sim at process tt" \
+            convergence "the schematic by signoff sim at the corner of each row"]
+    if {[info exists ::layout_built]} {
+        dict set sources blocker "the extracted core (build/layout built $::layout_built)\
+                by signoff sim at the corner of each row"
+    }
     return "# make ${sweep}_sweep (tclsh tools/sweep.tcl $sweep), started $state,\
-            figures from the schematic by signoff sim $where with --samples 0,\
+            figures from [dict get $sources $sweep] with --samples 0,\
             $points points in $minutes min"
 }
 
+proc layout_state {} {
+    set stamps [lmap cell $::layout_cells {
+        file mtime [file join $::root build layout $cell.gds]
+    }]
+    clock format [tcl::mathfunc::max {*}$stamps] -format "%Y-%m-%d %H:%M %Z"
+}
+
+# Rows with status limit carry a result, not a run, and are not counted.
 proc write_record {sweep state header rows seconds} {
     set folder [file join $::root doc records]
     file mkdir $folder
+    set points [llength [lsearch -all -not -index end-1 -exact $rows limit]]
     set handle [open [file join $folder ${sweep}_sweep.csv] w]
-    puts $handle [provenance $sweep $state [llength $rows] $seconds]
+    puts $handle [provenance $sweep $state $points $seconds]
     puts $handle [csv::join $header]
     foreach row $rows {
         puts $handle [csv::join $row]
@@ -274,7 +294,6 @@ proc vcb_sweep {} {
         0.60 0.70 0.80 0.90 1.00 1.10 1.20 1.30 1.40 1.50}
     set nominal_vdd 2.5
     set reference 0.30
-    set raise_above 0.60
     set tolerance 0.005
     set base [file join $::root build sweeps vcb_sweep]
 
@@ -298,7 +317,7 @@ proc vcb_sweep {} {
     set deferred {}
     dict for {name point} $points {
         set target [dict get $point target]
-        if {$target > $raise_above} {
+        if {$target > $reference} {
             set vdd [format %.3f [expr {$nominal_vdd + $target - $reference}]]
             lappend deferred $name
         } else {
@@ -309,7 +328,7 @@ proc vcb_sweep {} {
                 benches op temp [dict get $point temp] vdd $vdd label op1]
     }
     dict for {name point} $points {
-        if {[dict get $point target] <= $raise_above} {
+        if {[dict get $point target] <= $reference} {
             lappend jobs [dict create key $name/twotone \
                     folder [dict get $point folder] benches twotone \
                     temp [dict get $point temp] vdd $nominal_vdd label twotone]
@@ -376,7 +395,7 @@ proc vcb_sweep {} {
 
         set target_headroom [dict get $headroom [dict get $point temp]]
         set measured_headroom [figure $op op.headroom_v]
-        if {[dict get $point target] > $raise_above && $measured_headroom ne ""
+        if {[dict get $point target] > $reference && $measured_headroom ne ""
                 && $target_headroom ne ""
                 && abs($measured_headroom - $target_headroom) > 0.02} {
             lappend notes "headroom [round $measured_headroom 3] V, not held at\
@@ -551,19 +570,193 @@ proc convergence_sweep {} {
         notes} $rows]
 }
 
+# Blocker
+
+# Largest tone power that keeps the VCE peak below limit, by linear
+# interpolation between the recorded points on either side of the first
+# crossing. Points without a peak (failed runs) are passed over and named.
+proc vce_limit {powers peaks limit} {
+    if {[llength $powers] != [llength $peaks] || ![llength $powers]} {
+        error "need one VCE peak for each tone power"
+    }
+    set points {}
+    set missing {}
+    foreach power $powers peak $peaks {
+        if {![string is double -strict $power]} {
+            error "tone power '$power' is not a number"
+        }
+        if {$peak eq ""} {
+            lappend missing $power
+            continue
+        }
+        if {![string is double -strict $peak]} {
+            error "VCE peak '$peak' at $power dBm is not a number"
+        }
+        lappend points [list $power $peak]
+    }
+    if {![llength $points]} {
+        error "no VCE peak recorded"
+    }
+    set points [lsort -real -index 0 $points]
+
+    lassign [lindex $points 0] low_power low_peak
+    if {$low_peak >= $limit} {
+        return [dict create kind below power $low_power \
+                text "VCE2 peak [format %.3f $low_peak] V at $low_power dBm, already at\
+                    or above $limit V at the lowest recorded power"]
+    }
+    foreach point [lrange $points 1 end] {
+        lassign $point power peak
+        if {$peak >= $limit} {
+            set crossing [expr {$low_power + ($power - $low_power)
+                    * ($limit - $low_peak) / ($peak - $low_peak)}]
+            set gap {}
+            foreach value $missing {
+                if {$value > $low_power && $value < $power} {
+                    lappend gap $value
+                }
+            }
+            set text "[format %.1f $crossing] dBm per tone, interpolated between\
+                    [format %.3f $low_peak] V at $low_power dBm and\
+                    [format %.3f $peak] V at $power dBm"
+            if {[llength $gap]} {
+                append text ", across the failed point(s) at [join $gap {, }] dBm"
+            }
+            return [dict create kind crossing power $crossing text $text]
+        }
+        set low_power $power
+        set low_peak $peak
+    }
+    return [dict create kind above power $low_power \
+            text "above $low_power dBm per tone, the highest recorded power, where the\
+                VCE2 peak is [format %.3f $low_peak] V"]
+}
+
+# Two-tone runs on the extracted core at rising tone power. Only the bench
+# changes, so the copies carry the built layout and run without --schematic.
+# The post script keeps its drift bound, and where it refuses a run the tone
+# gain and VCE peak are read again by benches/post/tone_gain.tcl.
+proc blocker_sweep {} {
+    set corners {tt {temp 27 vdd 2.5} fast_hot {temp 70 vdd 2.65}}
+    set powers {-30 -25 -20 -15 -10}
+    set limit 2.0
+    set base [file join $::root build sweeps blocker_sweep]
+    set layout [file join $::root build layout]
+    foreach cell $::layout_cells {
+        if {![file isfile [file join $layout $cell.gds]]} {
+            error "no build/layout/$cell.gds, the blocker sweep needs a built core (make layout)"
+        }
+    }
+    set ::layout_built [layout_state]
+
+    # point copies
+    set points {}
+    set jobs {}
+    dict for {corner conditions} $corners {
+        foreach power $powers {
+            set name ${corner}_pin[string map {- m} $power]
+            set folder [file join $base $name]
+            copy_tree $folder
+            file mkdir [file join $folder build]
+            file copy $layout [file join $folder build layout]
+            set emf [tone_emf $power]
+            rewrite_text $folder benches/twotone.sp "at -30 dBm per tone" "at $power dBm per tone"
+            rewrite_text $folder benches/twotone.sp "sin(0 20m 2.436e9)" "sin(0 $emf 2.436e9)"
+            rewrite_text $folder benches/twotone.sp "sin(0 20m 2.444e9)" "sin(0 $emf 2.444e9)"
+            rewrite_text $folder signoff/rolna.toml "--pin -30 " "--pin $power "
+            dict set points $name [dict create folder $folder corner $corner power $power \
+                    emf $emf {*}$conditions]
+            lappend jobs [dict create key $name folder $folder corner $corner \
+                    benches twotone temp [dict get $conditions temp] \
+                    vdd [dict get $conditions vdd] label twotone schematic 0]
+        }
+    }
+    set results [runner::run_all $jobs]
+
+    # figures, read again without IM3 where the post script refused
+    set rows {}
+    set peaks [dict create]
+    dict for {name point} $points {
+        set result [dict get $results $name]
+        set errors [dict get $result errors]
+        set source "twotone post"
+        if {[figure $result twotone.gain_db] eq ""} {
+            set data [lindex [glob -nocomplain [file join [dict get $point folder] build \
+                    twotone spec twotone * twotone.dat]] 0]
+            set figures {}
+            if {$data eq ""} {
+                set source ""
+            } elseif {[catch {exec [info nameofexecutable] \
+                    [file join $::root benches post tone_gain.tcl] --f1 2.436e9 --f2 2.444e9 \
+                    --pin [dict get $point power] --start 270e-9 --window 250e-9 \
+                    --drift 0.2 --rload 50 $data 2>@1} text]} {
+                set source ""
+                lappend errors "tone_gain: [string trim $text]"
+            } else {
+                set source "tone_gain"
+                foreach line [split $text \n] {
+                    if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+                        dict set figures twotone.$key $value
+                    }
+                }
+            }
+            dict set result figures [dict merge [dict get $result figures] $figures]
+        }
+
+        if {$source eq ""} {
+            set status failed
+        } elseif {[figure $result twotone.iip3_dbm] eq ""} {
+            set status iip3_refused
+        } else {
+            set status ok
+        }
+        set peak [round [figure $result twotone.vce_peak_v] 4]
+        dict lappend peaks [dict get $point corner] [dict get $point power] $peak
+        lappend rows [list [dict get $point corner] [dict get $point temp] \
+                [dict get $point vdd] [dict get $point power] \
+                [format %.2f [string trimright [dict get $point emf] m]] \
+                $peak {*}[rounded $result 3 {twotone.gain_db twotone.iip3_dbm
+                    twotone.iip3_low_dbm twotone.iip3_high_dbm twotone.iip3_next_dbm}] \
+                $source $status [join $errors "; "]]
+    }
+
+    # largest tone pair under the limit, one row per corner
+    dict for {corner conditions} $corners {
+        set pairs [dict get $peaks $corner]
+        if {[catch {vce_limit [dict keys $pairs] [dict values $pairs] $limit} found]} {
+            set power ""
+            set text "no limit found: $found"
+        } else {
+            set power ""
+            if {[dict get $found kind] eq "crossing"} {
+                set power [format %.1f [dict get $found power]]
+            }
+            set text "largest tone power per tone with VCE2 under $limit V:\
+                    [dict get $found text]"
+        }
+        puts "$corner: $text"
+        lappend rows [list $corner [dict get $conditions temp] [dict get $conditions vdd] \
+                $power "" $limit "" "" "" "" "" "" limit $text]
+    }
+    return [list {corner temp_c vdd_v pin_dbm tone_emf_mv vce_peak_v gain_db iip3_dbm
+        iip3_low_dbm iip3_high_dbm iip3_next_dbm figures_from status notes} $rows]
+}
+
 # Entry
 
-set sweep [lindex $argv 0]
-if {[llength $argv] != 1 || $sweep ni {vcb cex convergence}} {
-    puts stderr "usage: tclsh tools/sweep.tcl vcb|cex|convergence"
-    exit 2
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set sweep [lindex $argv 0]
+    if {[llength $argv] != 1 || $sweep ni {vcb cex convergence blocker}} {
+        puts stderr "usage: tclsh tools/sweep.tcl vcb|cex|convergence|blocker"
+        exit 2
+    }
+    cd $root
+    set state [tree_state]
+    set start [clock seconds]
+    lassign [${sweep}_sweep] header rows
+    set seconds [expr {[clock seconds] - $start}]
+    write_record $sweep $state $header $rows $seconds
+    set failed [llength [lsearch -all -index end-1 -exact $rows failed]]
+    puts "${sweep}_sweep: [llength $rows] rows, $failed failed,\
+            [format %.1f [expr {$seconds / 60.0}]] min, doc/records/${sweep}_sweep.csv"
 }
-cd $root
-set state [tree_state]
-set start [clock seconds]
-lassign [${sweep}_sweep] header rows
-set seconds [expr {[clock seconds] - $start}]
-write_record $sweep $state $header $rows $seconds
-set failed [llength [lsearch -all -index end-1 -exact $rows failed]]
-puts "${sweep}_sweep: [llength $rows] points, $failed failed,\
-        [format %.1f [expr {$seconds / 60.0}]] min, doc/records/${sweep}_sweep.csv"

@@ -34,31 +34,16 @@ proc note {message} {
     puts stderr "model: $message"
 }
 
-proc slurp {file} {
-    if {[catch {open $file r} channel]} {
-        fail "cannot read $file"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Runs one deck in the work folder and returns its printed figures.
 proc simulate {name text} {
     global work
     set deck [file join $work $name.sp]
     set log [file join $work $name.log]
-    spit $deck $text
+    measure::write_text $deck $text
     cd $work
     set status [catch {exec ngspice -b $deck > $log 2>@1}]
     cd $::root
-    set output [slurp $log]
+    set output [measure::read_text $log]
     set errors [measure::ngspice_errors $output]
     if {$status || [llength $errors]} {
         fail "$name: [string trim [lindex [concat $errors {{ngspice exited non-zero}}] 0]] (see $log)"
@@ -95,8 +80,8 @@ if {![file isfile $osdi]} {
 }
 set vt [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15) / 1.602176634e-19}]
 
-set cells_lines [netlist::logical_lines [slurp $env(SIGNOFF_NETLIST)]]
-set top_lines [netlist::logical_lines [slurp [file join $root ip rolna.sp]]]
+set cells_lines [netlist::logical_lines [measure::read_text $env(SIGNOFF_NETLIST)]]
+set top_lines [netlist::logical_lines [measure::read_text [file join $root ip rolna.sp]]]
 set amp [netlist::subckt $cells_lines rolna_amp]
 set q1_units [netlist::devices $amp npn13g2 {x b1 e1}]
 set q2_units [netlist::devices $amp npn13g2 {c2 vcas x}]
@@ -119,7 +104,7 @@ set common [string map [list @HEADER@ $header @CELLS@ $env(SIGNOFF_NETLIST) @ROO
 
 # Operating point of the whole LNA
 
-set values [simulate op [string map [list @COMMON@ $common @ROOT@ $root] [slurp [file join $here op.sp]]]]
+set values [simulate op [string map [list @COMMON@ $common @ROOT@ $root] [measure::read_text [file join $here op.sp]]]]
 foreach name {vb1 b1 e1 x c2 vcas ie1} {
     set op($name) [value $values op_$name]
 }
@@ -151,7 +136,7 @@ lappend commands [netlist::cascode_point $device_frequency]
 set values [simulate device [string map [list @COMMON@ $common @DEVICES@ $devices \
         @VBE@ $vbe1 @VCB@ [expr {$vbe1 + $vcb1}] @IE@ $op(ie1) \
         @VCAS@ $op(vcas) @C2@ $op(c2) @X@ $op(x) \
-        @COMMANDS@ [join $commands \n]] [slurp [file join $here device.sp]]]]
+        @COMMANDS@ [join $commands \n]] [measure::read_text [file join $here device.sp]]]]
 
 set points {}
 set capacitances {}
@@ -240,7 +225,7 @@ set values [simulate network [string map [list @COMMON@ $common \
         @COILS@ [netlist::coil_lines $coils] \
         @SOURCES@ [netlist::network_sources $network_ports] \
         @COMMANDS@ [netlist::network_commands $network_ports $network_frequency] \
-        @ROOT@ $root] [slurp [file join $here network.sp]]]]
+        @ROOT@ $root] [measure::read_text [file join $here network.sp]]]]
 set matrix [dict create]
 foreach j $network_ports {
     foreach k $network_ports {
@@ -293,7 +278,7 @@ note [format "Cin %.3f pF, Cex %.3f pF, Cs %.3f pF, Rb %.0f ohm, Lg %.3f nH with
 set values [simulate bias [string map [list @COMMON@ $common \
         @VB1@ $op(vb1) @VCAS@ $op(vcas) @FREQUENCY@ $difference_frequency \
         @WIRES@ [netlist::wire_lines $wires {ig ip}] @ROOT@ $root] \
-        [slurp [file join $here bias.sp]]]]
+        [measure::read_text [file join $here bias.sp]]]]
 set omega [expr {2 * acos(-1) * $difference_frequency}]
 set y_re [value $values y_vb1_re]
 set y_im [value $values y_vb1_im]
@@ -351,7 +336,7 @@ set card ".model rolna_card rolna_lna"
 dict for {name value} $parameters {
     append card [format "\n+ %s=%.8g" $name $value]
 }
-spit [file join $work rolna_card.lib] $card\n
+measure::write_text [file join $work rolna_card.lib] $card\n
 
 # The records take the card alone, with its operating point as figures.
 if {$card_only} {
@@ -363,7 +348,7 @@ if {$card_only} {
 
 # Two-tone decks
 
-set bench [slurp [file join $root benches twotone.sp]]
+set bench [measure::read_text [file join $root benches twotone.sp]]
 set transistors [netlist::twotone_transistors $bench $common $root]
 set model [netlist::twotone_model $bench $header $root $osdi [file join $work rolna_card.lib]]
 

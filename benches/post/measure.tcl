@@ -86,6 +86,23 @@ proc measure::path {name} {
     return $name
 }
 
+# Text files
+
+proc measure::read_text {file} {
+    if {[catch {open $file r} channel]} {
+        error "cannot read $file"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc measure::write_text {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Data files
 
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
