@@ -415,18 +415,21 @@ and generator admittances. The bench then runs the model and the transistors
 in the two-tone deck of benches/twotone.sp and prints the difference, which
 the model_iip3 row holds within 1 dB.
 
-==========  ===========  ===========  ==========  =============  =============
+==========  ===========  ===========  ==========  =============  =================
 Corner      Transistors  Model        Difference  Gain, model    Gain, transistors
-==========  ===========  ===========  ==========  =============  =============
-tt          2.096 dBm    2.149 dBm    +0.05 dB    14.80 dB       14.50 dB
-slow_cold   1.283 dBm    1.203 dBm    -0.08 dB    14.81 dB       14.51 dB
+==========  ===========  ===========  ==========  =============  =================
+tt          2.096 dBm    2.139 dBm    +0.04 dB    14.79 dB       14.50 dB
+slow_cold   1.283 dBm    1.181 dBm    -0.10 dB    14.81 dB       14.51 dB
 fast_hot    2.029 dBm    2.221 dBm    +0.19 dB    14.12 dB       13.86 dB
-==========  ===========  ===========  ==========  =============  =============
+==========  ===========  ===========  ==========  =============  =================
 
-These are ``signoff sim signoff/rolna.toml model --corner CORNER`` on commit
-72a13bf with the model bench as in commit 578e9b9, extracted. The gain of the
+These are the model bench of ``signoff run signoff/rolna.toml`` in
+``make test`` (.ci/run) on a clean clone of commit 483ea2e, extracted. On the
+schematic leaves at tt (``signoff sim signoff/rolna.toml model --corner tt
+--at vdd=2.5 --at temp=27 --samples 0 --schematic`` on the same commit) the
+model gives 3.199 dBm against 3.222 dBm, -0.02 dB. The gain of the
 model reads 0.3 dB high at every corner, and doc/failures.rst keeps that as
-open. At tt the card holds n = 1.024, re = 0.30 ohm, cje = 372 fF with a slope
+open. At tt the card of that run holds n = 1.024, re = 0.29 ohm, cje = 371 fF with a slope
 of 0.61 per volt, tf = 0.21 ps, Cbc = 108 fF + 146 fF / (1 + VCB / 0.58 V)^0.15,
 M - 1 = 1.0e-5 at the set point, Cex 1.42 pF and Cin 20.3 pF with their wiring,
 and the generator as 132 ohm at 8 MHz falling to 830 ohm and 0.10 pF at the

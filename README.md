@@ -57,7 +57,8 @@ ip/rolna.sp. The coils stay lumped models. The schematic column is the same
 run on the schematic leaves, `signoff sim signoff/rolna.toml op sp noise
 twotone vcb_loop mirror_loop --corner tt --at vdd=2.5 --at temp=27 --samples 0
 --schematic`. The typical column is the run of `make sim` (tt, 2.5 V, 27 C,
-extracted). The worst column is the run of `make test` on commit a16170e,
+extracted). The worst column is the run of `make test` (.ci/run) on a clean
+clone of commit 483ea2e,
 whose `signoff run signoff/rolna.toml` covers tt, slow_cold and fast_hot on
 the extracted core, each over 2.35 and 2.65 V and 0 and 70 C where the row asks
 for it, and 30 mismatch samples for the mismatch rows.
@@ -79,7 +80,7 @@ for it, and 30 mismatch samples for the mismatch rows.
 | mirror loop phase margin | at least 45 deg | 65.4 deg | 65.8 deg | 64.5 deg | slow_cold, 0 C, 2.65 V |
 | tone gain in the transient | at least 11 dB | 14.2 dB | 14.5 dB | 13.9 dB | fast_hot |
 | Ic1 (project row) | 3.06 to 3.74 mA | 3.37 mA | 3.37 mA | 3.34 mA | fast_hot, 0 C, 2.35 V |
-| model IIP3 less transistor IIP3 | within 1 dB | not built | not built | not built | |
+| model IIP3 less transistor IIP3 | within 1 dB | -0.02 dB | +0.04 dB | +0.19 dB | fast_hot |
 | stretch: IIP3 at tt | at least -5 dBm | 3.2 dBm | 2.1 dBm | | |
 | stretch: NF at tt | at most 3 dB | 1.71 dB | 1.88 dB | | |
 
@@ -92,10 +93,16 @@ which carries the bottom plates of Cin. The IIP3 figure is read at steady
 state with an integration setting that agrees within 0.08 dB with a 1 ps
 step (doc/records.rst).
 
-The model row is open, because the Verilog-A model is not written yet. It is
-listed in signoff/pending with the other parts not built yet (the model, the
-Cex fault, the control files, the datasheet and two records that the
-datasheet will carry). The crossings of process, passives and supply that the
+The model row compares the Verilog-A model, with its card taken from the
+extracted leaves at each corner by the model bench, against the transistors
+in the same two-tone deck: +0.04 dB at tt, -0.10 dB at slow_cold and +0.19 dB
+at fast_hot in that run, whose tt figure the typical column carries. The schematic
+figure is `signoff sim signoff/rolna.toml model --corner tt --at vdd=2.5 --at
+temp=27 --samples 0 --schematic` on commit 483ea2e: model 3.20 dBm against
+3.22 dBm from the transistors. signoff/pending is empty: every row, cell and fault of
+the specification is built, and both `signoff run signoff/rolna.toml` and
+`signoff run signoff/rolna_core.toml` end in SIGNOFF PASS in that run, which
+took 9 min 28 s on 8 cores. The crossings of process, passives and supply that the
 corner box does not hold were run with `make crossings` on the extracted
 core, and every row was met there (doc/records.rst).
 
