@@ -549,14 +549,14 @@ The model bench tracks the slip, because it characterises the patched
 extraction. With the patch applied in a clone of commit 38810d9 and
 ``make layout`` run there, ``signoff sim signoff/rolna.toml model --corner
 CORNER`` gave the figures below. The unpatched figures are those of the model
-records above.
+records above (CI on commit 483ea2e).
 
 ==========  ==============  ==============  ==============  ==============
 Corner      Transistors,    Model, Cex      Difference,     Model, Cex
             Cex 15 um       15 um           Cex 15 um       30 um
 ==========  ==============  ==============  ==============  ==============
-tt          -0.24 dBm       -0.33 dBm       -0.10 dB        2.15 dBm
-slow_cold   -1.22 dBm       -1.39 dBm       -0.17 dB        1.20 dBm
+tt          -0.24 dBm       -0.33 dBm       -0.10 dB        2.14 dBm
+slow_cold   -1.22 dBm       -1.39 dBm       -0.17 dB        1.18 dBm
 fast_hot    0.80 dBm        0.81 dBm        +0.00 dB        2.22 dBm
 ==========  ==============  ==============  ==============  ==============
 
