@@ -8,21 +8,12 @@ set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] r
 file mkdir $work
 # Harness
 
-# Runs an entry script with SIGNOFF_DIR pointing at the scratch folder and
-# returns its exit status, stdout and stderr.
-proc post {script arguments {environment {}}} {
-    global env root work
-    foreach name {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_CORNER} {
-        unset -nocomplain env($name)
-    }
-    set env(SIGNOFF_DIR) $work
-    dict for {name value} $environment {
-        set env($name) $value
-    }
+# Runs a Tcl script and returns its exit status, stdout and stderr.
+proc run_script {script arguments} {
+    global work
     set errors [file join $work stderr.txt]
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $root benches post $script] \
-            {*}$arguments 2> $errors} output options]} {
+    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2> $errors} output options]} {
         lassign [dict get $options -errorcode] kind - status
         if {$kind ne "CHILDSTATUS"} {
             error $output
@@ -33,6 +24,20 @@ proc post {script arguments {environment {}}} {
     set stderr [read -nonewline $channel]
     close $channel
     return [dict create status $status out $output err $stderr]
+}
+
+# Runs an entry script of benches/post with SIGNOFF_DIR pointing at the
+# scratch folder.
+proc post {script arguments {environment {}}} {
+    global env root work
+    foreach name {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_CORNER} {
+        unset -nocomplain env($name)
+    }
+    set env(SIGNOFF_DIR) $work
+    dict for {name value} $environment {
+        set env($name) $value
+    }
+    run_script [file join $root benches post $script] $arguments
 }
 
 proc figures {result} {

@@ -8,26 +8,14 @@ set cases tests/cases/datasheet
 # The tool reads configurations relative to the project root, as make runs it.
 proc table {arguments} {
     global root work
-    set errors [file join $work stderr.txt]
-    set status 0
     file delete [file join $work table.rst]
     set here [pwd]
     cd $root
     try {
-        if {[catch {exec [info nameofexecutable] tools/datasheet_table.tcl {*}$arguments \
-                2> $errors} output options]} {
-            lassign [dict get $options -errorcode] kind - status
-            if {$kind ne "CHILDSTATUS"} {
-                error $output
-            }
-        }
+        return [run_script tools/datasheet_table.tcl $arguments]
     } finally {
         cd $here
     }
-    set channel [open $errors]
-    set stderr [read -nonewline $channel]
-    close $channel
-    return [dict create status $status err $stderr]
 }
 
 # Rows of a generated list-table, each a list of its cells, by row name.

@@ -8,20 +8,8 @@ set groups [file join $root benches post noise_groups.txt]
 
 # Runs a script of tools/ like post does for benches/post.
 proc tool {script arguments} {
-    global root work
-    set errors [file join $work stderr.txt]
-    set status 0
-    if {[catch {exec [info nameofexecutable] [file join $root tools $script] \
-            {*}$arguments 2> $errors} output options]} {
-        lassign [dict get $options -errorcode] kind - status
-        if {$kind ne "CHILDSTATUS"} {
-            error $output
-        }
-    }
-    set channel [open $errors]
-    set stderr [read -nonewline $channel]
-    close $channel
-    return [dict create status $status err $stderr]
+    global root
+    run_script [file join $root tools $script] $arguments
 }
 
 proc read_lines {file} {

@@ -12,12 +12,7 @@ set tolerance_db 0.02
 
 # Figures that a post script printed, one "name = number" a line.
 proc read_figures {file} {
-    if {![file isfile $file]} {
-        error "no $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $file]
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]
@@ -47,12 +42,7 @@ proc point {run bench} {
     set corner [regsub {_temp_.*$} [file tail $folder] {}]
 
     set deck [file join $folder run.sp]
-    if {![file isfile $deck]} {
-        error "no $deck"
-    }
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $deck]
     if {![regexp -line {^\.temp\s+(\S+)} $text -> temp]
             || ![regexp -line {^\.param\s+vdd=(\S+)} $text -> vdd]} {
         error "$deck: no .temp or .param vdd line"
@@ -64,12 +54,7 @@ proc point {run bench} {
 # Whether signoff simulated the cells of a point from their extraction.
 proc netlist_kind {folder} {
     set file [file join $folder cells.spice]
-    if {![file isfile $file]} {
-        error "no $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $file]
     set cells [llength [regexp -all -line -inline {^\.subckt\s+\S+} $text]]
     set extracted [llength [regexp -all -line -inline {^\* \S+, extracted by } $text]]
     if {!$cells} {
@@ -94,12 +79,7 @@ proc netlist_words {kinds} {
 
 # Rows of a CSV file as dicts, after any "# " lines that name the run.
 proc read_rows {file} {
-    if {![file isfile $file]} {
-        error "no $file"
-    }
-    set channel [open $file]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [measure::read_text $file]] \n]
     while {[string match "# *" [lindex $lines 0]]} {
         set lines [lrange $lines 1 end]
     }

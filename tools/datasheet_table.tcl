@@ -4,6 +4,8 @@
 package require Tcl 8.6
 package require csv
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches post measure.tcl]
+
 # Configuration rows
 
 # The few TOML forms that the configurations use: "string", number, boolean,
@@ -27,12 +29,7 @@ proc toml_value {text where} {
 # Returns a dict of rows (name -> fields, in order) and whether [library]
 # gives a layout.
 proc read_config {file} {
-    if {![file isfile $file]} {
-        error "no configuration $file"
-    }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [measure::read_text $file "configuration"] \n]
 
     set rows [dict create]
     set layout 0
@@ -89,16 +86,11 @@ proc read_pending {file} {
     if {$file eq ""} {
         return $pending
     }
-    if {![file isfile $file]} {
-        error "no pending list $file"
-    }
-    set channel [open $file]
-    foreach line [split [read $channel] \n] {
+    foreach line [split [measure::read_text $file "pending list"] \n] {
         if {[regexp {^(\S+:spec:\S+)\s+(.*)$} [string trim $line] -> key reason]} {
             dict set pending $key $reason
         }
     }
-    close $channel
     return $pending
 }
 
@@ -106,12 +98,7 @@ proc read_pending {file} {
 
 # Returns row -> list of {corner where value netlist}, in file order.
 proc read_values {file} {
-    if {![file isfile $file]} {
-        error "no values file $file"
-    }
-    set channel [open $file]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [measure::read_text $file "values file"]] \n]
     set header [csv::split [lindex $lines 0]]
     if {$header ne {row where value unit netlist}} {
         error "$file: header '[lindex $lines 0]' is not row,where,value,unit,netlist"

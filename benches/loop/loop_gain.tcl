@@ -16,6 +16,7 @@ set plots {tran1 op1 ac1 ac2}
 set root [pwd]
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. post measure.tcl]
+source [file join $here .. model netlist.tcl]
 
 proc fail {message} {
     puts stderr "loop_gain: $message"
@@ -23,18 +24,10 @@ proc fail {message} {
 }
 
 proc slurp {file} {
-    if {[catch {open $file r} channel]} {
-        fail "cannot read $file"
+    if {[catch {measure::read_text $file} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
-}
-
-proc spit {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # SPICE lines with their + continuations joined
@@ -48,22 +41,6 @@ proc logical_lines {text} {
         }
     }
     return $lines
-}
-
-# Node list and model of a subcircuit call, or {} for any other line
-proc instance_fields {line} {
-    set words [regexp -all -inline {\S+} $line]
-    if {![string match -nocase x* [lindex $words 0]]} {
-        return {}
-    }
-    set last [expr {[llength $words] - 1}]
-    for {set index 1} {$index < [llength $words]} {incr index} {
-        if {[string first = [lindex $words $index]] >= 0} {
-            set last [expr {$index - 1}]
-            break
-        }
-    }
-    return [list [lrange $words 1 $last-1] [lindex $words $last]]
 }
 
 proc subckt_range {lines cell} {
@@ -101,11 +78,15 @@ proc insert_probe {lines loop} {
         if {[lsearch -nocase -regexp $words {^(loop_in|vloop|iloop)$}] >= 0} {
             fail "$cell already uses one of the probe names loop_in, vloop, iloop"
         }
-        lassign [instance_fields $line] nodes device
+        set device [netlist::instance $line]
+        if {$device eq ""} {
+            continue
+        }
+        set nodes [dict get $device nodes]
         if {[lsearch -nocase -exact $nodes $node] >= 0} {
             set seen 1
         }
-        if {[string equal -nocase $device $model]
+        if {[string equal -nocase [dict get $device model] $model]
                 && [string equal -nocase [lindex $nodes $base] $node]} {
             lset words $base+1 loop_in
             lset lines $index [join $words]
@@ -132,8 +113,8 @@ proc instance_path {top cell} {
     lassign [subckt_range $lines rolna] start stop
     set found {}
     foreach line [lrange $lines $start+1 $stop-1] {
-        lassign [instance_fields $line] - device
-        if {[string equal -nocase $device $cell]} {
+        set device [netlist::instance $line]
+        if {$device ne "" && [string equal -nocase [dict get $device model] $cell]} {
             lappend found [lindex [regexp -all -inline {\S+} $line] 0]
         }
     }
@@ -171,7 +152,7 @@ set work $env(SIGNOFF_DIR)
 
 lassign [insert_probe [logical_lines [slurp $env(SIGNOFF_NETLIST)]] $loop] lines moved
 set cells [file join $work loop_cells.spice]
-spit $cells [join $lines \n]\n
+measure::write_text $cells [join $lines \n]\n
 set path [instance_path [file join $root ip rolna.sp] [dict get $loop cell]]
 puts stderr "loop_gain: $name loop probed at [dict get $loop node] of $path, bases of [join $moved {, }]"
 
@@ -179,7 +160,7 @@ puts stderr "loop_gain: $name loop probed at [dict get $loop node] of $path, bas
 
 set deck [file join $work loop_gain.sp]
 set log [file join $work loop_gain.log]
-spit $deck [string map [list \
+measure::write_text $deck [string map [list \
         @HEADER@ $env(SIGNOFF_HEADER) \
         @CELLS@ $cells \
         @ROOT@ $root \

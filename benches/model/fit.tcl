@@ -1,5 +1,7 @@
 # Fitting arithmetic of the Rolna model parameters
 
+source [file join [file dirname [file normalize [info script]]] .. post measure.tcl]
+
 namespace eval fit {}
 
 # Linear algebra
@@ -116,18 +118,17 @@ proc fit::least_squares {basis ys} {
     lmap value $scaled scale $scales {expr {$value / $scale}}
 }
 
-proc fit::require {points width what} {
-    if {[llength $points] < 2} {
-        error "$what: [llength $points] points, need at least 2"
+# Points must be at least least lists of width numbers each.
+proc fit::require {points width least what} {
+    if {[llength $points] < $least} {
+        error "$what: [llength $points] points, need at least $least"
     }
     foreach point $points {
         if {[llength $point] != $width} {
             error "$what: point '$point' has [llength $point] values, expected $width"
         }
         foreach value $point {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "$what: '$value' is not a number"
-            }
+            measure::number $value $what
         }
     }
 }
@@ -139,10 +140,7 @@ proc fit::require {points width what} {
 # 1 / gm = n vt / ic + re, which is a straight line in 1 / ic. The saturation
 # current follows from the middle point.
 proc fit::gummel {points vt} {
-    require $points 3 "Gummel points"
-    if {[llength $points] < 3} {
-        error "Gummel points: [llength $points] points, need at least 3"
-    }
+    require $points 3 3 "Gummel points"
     set basis {}
     set ys {}
     foreach point $points {
@@ -169,10 +167,7 @@ proc fit::gummel {points vt} {
 # Points are {dvbe gm cbe}. The junction part is cje (1 + kje dvbe) and the
 # diffusion part tf gm, so the fit is linear in cje, cje kje and tf.
 proc fit::base_emitter {points} {
-    require $points 3 "base-emitter points"
-    if {[llength $points] < 3} {
-        error "base-emitter points: [llength $points] points, need at least 3"
-    }
+    require $points 3 3 "base-emitter points"
     set basis {}
     set ys {}
     foreach point $points {
@@ -221,10 +216,7 @@ proc fit::junction_trial {points phi m} {
 # Points are {vcb cbc} at reverse bias. phi and m are found on a grid, then
 # on a finer grid round the best point; fixed and junction are linear.
 proc fit::collector_base {points} {
-    require $points 2 "collector-base points"
-    if {[llength $points] < 5} {
-        error "collector-base points: [llength $points] points, need at least 5"
-    }
+    require $points 2 5 "collector-base points"
     foreach point $points {
         lassign $point v c
         if {$v < 0 || $c <= 0} {
@@ -277,7 +269,7 @@ proc fit::collector_base {points} {
 # Points under floor are left out, because the base-current difference that
 # gives M - 1 is then lost in the rounding of the simulation.
 proc fit::avalanche {points phi m floor} {
-    require $points 2 "avalanche points"
+    require $points 2 2 "avalanche points"
     set basis {}
     set ys {}
     foreach point $points {

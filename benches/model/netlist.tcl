@@ -1,5 +1,7 @@
 # Netlist reading and deck text for the Rolna model bench
 
+source [file join [file dirname [file normalize [info script]]] .. post measure.tcl]
+
 namespace eval netlist {
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
@@ -19,11 +21,7 @@ proc netlist::figure {values name} {
     if {![dict exists $values $name]} {
         error "no figure $name in the simulation output"
     }
-    set value [dict get $values $name]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "$name: '$value' is not a number"
-    }
-    expr {double($value)}
+    measure::number [dict get $values $name] $name
 }
 
 # SPICE lines with their + continuations joined and comments dropped

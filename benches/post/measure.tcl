@@ -88,7 +88,11 @@ proc measure::path {name} {
 
 # Text files
 
-proc measure::read_text {file} {
+# Whole text of a file. A file that is not there fails as "no WHAT FILE".
+proc measure::read_text {file {what {}}} {
+    if {![file isfile $file]} {
+        error "[expr {$what eq "" ? "no" : "no $what"}] $file"
+    }
     if {[catch {open $file r} channel]} {
         error "cannot read $file"
     }
@@ -263,23 +267,23 @@ proc measure::dbm {amplitude rload what} {
 
 # Two-tone test
 
-# The window must hold a whole number of cycles of every line, else the tones
-# leak into the IM3 bins. We also ask for 20 samples per cycle of the highest
-# line on average, because the data are read as straight pieces.
-proc measure::two_tone_window {times vout vce f1 f2 pin start window rload} {
+# Output power in dBm of each line (name -> frequency) in the window from
+# start, and the VCE peak there. The window must hold a whole number of cycles
+# of every line, else the tones leak into the IM3 bins. We also ask for 20
+# samples per cycle of the highest line on average, because the data are read
+# as straight pieces.
+proc measure::tone_lines {times vout vce lines start window rload} {
     set stop [expr {$start + $window}]
     lassign [clip $times $vout $start $stop vout] window_times window_vout
     lassign [clip $times $vce $start $stop vce2] - window_vce
 
-    set lines [dict create f1 $f1 f2 $f2 im3_low [expr {2 * $f1 - $f2}] \
-            im3_high [expr {2 * $f2 - $f1}]]
     dict for {line frequency} $lines {
         set cycles [expr {$frequency * $window}]
         if {abs($cycles - round($cycles)) > 1e-6} {
             error "window holds [format %.6g $cycles] cycles of $line, it must hold a whole number"
         }
     }
-    set needed [expr {int(ceil(20 * $window * (2 * $f2 - $f1)))}]
+    set needed [expr {int(ceil(20 * $window * [tcl::mathfunc::max {*}[dict values $lines]]))}]
     if {[llength $window_times] < $needed} {
         error "only [llength $window_times] samples in the window from $start, need at least $needed"
     }
@@ -289,7 +293,24 @@ proc measure::two_tone_window {times vout vce f1 f2 pin start window rload} {
         set amplitude [line_amplitude $window_times $window_vout $frequency]
         dict set power $line [dbm $amplitude $rload "vout at $line"]
     }
+    return [list $power [tcl::mathfunc::max {*}$window_vce]]
+}
 
+proc measure::check_tones {times f1 f2 window rload drift} {
+    if {$window <= 0 || $rload <= 0 || $drift <= 0} {
+        error "window, rload and drift must be positive"
+    }
+    if {$f1 <= 0 || $f2 <= $f1} {
+        error "tones must satisfy 0 < f1 < f2 (f1 $f1, f2 $f2)"
+    }
+    require_points $times 2 "time"
+    check_sorted $times "time"
+}
+
+proc measure::two_tone_window {times vout vce f1 f2 pin start window rload} {
+    set lines [dict create f1 $f1 f2 $f2 im3_low [expr {2 * $f1 - $f2}] \
+            im3_high [expr {2 * $f2 - $f1}]]
+    lassign [tone_lines $times $vout $vce $lines $start $window $rload] power vce_peak
     set p1 [dict get $power f1]
     set p2 [dict get $power f2]
     set iip3_low [expr {$pin + ($p1 - [dict get $power im3_low]) / 2}]
@@ -299,7 +320,7 @@ proc measure::two_tone_window {times vout vce f1 f2 pin start window rload} {
             iip3_dbm [expr {min($iip3_low, $iip3_high)}] \
             iip3_low_dbm $iip3_low \
             iip3_high_dbm $iip3_high \
-            vce_peak_v [tcl::mathfunc::max {*}$window_vce]]
+            vce_peak_v $vce_peak]
 }
 
 # Figures of the window from start, checked against the window after it. The
@@ -307,17 +328,10 @@ proc measure::two_tone_window {times vout vce f1 f2 pin start window rload} {
 # an IIP3 that still moves by more than drift dB is refused as unsettled. The
 # VCE peak is the larger of the two windows.
 proc measure::two_tone {times vout vce f1 f2 pin start window rload drift} {
-    if {$window <= 0 || $rload <= 0 || $drift <= 0} {
-        error "window, rload and drift must be positive"
-    }
-    if {$f1 <= 0 || $f2 <= $f1} {
-        error "tones must satisfy 0 < f1 < f2 (f1 $f1, f2 $f2)"
-    }
+    check_tones $times $f1 $f2 $window $rload $drift
     if {2 * $f1 - $f2 <= 0} {
         error "lower IM3 frequency 2*f1-f2 is not positive"
     }
-    require_points $times 2 "time"
-    check_sorted $times "time"
 
     set first [two_tone_window $times $vout $vce $f1 $f2 $pin $start $window $rload]
     set next [two_tone_window $times $vout $vce $f1 $f2 $pin \
@@ -331,6 +345,43 @@ proc measure::two_tone {times vout vce f1 f2 pin start window rload drift} {
     dict set first iip3_next_dbm [dict get $next iip3_dbm]
     dict set first vce_peak_v [expr {max([dict get $first vce_peak_v], [dict get $next vce_peak_v])}]
     return $first
+}
+
+# Tone gain and VCE peak without the IM3 lines, for tone powers at which IM3
+# has not settled. The gain is checked against the window after it in the same
+# way as IIP3 is in two_tone.
+proc measure::tone_gain {times vout vce f1 f2 pin start window rload drift} {
+    check_tones $times $f1 $f2 $window $rload $drift
+
+    set gains {}
+    set peaks {}
+    foreach at [list $start [expr {$start + $window}]] {
+        lassign [tone_lines $times $vout $vce [dict create f1 $f1 f2 $f2] $at $window $rload] \
+                power peak
+        lappend gains [expr {([dict get $power f1] + [dict get $power f2]) / 2 - $pin}]
+        lappend peaks $peak
+    }
+    lassign $gains first next
+    set moved [expr {$next - $first}]
+    if {abs($moved) > $drift} {
+        error [format "tone gain moved by %.3f dB from the window at %g s to the next,\
+                more than %g dB, so the response has not settled" $moved $start $drift]
+    }
+    return [dict create gain_db $first gain_next_db $next \
+            vce_peak_v [tcl::mathfunc::max {*}$peaks]]
+}
+
+# Entry of the two-tone post scripts: options, then figure (two_tone or
+# tone_gain) of the time, vout and vce2 columns of the one data file.
+proc measure::two_tone_entry {figure arguments} {
+    set options [options $arguments \
+            {f1 {} f2 {} pin {} start {} window {} rload 50 drift {}} 1]
+    set values {}
+    foreach key {f1 f2 pin start window rload drift} {
+        lappend values [option $options $key]
+    }
+    set table [read_table [lindex [dict get $options files] 0]]
+    $figure [column $table time] [column $table vout] [column $table vce2] {*}$values
 }
 
 # Noise figure

@@ -11,12 +11,7 @@ namespace eval split {}
 # Reads what `print all` writes in a noise plot with a summary, one
 # "name = value" a line. The names of OSDI generators hold spaces.
 proc split::read_contributions {file} {
-    if {![file isfile $file]} {
-        error "no contribution table $file"
-    }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [measure::read_text $file "contribution table"] \n]
 
     set values [dict create]
     set number 0
@@ -82,12 +77,7 @@ proc split::generator_totals {values} {
 # The first line of the top deck is its title. Kit files (absolute paths) are
 # not read, because no group reaches inside a kit device.
 proc split::deck_lines {file {top 1}} {
-    if {![file isfile $file]} {
-        error "no netlist $file"
-    }
-    set channel [open $file]
-    set raw [split [string tolower [read $channel]] \n]
-    close $channel
+    set raw [split [string tolower [measure::read_text $file "netlist"]] \n]
     if {$top} {
         set raw [lrange $raw 1 end]
     }
@@ -192,12 +182,7 @@ proc split::locate {generator blocks} {
 
 # Reads the group file: name, label and matchers on each line.
 proc split::read_groups {file} {
-    if {![file isfile $file]} {
-        error "no group file $file"
-    }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [measure::read_text $file "group file"] \n]
     set groups {}
     set number 0
     foreach line $lines {
