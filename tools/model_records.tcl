@@ -6,6 +6,7 @@ package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches post measure.tcl]
+source [file join $root tools runs.tcl]
 set config tools/datasheet.toml
 set osdi [file join $root build rolna.osdi]
 set max_runs 3
@@ -115,72 +116,17 @@ proc deck_text {record card variant points} {
 
 # Parallel runs, at most max_runs ngspice processes at once
 
-namespace eval runner {
-    variable queue {}
-    variable running 0
-    variable idle 0
-    variable status
-}
-
-proc runner::run_all {jobs} {
-    variable queue $jobs
-    variable running 0
-    variable idle 0
-    variable status
-    array unset status
-    if {![llength $jobs]} {
-        return {}
-    }
-    while {$running < $::max_runs && [llength $queue]} {
-        start_next
-    }
-    vwait runner::idle
-    array get status
-}
-
-proc runner::start_next {} {
-    variable queue
-    variable running
-    set queue [lassign $queue job]
-    dict with job {
-        set saved [pwd]
-        cd $folder
-        set ::env(SPICE_USERINIT_DIR) $spice
-        set channel [open |[list ngspice -b deck.sp 2>@1] r]
-        cd $saved
-    }
-    fconfigure $channel -blocking 0
-    incr running
-    fileevent $channel readable [list runner::collect $channel $job [list]]
-    set ::runner::log($channel) ""
-}
-
-proc runner::collect {channel job unused} {
-    variable running
-    variable queue
-    variable idle
-    variable status
-    variable log
-    append log($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set code [catch {close $channel}]
+# The deck's log goes beside it, and the run's status is the first error that
+# ngspice wrote, or "" where there is none.
+proc deck_finished {job text failed finished total} {
     set folder [dict get $job folder]
-    measure::write_text [file join $folder deck.log] $log($channel)
-    set errors [measure::ngspice_errors $log($channel)]
-    unset log($channel)
-    set status($folder) [expr {$code || [llength $errors] ?
+    measure::write_text [file join $folder deck.log] $text
+    set errors [measure::ngspice_errors $text]
+    set status [expr {$failed || [llength $errors] ?
             [lindex [concat $errors {{ngspice exited non-zero}}] 0] : ""}]
-    incr running -1
-    puts "  [file tail $folder]: [expr {$status($folder) eq "" ? "ok" : $status($folder)}]"
+    puts "  [file tail $folder]: [expr {$status eq "" ? "ok" : $status}]"
     flush stdout
-    if {[llength $queue]} {
-        start_next
-    } elseif {$running == 0} {
-        set idle 1
-    }
+    return $status
 }
 
 # Two-tone figures of one point, or the reason there are none
@@ -199,20 +145,6 @@ proc point_figures {file pin} {
     return $result
 }
 
-proc tree_state {} {
-    global root
-    set stamp [clock format [clock seconds] -format "%Y-%m-%d %H:%M %Z"]
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
-        set commit "no commit yet"
-    } else {
-        set commit "commit $commit"
-    }
-    if {![catch {exec git -C $root status --porcelain -- models benches ip tools signoff} changes]
-            && $changes ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return "$stamp, $commit"
-}
 
 proc format_value {value digits} {
     if {$value eq ""} {
@@ -233,7 +165,7 @@ set source [expr {$schematic ? "the schematic" : "the extracted core"}]
 if {![file isfile $osdi]} {
     fail "no compiled model $osdi (make model)"
 }
-set state [tree_state]
+set state [runs::tree_state $root {models ip layout benches signoff tools}]
 set started [clock seconds]
 file delete -force [file join $root build records $name]
 
@@ -264,13 +196,14 @@ foreach pair [dict get $record cards] {
             lassign [deck_text $record [dict get $cards $pair] $variant $points] fixture deck
             measure::write_text [file join $folder fixture.sp] $fixture
             measure::write_text [file join $folder deck.sp] [string map [list @FIXTURE@ [file join $folder fixture.sp]] $deck]
-            lappend jobs [dict create folder $folder spice [dict get $cards $pair spice] \
+            lappend jobs [dict create key $folder folder $folder command {ngspice -b deck.sp} \
+                    environment [list SPICE_USERINIT_DIR [dict get $cards $pair spice]] \
                     corner $corner temp $temp variant $variant points $points]
         }
     }
 }
 puts "control files: [llength $jobs] decks"
-set statuses [runner::run_all $jobs]
+set statuses [runs::run_all $jobs $max_runs deck_finished]
 
 set rows {}
 foreach job $jobs {

@@ -5,6 +5,7 @@ package require Tcl 8.6
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools runs.tcl]
 set config signoff/rolna.toml
 set max_runs 3
 set layout_cells {rolna_amp rolna_mirror rolna_vcb}
@@ -69,102 +70,41 @@ proc rewrite_device {folder file name values} {
 
 # Parallel runs
 
-namespace eval runner {
-    variable queue {}
-    variable running 0
-    variable finished 0
-    variable total 0
-    variable output
-    variable results
-    variable idle 0
-}
-
 # Runs every job, at most max_runs at once, and returns a dict from each job's
 # key to its figures (BENCH.NAME) and errors.
-proc runner::run_all {jobs} {
-    variable queue $jobs
-    variable running 0
-    variable finished 0
-    variable total [llength $jobs]
-    variable results [dict create]
-    variable idle 0
-    if {$total == 0} {
-        return $results
-    }
-    while {$running < $::max_runs && [llength $queue]} {
-        start_next
-    }
-    vwait runner::idle
-    return $results
+proc run_jobs {jobs} {
+    set jobs [lmap job $jobs {
+        # A sweep that rewrites the schematic reaches the benches only with
+        # --schematic once the core has a layout. Bench-only changes run extracted.
+        set corner [expr {[dict exists $job corner] ? [dict get $job corner] : "tt"}]
+        set command [list signoff sim $::config {*}[dict get $job benches] \
+                --corner $corner --at temp=[dict get $job temp] \
+                --at vdd=[dict get $job vdd] --samples 0 \
+                --out build/[dict get $job label] -j 1]
+        if {![dict exists $job schematic] || [dict get $job schematic]} {
+            lappend command --schematic
+        }
+        dict set job command $command
+    }]
+    runs::run_all $jobs $::max_runs run_finished
 }
 
-proc runner::start_next {} {
-    variable queue
-    variable running
-    variable output
-    set job [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-
-    # A sweep that rewrites the schematic reaches the benches only with
-    # --schematic once the core has a layout. Bench-only changes run extracted.
-    set folder [dict get $job folder]
-    set corner [expr {[dict exists $job corner] ? [dict get $job corner] : "tt"}]
-    set command [list signoff sim $::config {*}[dict get $job benches] \
-            --corner $corner --at temp=[dict get $job temp] \
-            --at vdd=[dict get $job vdd] --samples 0 \
-            --out build/[dict get $job label] -j 1]
-    if {![dict exists $job schematic] || [dict get $job schematic]} {
-        lappend command --schematic
-    }
-    cd $folder
-    set channel [open |[list {*}$command 2>@1] r]
-    cd $::root
-    fconfigure $channel -blocking 0
-    set output($channel) ""
-    incr running
-    fileevent $channel readable [list runner::collect $channel $job]
-}
-
-proc runner::collect {channel job} {
-    variable output
-    variable running
-    variable finished
-    variable total
-    variable results
-    variable queue
-    variable idle
-    append output($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    set text $output($channel)
-    unset output($channel)
+proc run_finished {job text failed finished total} {
     set log [open [file join [dict get $job folder] [dict get $job label].log] w]
     puts -nonewline $log $text
     close $log
 
-    set result [parse $text [dict get $job benches]]
-    dict set results [dict get $job key] $result
-    incr running -1
-    incr finished
+    set result [parse_summaries $text [dict get $job benches]]
     set state [expr {[llength [dict get $result errors]] ? "failed" : "ok"}]
     puts "\[$finished/$total\] [dict get $job key] [dict get $job benches]\
             (vdd [dict get $job vdd], [dict get $job temp] C): $state"
     flush stdout
-
-    if {[llength $queue]} {
-        start_next
-    } elseif {$running == 0} {
-        set idle 1
-    }
+    return $result
 }
 
 # Each bench prints one summary line per run, "BENCH WHERE: name=value, ...",
 # or the reason in place of its figures when the run failed.
-proc runner::parse {text benches} {
+proc parse_summaries {text benches} {
     set figures [dict create]
     set errors {}
     foreach bench $benches {
@@ -210,24 +150,6 @@ proc figure {result name} {
 
 # Record files
 
-# Taken before the copies are made, because the checkout can move during a sweep.
-proc tree_state {} {
-    set stamp [clock format [clock seconds] -format "%Y-%m-%d %H:%M %Z"]
-    if {[catch {exec git -C $::root rev-parse --short HEAD 2>@1} commit]} {
-        set commit "no commit yet"
-    } else {
-        set commit "commit $commit"
-    }
-    if {![catch {exec git -C $::root status --porcelain --untracked-files=all \
-            -- ip layout benches signoff tools} changes] && $changes ne ""} {
-        set folders {}
-        foreach line [split $changes \n] {
-            lappend folders [lindex [file split [string range $line 3 end]] 0]
-        }
-        append commit " with uncommitted changes in [join [lsort -unique $folders] {, }]"
-    }
-    return "$stamp, $commit"
-}
 
 proc provenance {sweep state points seconds} {
     set minutes [format %.1f [expr {$seconds / 60.0}]]
@@ -334,7 +256,7 @@ proc vcb_sweep {} {
                     temp [dict get $point temp] vdd $nominal_vdd label twotone]
         }
     }
-    set results [runner::run_all $jobs]
+    set results [run_jobs $jobs]
 
     # headroom at the reference point of each temperature
     set headroom [dict create]
@@ -362,7 +284,7 @@ proc vcb_sweep {} {
                     benches op temp [dict get $point temp] vdd $vdd label op2]
         }
     }
-    set results [dict merge $results [runner::run_all $jobs]]
+    set results [dict merge $results [run_jobs $jobs]]
 
     set jobs {}
     foreach name $deferred {
@@ -373,7 +295,7 @@ proc vcb_sweep {} {
                     vdd [dict get $point vdd] label twotone]
         }
     }
-    set results [dict merge $results [runner::run_all $jobs]]
+    set results [dict merge $results [run_jobs $jobs]]
 
     # one row per point
     set rows {}
@@ -452,7 +374,7 @@ proc cex_sweep {} {
         lappend jobs [dict create key $name folder $folder \
                 benches {sp noise twotone} temp 27 vdd 2.5 label run]
     }
-    set results [runner::run_all $jobs]
+    set results [run_jobs $jobs]
 
     set rows {}
     dict for {name point} $points {
@@ -520,7 +442,7 @@ proc convergence_sweep {} {
                     vdd [dict get $conditions vdd] label twotone]
         }
     }
-    set results [runner::run_all $jobs]
+    set results [run_jobs $jobs]
 
     set rows {}
     dict for {name point} $points {
@@ -671,7 +593,7 @@ proc blocker_sweep {} {
                     vdd [dict get $conditions vdd] label twotone schematic 0]
         }
     }
-    set results [runner::run_all $jobs]
+    set results [run_jobs $jobs]
 
     # figures, read again without IM3 where the post script refused
     set rows {}
@@ -751,7 +673,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     cd $root
-    set state [tree_state]
+    set state [runs::tree_state $root {ip layout benches signoff tools}]
     set start [clock seconds]
     lassign [${sweep}_sweep] header rows
     set seconds [expr {[clock seconds] - $start}]
