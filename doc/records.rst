@@ -100,10 +100,12 @@ nonlinearity balance. With the headroom held, the transistors show the start
 of that balance as the rise above 0.45 V, but their bias runs away before it
 can peak, and the model places the peak near 1.0 to 1.1 V. Inside the 0.15 to
 0.45 V window the curve is flat within the accuracy of the bench, so the sweep
-gives no reason to move VCB from 0.30 V. ``make record_plots`` draws the
-curves in doc/iip3_vcb_transistors.png, with the model's curves from
-doc/records/model_vcb.csv beside them, and leaves out the collapsed and
-runaway points (Ic1 or tone gain outside their rows).
+gives no reason to move VCB from 0.30 V. ``make model_plots``
+(tools/plot_model_records.py) draws these curves in doc/iip3_vcb.png, with the
+model's curves from doc/records/model_vcb_schematic.csv and
+doc/records/model_vcb.csv beside them, and leaves out the failed, collapsed
+and runaway points (Ic1 or tone gain outside their rows; of the points that
+ran, only the collapsed one at 27 C and 0.762 V).
 
 IIP3 and NF against Cex
 -----------------------

@@ -79,6 +79,27 @@ test base-emitter-double {a doubled transit time is seen} -body {
     relative [dict get [fit::base_emitter $points] tf] 0.4e-12 1e-5
 } -result ok
 
+# Three points that a negative transit time fits exactly. With tf held at
+# zero the junction terms are the straight line through the points by least
+# squares, whose slope and mean are written out here.
+test base-emitter-negative {a negative transit time is held at zero} -body {
+    set points {}
+    set dvs {-0.02 0 0.02}
+    set ys {}
+    foreach dv $dvs {
+        set gm [expr {0.13 * exp($dv / $vt)}]
+        set cbe [expr {350e-15 * (1 + 0.6 * $dv) - 0.05e-12 * $gm}]
+        lappend points [list $dv $gm $cbe]
+        lappend ys $cbe
+    }
+    lassign $ys y1 y2 y3
+    set slope [expr {($y3 - $y1) / 0.04}]
+    set cje [expr {($y1 + $y2 + $y3) / 3}]
+    set fitted [fit::base_emitter $points]
+    list [dict get $fitted tf] [relative [dict get $fitted cje] $cje 1e-9] \
+            [relative [dict get $fitted kje] [expr {$slope / $cje}] 1e-9]
+} -result {0.0 ok ok}
+
 # Collector-base depletion
 
 proc depletion_points {fixed junction phi m} {

@@ -169,21 +169,25 @@ test noise_split-3.9 {group file without a source} -body {
 
 # Record of the runs
 
+# A point folder as signoff sim leaves it: the deck with its temperature and
+# supply, and the cells, extracted or not.
+proc make_point {folder temp vdd cells} {
+    file mkdir $folder
+    write_text [file join $folder run.sp] \
+            "* run at $vdd V, $temp C\n.temp $temp\n.param vdd=$vdd\n.end\n"
+    set comment [expr {$cells eq "extracted" ? ", extracted by Magic" : ""}]
+    write_text [file join $folder cells.spice] \
+            "* rolna_amp$comment\n.subckt rolna_amp a b\n.ends rolna_amp\n"
+}
+
 # A run folder as signoff sim leaves it, with both benches at one point.
 proc make_run {name split_nf bench_nf {cells extracted}} {
     global work
     set run [file join $work $name]
     file delete -force $run
-    set comment [expr {$cells eq "extracted" ? ", extracted by Magic" : ""}]
     foreach bench {noise noise_split} nf [list $bench_nf $split_nf] {
         set folder [file join $run spec $bench slow_cold_temp_0.0_vdd_2.35]
-        file mkdir $folder
-        set channel [open [file join $folder run.sp] w]
-        puts $channel "* run at ss, 2.35 V, 0 C\n.temp 0.0\n.param vdd=2.35\n.end"
-        close $channel
-        set channel [open [file join $folder cells.spice] w]
-        puts $channel "* rolna_amp$comment\n.subckt rolna_amp a b\n.ends rolna_amp"
-        close $channel
+        make_point $folder 0.0 2.35 $cells
         set channel [open [file join $folder post.log] w]
         puts $channel "nf_db = $nf"
         close $channel
@@ -254,14 +258,7 @@ test noise_split-4.8 {record that does not name its run} -body {
 test noise_split-5.1 {curves from one run} -body {
     set run [file join $work curves]
     foreach bench {sparams_curve nf_curve} {
-        set folder [file join $run spec $bench tt]
-        file mkdir $folder
-        set channel [open [file join $folder run.sp] w]
-        puts $channel "* run at tt\n.temp 16.85\n.param vdd=2.5\n.end"
-        close $channel
-        set channel [open [file join $folder cells.spice] w]
-        puts $channel "* rolna_amp, extracted by Magic\n.subckt rolna_amp a b\n.ends rolna_amp"
-        close $channel
+        make_point [file join $run spec $bench tt] 16.85 2.5 extracted
     }
     set density [expr {sqrt(2 * 4 * 1.380649e-23 * 290 * 50)}]
     set saved $work

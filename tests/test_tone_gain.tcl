@@ -27,8 +27,6 @@ proc lines_vout {a1 a2 low high {later 1.0} {low_next {}}} {
     }
 }
 
-
-
 # Tones of 50 and 40 mV out for -30 dBm in: mean output power less pin
 set a1 0.05
 set a2 0.04
@@ -112,11 +110,7 @@ test tone_gain-3.3 {drift bound of 1 dB lets the 0.5 dB through} -body {
 
 # Refused inputs
 
-write_text no_vce.dat " time vout\n 0 0\n 300e-9 0\n"
-write_text garbled.dat " time vout vce2\n 0 0 1\n 1e-9 0.1x 1\n 300e-9 0 1\n"
-write_text nan.dat " time vout vce2\n 0 0 1\n 1e-9 nan 1\n 300e-9 0 1\n"
-write_text short.dat " time vout vce2\n 0 0 1\n 50e-9 0.1 1\n 100e-9 0 1\n"
-write_text sparse.dat " time vout vce2\n 0 0 1\n 150e-9 0.1 1\n 600e-9 0 1\n"
+write_refused_inputs
 
 test tone_gain-4.1 {missing file} -body {
     failed [post tone_gain.tcl [list {*}$options absent.dat]] "*no data file*"

@@ -42,7 +42,6 @@ proc lines_vout {a1 a2 low high {low_next {}} {high_next {}}} {
 
 set vce [vce_signal 2.25 2.4]
 
-
 # Cubic
 
 # The cubic sees the input port voltage of a matched amplifier, so each tone
@@ -167,12 +166,8 @@ test twotone-4.5 {missing drift bound} -body {
 
 # Refused inputs
 
-write_text short.dat " time vout vce2\n 0 0 1\n 50e-9 0.1 1\n 100e-9 0 1\n"
-write_text sparse.dat " time vout vce2\n 0 0 1\n 150e-9 0.1 1\n 600e-9 0 1\n"
-write_text no_vce.dat " time vout\n 0 0\n 300e-9 0\n"
-write_text garbled.dat " time vout vce2\n 0 0 1\n 1e-9 0.1x 1\n 300e-9 0 1\n"
+write_refused_inputs
 write_text short_row.dat " time vout vce2\n 0 0 1\n 1e-9 0.1\n 300e-9 0 1\n"
-write_text nan.dat " time vout vce2\n 0 0 1\n 1e-9 nan 1\n 300e-9 0 1\n"
 write_text no_header.dat " 0 0 1\n 300e-9 0 1\n"
 write_text reversed.dat " time vout vce2\n 300e-9 0 1\n 0 0 1\n"
 

@@ -35,3 +35,13 @@ proc vce_signal {first second} {
 proc dbm {amplitude} {
     expr {10 * log10($amplitude ** 2 / 100 / 1e-3)}
 }
+
+# Data files that both post scripts refuse: a missing column, a garbled
+# number, a nan, data that end before the windows and too few samples.
+proc write_refused_inputs {} {
+    write_text no_vce.dat " time vout\n 0 0\n 300e-9 0\n"
+    write_text garbled.dat " time vout vce2\n 0 0 1\n 1e-9 0.1x 1\n 300e-9 0 1\n"
+    write_text nan.dat " time vout vce2\n 0 0 1\n 1e-9 nan 1\n 300e-9 0 1\n"
+    write_text short.dat " time vout vce2\n 0 0 1\n 50e-9 0.1 1\n 100e-9 0 1\n"
+    write_text sparse.dat " time vout vce2\n 0 0 1\n 150e-9 0.1 1\n 600e-9 0 1\n"
+}

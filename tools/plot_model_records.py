@@ -96,6 +96,19 @@ def broken(rows, temp, variant):
     return zip(*points)
 
 
+# Rows of the specification that a transistor point must meet to describe the
+# amplifier: Ic1 within 10% of 3.4 mA and a tone gain of at least 11 dB.
+# Points outside them are a collapsed or runaway bias and are left out.
+IC1_MA = (3.06, 3.74)
+GAIN_DB = 11.0
+
+
+def biased(row):
+    ic1, gain = number(row, "ic1_ma"), number(row, "gain_db")
+    return (row["status"] == "ok" and ic1 is not None and gain is not None
+            and IC1_MA[0] <= ic1 <= IC1_MA[1] and gain >= GAIN_DB)
+
+
 def plot_vcb(records, out):
     """Transistors and the model on the schematic, and the model's terms on the extracted core."""
     transistor_provenance, transistors = read_record(records / "vcb_sweep.csv")
@@ -108,7 +121,7 @@ def plot_vcb(records, out):
         axis.set_xlabel("VCB of Q1 (V)")
     for temp, colour in colours.items():
         points = [(number(row, "vcb_v"), number(row, "iip3_dbm")) for row in transistors
-                  if row["temp_c"] == temp and row["status"] == "ok"]
+                  if row["temp_c"] == temp and biased(row)]
         if not points:
             sys.exit(f"plot_model_records: no good transistor point at {temp} C in vcb_sweep.csv")
         left.plot(*zip(*sorted(points)), "o", color=colour, markersize=4,

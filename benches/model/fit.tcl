@@ -176,6 +176,13 @@ proc fit::base_emitter {points} {
         lappend ys $cbe
     }
     lassign [least_squares $basis $ys] cje slope tf
+    # The diffusion charge does not fall with current. Where the free fit
+    # gives a negative tf, the best fit with tf >= 0 has tf = 0, so the
+    # junction terms are fitted again without it.
+    if {$tf < 0} {
+        set tf 0.0
+        lassign [least_squares [lmap row $basis {lrange $row 0 1}] $ys] cje slope
+    }
     if {$cje <= 0} {
         error "base-emitter junction capacitance is not positive ($cje)"
     }
