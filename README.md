@@ -114,7 +114,8 @@ MIMs and PMOS devices from Magic's generators. `make layout` builds
 build/layout/CELL.gds from source and fails on any size that a generator
 clamps. signoff/rolna_core.toml holds the drawn core to the kit's DRC, to
 LVS against the schematic, and to the S21 row on its extraction. Area and
-wiring figures are from that configuration's run in `make test`.
+wiring figures are from that configuration's run in `make test` (.ci/run) on
+a clean clone of commit 483ea2e; the wiring is the extracted capacitance.
 
 | Cell | Size | Area | Wiring | Matching |
 |---|---|---|---|---|
@@ -141,7 +142,7 @@ TopMetal2 ground strap along the top of the cell.
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45, OpenVAF,
 tclsh 8.6, Magic, KLayout with its Python module and numpy, and `signoff`, the
 sign-off tool installed on this machine. The plots of the datasheet also need
-matplotlib, which CI does not use. `signoff` is a tool the
+matplotlib and Pillow, which CI does not use. `signoff` is a tool the
 project needs, not part of it. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
