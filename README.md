@@ -53,15 +53,19 @@ records behind it are in doc/records.rst.
 
 The core is drawn and every bench runs on its extraction (Magic,
 capacitance only), with the estimated wire loads between the blocks kept in
-ip/rolna.sp. The coils stay lumped models. The schematic column is the same
-run on the schematic leaves, `signoff sim signoff/rolna.toml op sp noise
-twotone vcb_loop mirror_loop --corner tt --at vdd=2.5 --at temp=27 --samples 0
---schematic`. The typical column is the run of `make sim` (tt, 2.5 V, 27 C,
-extracted). The worst column is the run of `make test` (.ci/run) on a clean
-clone of commit 483ea2e,
-whose `signoff run signoff/rolna.toml` covers tt, slow_cold and fast_hot on
-the extracted core, each over 2.35 and 2.65 V and 0 and 70 C where the row asks
-for it, and 30 mismatch samples for the mismatch rows.
+ip/rolna.sp. The coils stay lumped models. The typical column is the run of
+`make sim` (tt, 2.5 V, 27 C, extracted) and the schematic column the same run
+on the schematic leaves, `signoff sim signoff/rolna.toml op sp noise twotone
+vcb_loop mirror_loop --corner tt --at vdd=2.5 --at temp=27 --samples 0
+--schematic`, both on commit e365369. The worst column is the run of
+`make test` (.ci/run) on a clean clone of commit 483ea2e, whose
+`signoff run signoff/rolna.toml` covers tt, slow_cold and fast_hot on the
+extracted core, each over 2.35 and 2.65 V and 0 and 70 C where the row asks
+for it, and 30 mismatch samples for the mismatch rows. The circuit and
+layout scripts are the same in both commits, and the bench scripts that
+changed between them give the same figures (the model bench at tt reads
++0.0429 dB in both, `signoff sim signoff/rolna.toml model --corner tt
+--samples 0` on e365369).
 
 | Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst | Where |
 |---|---|---|---|---|---|
