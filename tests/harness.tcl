@@ -40,6 +40,18 @@ proc post {script arguments {environment {}}} {
     run_script [file join $root benches post $script] $arguments
 }
 
+# Runs an ngspice deck in batch mode in its folder. A missing ngspice or a
+# failed run is an error, never a skip.
+proc run_ngspice {folder deck} {
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b $deck >& ngspice.log
+    } finally {
+        cd $here
+    }
+}
+
 proc figures {result} {
     if {[dict get $result status] != 0} {
         error "exit [dict get $result status]: [dict get $result err]"

@@ -36,13 +36,7 @@ proc simulate_pad {loss celsius} {
     set channel [open [file join $folder pad.sp] w]
     puts -nonewline $channel $deck
     close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        exec ngspice -b pad.sp >& ngspice.log
-    } finally {
-        cd $here
-    }
+    run_ngspice $folder pad.sp
     return $folder
 }
 

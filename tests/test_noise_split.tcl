@@ -49,13 +49,7 @@ test noise_split-1.1 {series pad: F - 1 and its shares} -body {
     set folder [file join $work pad]
     file mkdir $folder
     file copy -force [file join $cases split_pad.sp] $folder
-    set here [pwd]
-    cd $folder
-    try {
-        exec ngspice -b split_pad.sp >& ngspice.log
-    } finally {
-        cd $here
-    }
+    run_ngspice $folder split_pad.sp
     set figures [figures [post noise_split.tcl [list --freq 2.44e9 --temp 16.85 \
             --groups [file join $cases split_pad_groups.txt] --netlist pad/split_pad.sp \
             --csv pad/noise_split.csv pad/contributions.txt]]]
