@@ -106,7 +106,9 @@ temp=27 --samples 0 --schematic` on commit 483ea2e: model 3.20 dBm against
 3.22 dBm from the transistors. signoff/pending is empty: every row, cell and fault of
 the specification is built, and both `signoff run signoff/rolna.toml` and
 `signoff run signoff/rolna_core.toml` end in SIGNOFF PASS in that run, which
-took 9 min 28 s on 8 cores. The crossings of process, passives and supply that the
+took 9 min 28 s on 8 cores. The same run on a clean clone of commit 8684cdf,
+with HOME an empty folder, gave every figure of both configurations the same
+and SIGNOFF PASS on both, in 9 min 8 s. The crossings of process, passives and supply that the
 corner box does not hold were run with `make crossings` on the extracted
 core, and every row was met there (doc/records.rst).
 
