@@ -1,5 +1,5 @@
 * rolna_amp: input and cascode HBTs with the input and output networks
-.subckt rolna_amp gin e1 c2 rfout vb1 vcas vcc gnd
+.subckt rolna_amp gin e1 c2 rfout vb1 vcas vld vcc gnd
 
 * input DC block, 16 units of 29 um (one MIM holds 5,625 um2 at most),
 * large so that it does not move the input resonance
@@ -80,22 +80,24 @@ xrdamp nd gnd gnd rppd w=8u l=0.5u b=0
 xcs c2 rfout cap_cmim w=22u l=22u
 xcp rfout gnd cap_cmim w=20u l=20u
 
-* supply decoupling
-xcvcc_1 vcc gnd cap_cmim w=20u l=20u
-xcvcc_2 vcc gnd cap_cmim w=20u l=20u
-xcvcc_3 vcc gnd cap_cmim w=20u l=20u
-xcvcc_4 vcc gnd cap_cmim w=20u l=20u
-xcvcc_5 vcc gnd cap_cmim w=20u l=20u
-xcvcc_6 vcc gnd cap_cmim w=20u l=20u
-xcvcc_7 vcc gnd cap_cmim w=20u l=20u
-xcvcc_8 vcc gnd cap_cmim w=20u l=20u
-xcvcc_9 vcc gnd cap_cmim w=20u l=20u
-xcvcc_10 vcc gnd cap_cmim w=20u l=20u
-xcvcc_11 vcc gnd cap_cmim w=20u l=20u
-xcvcc_12 vcc gnd cap_cmim w=20u l=20u
-xcvcc_13 vcc gnd cap_cmim w=20u l=20u
-xcvcc_14 vcc gnd cap_cmim w=20u l=20u
-xcvcc_15 vcc gnd cap_cmim w=20u l=20u
-xcvcc_16 vcc gnd cap_cmim w=20u l=20u
+* Ld feed: 0.1 V off the supply, so Q2 stays under 1.6 V at the top of the box
+xrld vcc vld gnd rppd w=8u l=1u b=0
+* supply decoupling of the Ld feed
+xcvld_1 vld gnd cap_cmim w=20u l=20u
+xcvld_2 vld gnd cap_cmim w=20u l=20u
+xcvld_3 vld gnd cap_cmim w=20u l=20u
+xcvld_4 vld gnd cap_cmim w=20u l=20u
+xcvld_5 vld gnd cap_cmim w=20u l=20u
+xcvld_6 vld gnd cap_cmim w=20u l=20u
+xcvld_7 vld gnd cap_cmim w=20u l=20u
+xcvld_8 vld gnd cap_cmim w=20u l=20u
+xcvld_9 vld gnd cap_cmim w=20u l=20u
+xcvld_10 vld gnd cap_cmim w=20u l=20u
+xcvld_11 vld gnd cap_cmim w=20u l=20u
+xcvld_12 vld gnd cap_cmim w=20u l=20u
+xcvld_13 vld gnd cap_cmim w=20u l=20u
+xcvld_14 vld gnd cap_cmim w=20u l=20u
+xcvld_15 vld gnd cap_cmim w=20u l=20u
+xcvld_16 vld gnd cap_cmim w=20u l=20u
 
 .ends rolna_amp

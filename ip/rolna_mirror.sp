@@ -19,34 +19,48 @@ xqc3_4 iref vcas c3 gnd npn13G2 Nx=1
 * 34 times the DC loss of the 0.9 nH Le coil (1.38 ohm)
 xre3 e3 gnd gnd rppd w=4.16u l=0.5u b=0
 
-* ig sink: 4 emitters, same as Q3, 100 uA into the VCB generator
-xqg_1 ig bq eg gnd npn13G2 Nx=1
-xqg_2 ig bq eg gnd npn13G2 Nx=1
-xqg_3 ig bq eg gnd npn13G2 Nx=1
-xqg_4 ig bq eg gnd npn13G2 Nx=1
+* ig sink: 4 emitters, same as Q3, 100 uA into the VCB generator. Its base
+* line hangs on its own follower, so Q1's base current never reaches it.
+xqg_1 ig bg eg gnd npn13G2 Nx=1
+xqg_2 ig bg eg gnd npn13G2 Nx=1
+xqg_3 ig bg eg gnd npn13G2 Nx=1
+xqg_4 ig bg eg gnd npn13G2 Nx=1
 xreg eg gnd gnd rppd w=4.16u l=0.5u b=0
 
-* end dummies of the Q3 and ig row, so that the outer units see the same
-* neighbours as the inner ones. All terminals are on gnd, and LVS drops them.
+* end dummies of the Q3 and ig row
 xqd_1 gnd gnd gnd gnd npn13G2 Nx=1
 xqd_2 gnd gnd gnd gnd npn13G2 Nx=1
 
-* ip sink: 1 emitter, about 28 uA for the PMOS diode of the generator. Its
-* base hangs on vbm, off the matched base line, because at VCB near 1 V its
-* avalanche current would make Ic1 follow the supply.
-xqp ip vbm ep gnd npn13G2 Nx=1
+* ip sink: 1 emitter, about 28 uA for the PMOS diode of the generator
+xqp cp vbg ep gnd npn13G2 Nx=1
 xrep ep gnd gnd rppd w=1.04u l=0.5u b=0
+* drops one VBE off the PMOS diode's gate, to keep Qp under 1.6 V
+xqdp ip ip cp gnd npn13G2 Nx=1
 
-* beta helper
-xq4 vcc iref vbm gnd npn13G2 Nx=1
-* about 40 uA for the follower
-xrpd vbm gnd gnd rppd w=0.5u l=38u b=0
+* beta helper Q4: 5 emitters, drives Q3 and Q1's base lines
+xq4_1 cf iref vbm gnd npn13G2 Nx=1
+xq4_2 cf iref vbm gnd npn13G2 Nx=1
+xq4_3 cf iref vbm gnd npn13G2 Nx=1
+xq4_4 cf iref vbm gnd npn13G2 Nx=1
+xq4_5 cf iref vbm gnd npn13G2 Nx=1
+* base-line sink, 200 uA, twice the largest current a kick pushes into vb1
+xrpd vbm gnd gnd rppd w=2u l=28.8u b=0
 
-* shared base line of 8 emitters: 34 (Rb + Rf) / 2, so the base-current
-* drop equals that of Q1 at any beta
-xrbq vbm bq gnd rppd w=0.5u l=83.4u b=0
-* bypass keeps the base-line pole out of the loop
+* follower Q5: 1 emitter at the density of Q4, drives the ig and ip sinks
+xq5 cf iref vbg gnd npn13G2 Nx=1
+xrpg vbg gnd gnd rppd w=0.5u l=34u b=0
+
+* collector diode of the followers, so Q4 and Q5 stay under 1.6 V
+xqdf_1 vcc vcc cf gnd npn13G2 Nx=1
+xqdf_2 vcc vcc cf gnd npn13G2 Nx=1
+
+* base lines of 4 emitters each: 34 (Rb + Rf), so the base-current drop
+* equals that of Q1 at any beta
+xrbq vbm bq gnd rppd w=0.5u l=166.8u b=0
+xrbg vbg bg gnd rppd w=0.5u l=166.8u b=0
+* bypasses keep the base-line poles out of the loop
 xcbq vbm bq cap_cmim w=10u l=10u
+xcbg vbg bg cap_cmim w=10u l=10u
 
 * vb1 filter, outside the loop
 xrf vbm vb1 gnd rppd w=1u l=3.6u b=0

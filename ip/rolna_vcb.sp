@@ -29,10 +29,25 @@ xqr_4 vcas vcas y gnd npn13G2 Nx=1
 xrset y ig gnd rppd w=1u l=11.3u b=0
 
 * Qs: shunt HBT, 4 emitters at the density of Q1
-xqs_1 vcas ig gnd gnd npn13G2 Nx=1
-xqs_2 vcas ig gnd gnd npn13G2 Nx=1
-xqs_3 vcas ig gnd gnd npn13G2 Nx=1
-xqs_4 vcas ig gnd gnd npn13G2 Nx=1
+xqs_1 s ig gnd gnd npn13G2 Nx=1
+xqs_2 s ig gnd gnd npn13G2 Nx=1
+xqs_3 s ig gnd gnd npn13G2 Nx=1
+xqs_4 s ig gnd gnd npn13G2 Nx=1
+* collector diode, keeps Qs under 1.6 V at the cold corner
+xqsc_1 vcas vcas s gnd npn13G2 Nx=1
+xqsc_2 vcas vcas s gnd npn13G2 Nx=1
+xqsc_3 vcas vcas s gnd npn13G2 Nx=1
+xqsc_4 vcas vcas s gnd npn13G2 Nx=1
+
+* vcas clamp: Qcl conducts once vcas passes three VBE, about 0.4 V above
+* its set point, so vcas cannot run up to the supply
+xqk_1 vcas vcas k gnd npn13G2 Nx=1
+xqk_2 k k kb gnd npn13G2 Nx=1
+xrk kb gnd gnd rppd w=0.5u l=90u b=0
+xqcl_1 s kb gnd gnd npn13G2 Nx=1
+xqcl_2 s kb gnd gnd npn13G2 Nx=1
+xqcl_3 s kb gnd gnd npn13G2 Nx=1
+xqcl_4 s kb gnd gnd npn13G2 Nx=1
 
 * row-end dummies of the HBT row, every terminal on gnd
 xqd_1 gnd gnd gnd gnd npn13G2 Nx=1

@@ -5,7 +5,7 @@
 # node. The bases move to loop_in and the probe joins loop_in back to that node.
 set loops {
     vcb    {cell rolna_vcb    node ig   count 4}
-    mirror {cell rolna_mirror node iref count 1}
+    mirror {cell rolna_mirror node iref count 6}
 }
 set model npn13G2
 set base 1
