@@ -1,0 +1,43 @@
+#!/usr/bin/env tclsh
+# Largest DC VCE over the HBT groups that the op deck prints
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# vce_NAME_v lines of an ngspice log, as a dict NAME -> volts
+proc vce_lines {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^vce_(\w+)_v\s*=\s*(.*)$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "vce_${name}_v is printed twice"
+        }
+        dict set found $name [measure::number [string trim $value] "vce_${name}_v"]
+    }
+    return $found
+}
+
+proc largest {values} {
+    set worst {}
+    dict for {name value} $values {
+        if {$worst eq "" || $value > [dict get $values $worst]} {
+            set worst $name
+        }
+    }
+    return $worst
+}
+
+proc run {arguments} {
+    set options [measure::options $arguments {groups {}} 1]
+    set groups [measure::option $options groups]
+    set values [vce_lines [measure::read_text [lindex [dict get $options files] 0] "ngspice log"]]
+    if {[dict size $values] != $groups} {
+        error "[dict size $values] HBT groups in the log, expected $groups"
+    }
+    set worst [largest $values]
+    puts stderr "op: largest DC VCE on $worst"
+    return [dict create vce_dc_max_v [dict get $values $worst]]
+}
+
+measure::main op run $argv
