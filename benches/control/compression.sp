@@ -1,0 +1,43 @@
+Rolna single-tone compression at 2.44 GHz
+.include ip/rolna.sp
+.include benches/loads/rolna_load.sp
+
+vcc vcc 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
+iref 0 iref 100u
+rref iref 0 1meg
+
+vtone src 0 dc 0 sin(0 20m 2.44e9)
+rsrc src rfin 50
+rload rfout 0 50
+xmix rfout vdd_lv 0 rolna_mixer_input
+
+xdut rfin rfout vcc 0 iref rolna
+
+.save v(rfout) v(xdut.c2) v(xdut.xamp.x) @r.xdut.xle.r1[i] v(xdut.xamp.b1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* one transient a level from the operating point, read over 100 to 150 ns
+let index = 0
+set suffix = ".dat"
+foreach pin -30 -20 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -2 0
+  let index = index + 1
+  let emf = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
+  alter @vtone[sin] = [ 0 $&emf 2.44e9 ]
+  tran 5p 150n 0 5p
+  let vout = v(rfout)
+  let vce2 = v(xdut.c2) - v(xdut.xamp.x)
+  let pin_dbm = 0 * vout + $pin
+  wrdata compression_$&index$suffix vout vce2 pin_dbm
+  if index = 1
+    let ic1 = 1e3 * @r.xdut.xle.r1[i][0]
+    let vcb = v(xdut.xamp.x)[0] - v(xdut.xamp.b1)[0]
+    echo "ic1_ma = $&ic1"
+    echo "vcb_v = $&vcb"
+  end
+end
+.endc
+.end

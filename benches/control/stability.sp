@@ -1,0 +1,35 @@
+Rolna S-parameters from 0.1 to 60 GHz with the lumped coils
+.include ip/rolna.sp
+.include benches/loads/rolna_load.sp
+
+vcc vcc 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
+iref 0 iref 100u
+rref iref 0 1meg
+
+vp1 rfin 0 dc 0 ac 1 portnum=1 z0=50
+vp2 rfout 0 dc 0 ac 0 portnum=2 z0=50
+xmix rfout vdd_lv 0 rolna_mixer_input
+
+xdut rfin rfout vcc 0 iref rolna
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let ic1 = 1e3 * @r.xdut.xle.r1[i]
+let vcb = v(xdut.xamp.x) - v(xdut.xamp.b1)
+echo "ic1_ma = $&ic1"
+echo "vcb_v = $&vcb"
+sp dec 40 0.1e9 63.2e9
+let s11r = real(s_1_1)
+let s11i = imag(s_1_1)
+let s21r = real(s_2_1)
+let s21i = imag(s_2_1)
+let s12r = real(s_1_2)
+let s12i = imag(s_1_2)
+let s22r = real(s_2_2)
+let s22i = imag(s_2_2)
+wrdata stability.dat s11r s11i s21r s21i s12r s12i s22r s22i
+.endc
+.end
