@@ -133,6 +133,25 @@ datasheet_plots:
 		$$runs
 	$(PYTHON) tools/plot_datasheet.py doc/records/sparams.csv doc/records/nf.csv doc
 
+# compression at 2.44 GHz and stability from 0.1 to 60 GHz, at the three corners
+.PHONY: compression stability
+compression stability:
+	$(DATASHEET_LAYOUT)
+	@set -e; mkdir -p build/datasheet/$@; runs=; for point in $(DATASHEET_POINTS); do \
+		set -- $$(echo $$point | tr : ' '); \
+		echo "$@: $$1 at $$2 V and $$3 C"; \
+		$(SIGNOFF) sim tools/datasheet.toml $(if $(filter stability,$@),stability stability_wideband,$@) \
+			--corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 -j $(DATASHEET_JOBS) \
+			--out build/datasheet/$@/$$1 > build/datasheet/$@/$$1.log \
+			|| { cat build/datasheet/$@/$$1.log; exit 1; }; \
+		runs="$$runs build/datasheet/$@/$$1"; \
+	done; \
+	for bench in $(if $(filter stability,$@),stability stability_wideband,$@); do \
+		$(TCLSH) tools/datasheet_records.tcl figures $$bench doc/records/$$bench.csv \
+			"$(DATASHEET_TREE), signoff sim tools/datasheet.toml $$bench --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0" \
+			$$runs; \
+	done
+
 # specification table of the datasheet from a finished signoff run of both
 # configurations; DATASHEET_RUN describes that run, for example
 # make datasheet_table DATASHEET_RUN="make test on commit 34d9fe7"

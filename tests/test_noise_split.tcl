@@ -276,4 +276,36 @@ test noise_split-5.2 {curve run without its noise data} -body {
 } -result {1 1}
 
 file delete -force $work
+# Figures record
+
+proc make_figures_run {name points} {
+    global work
+    set run [file join $work $name]
+    file delete -force $run
+    foreach {corner temp vdd figures} $points {
+        set folder [file join $run spec compression ${corner}_temp_${temp}_vdd_$vdd]
+        make_point $folder $temp $vdd extracted
+        write_text [file join $folder post.log] $figures
+    }
+    return $run
+}
+
+test noise_split-5.1 {figures of two points, a row each, names sorted} -body {
+    set one [make_figures_run one {tt 27.0 2.5 "ip1db_dbm = -8.08\ngain_db = 14.5\n"}]
+    set two [make_figures_run two {fast_hot 70.0 2.65 "gain_db = 13.8\nip1db_dbm = -7.5\n"}]
+    tool datasheet_records.tcl [list figures compression [file join $work comp.csv] "commit 1234567" $one $two]
+    lrange [read_lines [file join $work comp.csv]] 1 end
+} -result {corner,vdd_v,temp_c,gain_db,ip1db_dbm tt,2.5,27.0,14.5,-8.08 fast_hot,2.65,70.0,13.8,-7.5}
+
+test noise_split-5.2 {points that print different figures} -body {
+    set one [make_figures_run one {tt 27.0 2.5 "gain_db = 14.5\n"}]
+    set two [make_figures_run two {tt 27.0 2.5 "gain_db = 14.5\nip1db_dbm = -8\n"}]
+    dict get [tool datasheet_records.tcl [list figures compression [file join $work bad.csv] x $one $two]] status
+} -result 1
+
+test noise_split-5.3 {a point with no figures} -body {
+    set one [make_figures_run one {tt 27.0 2.5 "compression: no signal\n"}]
+    dict get [tool datasheet_records.tcl [list figures compression [file join $work none.csv] x $one]] status
+} -result 1
+
 cleanupTests
