@@ -555,14 +555,21 @@ proc measure::phase_margin {frequencies real imag} {
 # ngspice logs
 
 # Lines of an ngspice log that void a run. ngspice only warns of a singular
-# matrix and then tries gmin or source stepping. A warning that a completed
-# stepping follows is cleared, because the caller still checks the operating
-# point it reached. The warning can land inside another line, because ngspice
-# and the device models write to the log unsynchronised.
+# matrix and then tries gmin or source stepping. A warning is cleared by a
+# completed stepping of the same analysis only, because the caller still
+# checks the operating point that analysis reached. An analysis ends at its
+# data rows, and a new one starts at "Doing analysis" or at a "plot = NAME"
+# line that a deck echoes, so a warning that is still open there voids the run.
+# The warning can land inside another line, because ngspice and the device
+# models write to the log unsynchronised.
 proc measure::ngspice_errors {text} {
     set errors {}
     set unresolved {}
     foreach line [split $text \n] {
+        if {[regexp -nocase {doing analysis at|no\. of data rows|^\s*plot = } $line]} {
+            lappend errors {*}$unresolved
+            set unresolved {}
+        }
         if {[regexp -nocase {stepping completed} $line]} {
             set unresolved {}
         } elseif {[regexp -nocase {warning: singular matrix} $line]} {
