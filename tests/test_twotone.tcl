@@ -222,5 +222,32 @@ test twotone-3.12 {second window past the end by 1 ns} -body {
     failed [post twotone.tcl [list {*}$arguments cubic.dat]] "*do not cover*"
 } -result ok
 
+# Uneven steps
+
+# Steps of 10 ps on average that swing by half with the beat. Straight pieces
+# between the points read the lower side 1.2 dB high and the gain 0.025 dB low
+# here, the cubic resampling within 0.015 dB and 0.001 dB.
+set beat_times [beat_grid 10e-12 0.5]
+proc beat_vout {a1 a2 low high} {
+    global beat_times pi f1 f2
+    set w1 [expr {2 * $pi * $f1}]
+    set w2 [expr {2 * $pi * $f2}]
+    set wl [expr {2 * $pi * (2 * $f1 - $f2)}]
+    set wh [expr {2 * $pi * (2 * $f2 - $f1)}]
+    lmap time $beat_times {
+        expr {$a1 * cos($w1 * $time + 0.3) + $a2 * cos($w2 * $time + 1.1)
+                + $low * cos($wl * $time + 0.7) + $high * cos($wh * $time + 2.1)}
+    }
+}
+write_table beat.dat {time vout vce2} [list $beat_times [beat_vout $a1_line $a2_line 2e-4 5e-5] \
+        [lmap time $beat_times {expr {1.5}}]]
+
+test twotone-5.1 {steps that follow the beat: both IM3 sides and the gain} -body {
+    set figures [figures [post twotone.tcl [list {*}$options beat.dat]]]
+    list [near $figures iip3_low_dbm [expr {-30 + 10 * log10($a1_line / 2e-4)}] 0.03] \
+            [near $figures iip3_high_dbm [expr {-30 + 10 * log10($a2_line / 5e-5)}] 0.03] \
+            [near $figures gain_db [expr {([dbm $a1_line] + [dbm $a2_line]) / 2 + 30}] 0.005]
+} -result {ok ok ok}
+
 file delete -force $work
 cleanupTests

@@ -19,6 +19,22 @@ proc time_grid {seed} {
     return $times
 }
 
+# A grid from 0 to 530 ns whose step swings by depth about its mean with the
+# 8 MHz beat of the tones, as a step control that follows the envelope gives.
+# Straight pieces then lose a share of each tone that follows the beat, which
+# lands in the IM3 bins.
+proc beat_grid {step depth} {
+    global pi f1 f2
+    set times {}
+    set time 0.0
+    while {$time < 530e-9} {
+        lappend times $time
+        set time [expr {$time + $step * (1 + $depth * cos(2 * $pi * ($f2 - $f1) * $time))}]
+    }
+    lappend times 530e-9
+    return $times
+}
+
 # A cascode VCE of 1.5 V with a 0.2 V ripple and four spikes. Those at 10 and
 # 525 ns lie outside both windows, the other two are first and second given.
 proc vce_signal {first second} {

@@ -227,35 +227,65 @@ proc measure::clip {times values start stop what} {
 
 # Spectra
 
-# Amplitude of the line at frequency over the whole span of a piecewise-linear
-# signal. Each straight piece times exp(-j w t) is integrated exactly by parts,
-# so a non-uniform time step needs no resampling.
-proc measure::line_amplitude {times values frequency} {
+# Values of a sampled signal at count even steps from start, each from the
+# cubic through the four data points around it (two at either end of the data).
+# A repeated time point is dropped, because the cubic needs distinct times.
+proc measure::resample {times values start step count} {
+    set xs {}
+    set ys {}
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne "" && $t <= $previous} {
+            continue
+        }
+        lappend xs $t
+        lappend ys $v
+        set previous $t
+    }
+    set last [expr {[llength $xs] - 1}]
+    if {$last < 3} {
+        error "[llength $xs] distinct time points, need at least 4"
+    }
+
+    set samples {}
+    set index 0
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$start + $k * $step}]
+        while {$index < $last - 1 && [lindex $xs $index+1] <= $x} {
+            incr index
+        }
+        set first [expr {min(max($index - 1, 0), $last - 3)}]
+        lassign [lrange $xs $first $first+3] x0 x1 x2 x3
+        lassign [lrange $ys $first $first+3] y0 y1 y2 y3
+        set d0 [expr {$x - $x0}]
+        set d1 [expr {$x - $x1}]
+        set d2 [expr {$x - $x2}]
+        set d3 [expr {$x - $x3}]
+        lappend samples [expr {
+                $y0 * $d1 * $d2 * $d3 / (($x0 - $x1) * ($x0 - $x2) * ($x0 - $x3))
+                + $y1 * $d0 * $d2 * $d3 / (($x1 - $x0) * ($x1 - $x2) * ($x1 - $x3))
+                + $y2 * $d0 * $d1 * $d3 / (($x2 - $x0) * ($x2 - $x1) * ($x2 - $x3))
+                + $y3 * $d0 * $d1 * $d2 / (($x3 - $x0) * ($x3 - $x1) * ($x3 - $x2))}]
+    }
+    return $samples
+}
+
+# Amplitude of the line at frequency in count even samples from start. The
+# window must hold a whole number of its cycles, so the plain sum over the
+# samples leaks nothing from the other lines.
+proc measure::line_amplitude {samples start step frequency} {
     variable pi
     set omega [expr {2 * $pi * $frequency}]
     set real 0.0
     set imag 0.0
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    set c0 [expr {cos($omega * $t0)}]
-    set s0 [expr {-sin($omega * $t0)}]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        set c1 [expr {cos($omega * $t1)}]
-        set s1 [expr {-sin($omega * $t1)}]
-        if {$t1 > $t0} {
-            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
-            set real [expr {$real - ($v1 * $s1 - $v0 * $s0) / $omega
-                    + $slope * ($c1 - $c0) / ($omega * $omega)}]
-            set imag [expr {$imag + ($v1 * $c1 - $v0 * $c0) / $omega
-                    + $slope * ($s1 - $s0) / ($omega * $omega)}]
-        }
-        set t0 $t1
-        set v0 $v1
-        set c0 $c1
-        set s0 $s1
+    set k 0
+    foreach v $samples {
+        set phase [expr {$omega * ($start + $k * $step)}]
+        set real [expr {$real + $v * cos($phase)}]
+        set imag [expr {$imag - $v * sin($phase)}]
+        incr k
     }
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    return [expr {2 * hypot($real, $imag) / $span}]
+    return [expr {2 * hypot($real, $imag) / [llength $samples]}]
 }
 
 proc measure::dbm {amplitude rload what} {
@@ -270,11 +300,12 @@ proc measure::dbm {amplitude rload what} {
 # Output power in dBm of each line (name -> frequency) in the window from
 # start, and the VCE peak there. The window must hold a whole number of cycles
 # of every line, else the tones leak into the IM3 bins. We also ask for 20
-# samples per cycle of the highest line on average, because the data are read
-# as straight pieces.
+# samples per cycle of the highest line on average. The output is resampled
+# evenly, as many samples as the window holds, because straight pieces between
+# ngspice's uneven points put an error of the strong tones into the IM3 bins.
 proc measure::tone_lines {times vout vce lines start window rload} {
     set stop [expr {$start + $window}]
-    lassign [clip $times $vout $start $stop vout] window_times window_vout
+    lassign [clip $times $vout $start $stop vout] window_times
     lassign [clip $times $vce $start $stop vce2] - window_vce
 
     dict for {line frequency} $lines {
@@ -284,13 +315,16 @@ proc measure::tone_lines {times vout vce lines start window rload} {
         }
     }
     set needed [expr {int(ceil(20 * $window * [tcl::mathfunc::max {*}[dict values $lines]]))}]
-    if {[llength $window_times] < $needed} {
-        error "only [llength $window_times] samples in the window from $start, need at least $needed"
+    set count [llength $window_times]
+    if {$count < $needed} {
+        error "only $count samples in the window from $start, need at least $needed"
     }
 
+    set step [expr {$window / $count}]
+    set samples [resample $times $vout $start $step $count]
     set power [dict create]
     dict for {line frequency} $lines {
-        set amplitude [line_amplitude $window_times $window_vout $frequency]
+        set amplitude [line_amplitude $samples $start $step $frequency]
         dict set power $line [dbm $amplitude $rload "vout at $line"]
     }
     return [list $power [tcl::mathfunc::max {*}$window_vce]]
