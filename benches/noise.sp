@@ -19,6 +19,16 @@ xdut rfin rfout vcc 0 iref rolna
 .control
 set wr_singlescale
 set wr_vecnames
+
+* operating point that the noise analysis starts from, as the op bench reads it
+op
+let ic1_ma = 1e3 * @r.xdut.xle.r1[i]
+let vcb_v = v(xdut.xamp.x) - v(xdut.xamp.b1)
+echo "ic1_ma = $&ic1_ma"
+echo "vcb_v = $&vcb_v"
+echo "ic1_ma = $&ic1_ma" > op_point.txt
+echo "vcb_v = $&vcb_v" >> op_point.txt
+
 noise v(rfout) vsrc lin 3 2.43e9 2.45e9
 setplot noise1
 let inoise = inoise_spectrum

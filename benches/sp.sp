@@ -17,6 +17,15 @@ xdut rfin rfout vcc 0 iref rolna
 set wr_singlescale
 set wr_vecnames
 
+* operating point that both sweeps start from, as the op bench reads it
+op
+let ic1_ma = 1e3 * @r.xdut.xle.r1[i]
+let vcb_v = v(xdut.xamp.x) - v(xdut.xamp.b1)
+echo "ic1_ma = $&ic1_ma"
+echo "vcb_v = $&vcb_v"
+echo "ic1_ma = $&ic1_ma" > op_point.txt
+echo "vcb_v = $&vcb_v" >> op_point.txt
+
 sp lin 81 2.40e9 2.48e9
 let s11r = real(s_1_1)
 let s11i = imag(s_1_1)
@@ -28,7 +37,8 @@ let s22r = real(s_2_2)
 let s22i = imag(s_2_2)
 wrdata sp_band.dat s11r s11i s21r s21i s12r s12i s22r s22i
 
-sp dec 20 0.1e9 20e9
+* both ends of the stability span fall on points, which a decade sweep misses at 20 GHz
+sp lin 200 0.1e9 20e9
 let s11r = real(s_1_1)
 let s11i = imag(s_1_1)
 let s21r = real(s_2_1)

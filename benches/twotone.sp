@@ -21,7 +21,7 @@ xmix rfout vdd_lv 0 rolna_mixer_input
 
 xdut rfin rfout vcc 0 iref rolna
 
-.save v(rfout) v(xdut.c2) v(xdut.xamp.x) v(xdut.vcas)
+.save v(rfout) v(xdut.c2) v(xdut.xamp.x) v(xdut.vcas) v(xdut.xamp.b1) @r.xdut.xle.r1[i]
 
 .control
 set wr_singlescale
@@ -33,5 +33,13 @@ let vce2 = v(xdut.c2) - v(xdut.xamp.x)
 wrdata twotone.dat vout vce2
 let vcas_start = v(xdut.vcas)[0]
 echo "vcas_start_v = $&vcas_start"
+
+* operating point that the transient starts from, as the op bench reads it
+let ic1_ma = 1e3 * @r.xdut.xle.r1[i][0]
+let vcb_v = v(xdut.xamp.x)[0] - v(xdut.xamp.b1)[0]
+echo "ic1_ma = $&ic1_ma"
+echo "vcb_v = $&vcb_v"
+echo "ic1_ma = $&ic1_ma" > op_point.txt
+echo "vcb_v = $&vcb_v" >> op_point.txt
 .endc
 .end

@@ -95,6 +95,13 @@ proc write_table {name names columns} {
     close $channel
 }
 
+# Operating point as the benches echo it, and the windows of signoff/rolna.toml
+set op_windows {--ic1 3.06,3.74 --vcb 0.15,0.45}
+
+proc write_op_point {name ic1 vcb} {
+    write_text $name "ic1_ma = $ic1\nvcb_v = $vcb\n"
+}
+
 proc write_text {name text} {
     global work
     set channel [open [file join $work $name] w]

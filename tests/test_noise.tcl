@@ -129,5 +129,32 @@ test noise-3.8 {two data files} -body {
     failed [post noise.tcl [list {*}$options --temp 27 hot.dat hot.dat]] "*expected 1 data file*"
 } -result ok
 
+# Operating point
+
+write_op_point op_typical.txt 3.37 0.30
+write_op_point op_ic1_high.txt 3.75 0.30
+write_op_point op_vcb_low.txt 3.37 0.14
+
+test noise-4.1 {operating point inside its windows} -body {
+    set figures [figures [post noise.tcl [list {*}$options --temp 16.85 --op op_typical.txt \
+            {*}$op_windows three_db.dat]]]
+    near $figures nf_db [expr {10 * log10(2)}] 0.02
+} -result ok
+
+test noise-4.2 {Ic1 above its window} -body {
+    failed [post noise.tcl [list {*}$options --temp 16.85 --op op_ic1_high.txt {*}$op_windows \
+            three_db.dat]] "*outside its window: ic1_ma = 3.75 mA*"
+} -result ok
+
+test noise-4.3 {VCB below its window} -body {
+    failed [post noise.tcl [list {*}$options --temp 16.85 --op op_vcb_low.txt {*}$op_windows \
+            three_db.dat]] "*outside its window: vcb_v = 0.14 V*"
+} -result ok
+
+test noise-4.4 {missing operating-point file} -body {
+    failed [post noise.tcl [list {*}$options --temp 16.85 --op absent.txt {*}$op_windows \
+            three_db.dat]] "*no operating-point file*"
+} -result ok
+
 file delete -force $work
 cleanupTests

@@ -176,5 +176,125 @@ test sp-2.9 {one data file only} -body {
     failed [post sp.tcl [list {*}$options band.dat]] "*expected 2 data file*"
 } -result ok
 
+# Worst S22 over the band
+
+# Two in-band points of unequal S22, written in both orders
+write_sp s22_first.dat [list [unilateral 2.40e9 {0.1 0} {4 0} {0 0.6}] \
+        [unilateral 2.44e9 {0.1 0} {4 0} {0.2 0}] [unilateral 2.48e9 {0.1 0} {4 0} {0.3 0}]]
+write_sp s22_last.dat [list [unilateral 2.40e9 {0.1 0} {4 0} {0.3 0}] \
+        [unilateral 2.44e9 {0.1 0} {4 0} {0.2 0}] [unilateral 2.48e9 {0.1 0} {4 0} {0 -0.6}]]
+
+test sp-3.1 {worst S22 at the lower band edge, not at --freq} -body {
+    set figures [figures [post sp.tcl [list {*}$options s22_first.dat wide_a.dat]]]
+    near $figures s22_db [db 0.6] 1e-4
+} -result ok
+
+test sp-3.2 {worst S22 at the upper band edge} -body {
+    set figures [figures [post sp.tcl [list {*}$options s22_last.dat wide_a.dat]]]
+    near $figures s22_db [db 0.6] 1e-4
+} -result ok
+
+# Span of the wide sweep
+
+set span {--span 0.1e9,20e9}
+write_sp wide_decade.dat [list [attenuator 0.1e9 2 0.2] [attenuator 1e9 2 0.2] \
+        [attenuator 19.9526e9 2 0.2]]
+write_sp wide_late.dat [list [attenuator 0.2e9 2 0.2] [attenuator 20e9 2 0.2]]
+
+test sp-4.1 {wide sweep from 0.1 to 20 GHz passes} -body {
+    set figures [figures [post sp.tcl [list {*}$options {*}$span band.dat wide_a.dat]]]
+    near $figures k_min [symmetric_k 0.8 0.3] 1e-5
+} -result ok
+
+test sp-4.2 {wide sweep that stops at 19.95 GHz} -body {
+    failed [post sp.tcl [list {*}$options {*}$span band.dat wide_decade.dat]] "*does not span*"
+} -result ok
+
+test sp-4.3 {wide sweep that starts at 0.2 GHz} -body {
+    failed [post sp.tcl [list {*}$options {*}$span band.dat wide_late.dat]] "*does not span*"
+} -result ok
+
+test sp-4.4 {wide sweep from 1 to 10 GHz} -body {
+    failed [post sp.tcl [list {*}$options {*}$span band.dat wide_c.dat]] "*does not span*"
+} -result ok
+
+test sp-4.5 {malformed span} -body {
+    failed [post sp.tcl [list {*}$options --span 20e9 band.dat wide_a.dat]] "*--span*low,high*"
+} -result ok
+
+# Operating point
+
+# Ic1 and VCB just inside and just outside each edge of their windows, and a
+# file with the two values swapped.
+write_op_point op_typical.txt 3.37 0.30
+write_op_point op_edges.txt 3.07 0.44
+write_op_point op_ic1_low.txt 3.05 0.30
+write_op_point op_ic1_high.txt 3.75 0.30
+write_op_point op_vcb_low.txt 3.37 0.14
+write_op_point op_vcb_high.txt 3.37 0.46
+write_op_point op_swapped.txt 0.30 3.37
+write_op_point op_latched.txt 49.3 0.90
+write_text op_no_vcb.txt "ic1_ma = 3.37\n"
+write_text op_garbled.txt "ic1_ma = 3.37\nvcb_v = 0.3x\n"
+write_text op_unnamed.txt "3.37\n0.30\n"
+
+proc with_op {file} {
+    global options op_windows
+    list {*}$options --op $file {*}$op_windows band.dat wide_a.dat
+}
+
+test sp-5.1 {operating point inside its windows: figures are printed} -body {
+    set figures [figures [post sp.tcl [with_op op_typical.txt]]]
+    near $figures s21_db [expr {[db 0.8] + 2.0 / 3 * ([db 4] - [db 0.8])}] 1e-3
+} -result ok
+
+test sp-5.2 {operating point just inside both windows} -body {
+    dict exists [figures [post sp.tcl [with_op op_edges.txt]]] s21_db
+} -result 1
+
+set number 2
+foreach {file pattern} {
+    op_ic1_low.txt {*outside its window: ic1_ma = 3.05 mA*}
+    op_ic1_high.txt {*outside its window: ic1_ma = 3.75 mA*}
+    op_vcb_low.txt {*outside its window: vcb_v = 0.14 V*}
+    op_vcb_high.txt {*outside its window: vcb_v = 0.46 V*}
+    op_swapped.txt {*outside its window: ic1_ma = 0.3 mA*}
+    op_latched.txt {*outside its window: ic1_ma = 49.3 mA*}
+} {
+    test sp-5.[incr number] "refused: $file" -body {
+        failed [post sp.tcl [with_op $file]] $pattern
+    } -result ok
+}
+
+test sp-6.1 {missing operating-point file} -body {
+    failed [post sp.tcl [with_op absent.txt]] "*no operating-point file*"
+} -result ok
+
+test sp-6.2 {operating-point file without VCB} -body {
+    failed [post sp.tcl [with_op op_no_vcb.txt]] "*no line 'vcb_v = number'*"
+} -result ok
+
+test sp-6.3 {garbled operating-point value} -body {
+    failed [post sp.tcl [with_op op_garbled.txt]] "*line 2*not a number*"
+} -result ok
+
+test sp-6.4 {operating-point line without a name} -body {
+    failed [post sp.tcl [with_op op_unnamed.txt]] "*line 1*expected name = number*"
+} -result ok
+
+test sp-6.5 {windows given without the file} -body {
+    failed [post sp.tcl [list {*}$options {*}$op_windows band.dat wide_a.dat]] "*missing option --op*"
+} -result ok
+
+test sp-6.6 {file given without the VCB window} -body {
+    failed [post sp.tcl [list {*}$options --op op_typical.txt --ic1 3.06,3.74 band.dat wide_a.dat]] \
+            "*missing option --vcb*"
+} -result ok
+
+test sp-6.7 {window with its edges swapped} -body {
+    failed [post sp.tcl [list {*}$options --op op_typical.txt --ic1 3.74,3.06 --vcb 0.15,0.45 \
+            band.dat wide_a.dat]] "*--ic1*above*"
+} -result ok
+
 file delete -force $work
 cleanupTests

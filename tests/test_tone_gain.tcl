@@ -146,5 +146,21 @@ test tone_gain-4.8 {missing option} -body {
     failed [post tone_gain.tcl [list {*}$arguments steady.dat]] "*missing option --pin*"
 } -result ok
 
+# Operating point
+
+write_op_point op_typical.txt 3.37 0.30
+write_op_point op_vcb_high.txt 3.37 0.46
+
+test tone_gain-5.1 {operating point inside its windows} -body {
+    set figures [figures [post tone_gain.tcl [list {*}$options --op op_typical.txt {*}$op_windows \
+            steady.dat]]]
+    near $figures gain_db $gain 0.02
+} -result ok
+
+test tone_gain-5.2 {VCB above its window} -body {
+    failed [post tone_gain.tcl [list {*}$options --op op_vcb_high.txt {*}$op_windows steady.dat]] \
+            "*outside its window: vcb_v = 0.46 V*"
+} -result ok
+
 file delete -force $work
 cleanupTests

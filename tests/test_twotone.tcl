@@ -249,5 +249,32 @@ test twotone-5.1 {steps that follow the beat: both IM3 sides and the gain} -body
             [near $figures gain_db [expr {([dbm $a1_line] + [dbm $a2_line]) / 2 + 30}] 0.005]
 } -result {ok ok ok}
 
+# Operating point
+
+write_op_point op_typical.txt 3.37 0.30
+write_op_point op_ic1_low.txt 3.05 0.30
+write_op_point op_vcb_high.txt 3.37 0.46
+
+test twotone-6.1 {operating point inside its windows} -body {
+    set figures [figures [post twotone.tcl [list {*}$options --op op_typical.txt {*}$op_windows \
+            cubic.dat]]]
+    near $figures iip3_dbm 0.0 0.1
+} -result ok
+
+test twotone-6.2 {Ic1 below its window} -body {
+    failed [post twotone.tcl [list {*}$options --op op_ic1_low.txt {*}$op_windows cubic.dat]] \
+            "*outside its window: ic1_ma = 3.05 mA*"
+} -result ok
+
+test twotone-6.3 {VCB above its window} -body {
+    failed [post twotone.tcl [list {*}$options --op op_vcb_high.txt {*}$op_windows cubic.dat]] \
+            "*outside its window: vcb_v = 0.46 V*"
+} -result ok
+
+test twotone-6.4 {missing operating-point file} -body {
+    failed [post twotone.tcl [list {*}$options --op absent.txt {*}$op_windows cubic.dat]] \
+            "*no operating-point file*"
+} -result ok
+
 file delete -force $work
 cleanupTests

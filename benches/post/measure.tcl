@@ -107,6 +107,75 @@ proc measure::write_text {file text} {
     close $channel
 }
 
+# Operating point
+
+# Options of a post script whose deck wrote its operating point: the file and
+# the windows of Ic1 and of VCB of Q1.
+proc measure::operating_point_options {} {
+    return {op {} ic1 {} vcb {}}
+}
+
+# Reads the "name = number" lines that a deck echoes into a file.
+proc measure::read_figures {file what} {
+    set figures [dict create]
+    set number 0
+    foreach line [split [read_text $file $what] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$file line $number: expected name = number, got '[string trim $line]'"
+        }
+        dict set figures $name [number $value "$file line $number"]
+    }
+    return $figures
+}
+
+proc measure::range_option {options key} {
+    set text [dict get $options $key]
+    set bounds [split $text ,]
+    if {[llength $bounds] != 2} {
+        error "option --$key: expected low,high, got '$text'"
+    }
+    lassign $bounds low high
+    set low [number $low "option --$key"]
+    set high [number $high "option --$key"]
+    if {$low > $high} {
+        error "option --$key: $low is above $high"
+    }
+    return [list $low $high]
+}
+
+# Refuses a run whose operating point lies outside the Ic1 or VCB window. The
+# bias can hold a second state in which the small-signal figures still look
+# plausible, so the state is checked before any figure is taken. Without any
+# of the three options nothing is checked (decks that write no operating point).
+proc measure::check_operating_point {options} {
+    if {[dict get $options op] eq "" && [dict get $options ic1] eq ""
+            && [dict get $options vcb] eq ""} {
+        return
+    }
+    foreach key {op ic1 vcb} {
+        if {[dict get $options $key] eq ""} {
+            error "missing option --$key"
+        }
+    }
+    set file [path [dict get $options op]]
+    set figures [read_figures $file "operating-point file"]
+    foreach {key figure unit} {ic1 ic1_ma mA vcb vcb_v V} {
+        lassign [range_option $options $key] low high
+        if {![dict exists $figures $figure]} {
+            error "$file: no line '$figure = number'"
+        }
+        set value [dict get $figures $figure]
+        if {$value < $low || $value > $high} {
+            error [format "operating point outside its window: %s = %.4g %s, window %g to %g %s" \
+                    $figure $value $unit $low $high $unit]
+        }
+    }
+}
+
 # Data files
 
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
@@ -408,8 +477,9 @@ proc measure::tone_gain {times vout vce f1 f2 pin start window rload drift} {
 # Entry of the two-tone post scripts: options, then figure (two_tone or
 # tone_gain) of the time, vout and vce2 columns of the one data file.
 proc measure::two_tone_entry {figure arguments} {
-    set options [options $arguments \
-            {f1 {} f2 {} pin {} start {} window {} rload 50 drift {}} 1]
+    set options [options $arguments [dict merge \
+            {f1 {} f2 {} pin {} start {} window {} rload 50 drift {}} [operating_point_options]] 1]
+    check_operating_point $options
     set values {}
     foreach key {f1 f2 pin start window rload drift} {
         lappend values [option $options $key]
@@ -475,12 +545,25 @@ proc measure::rollett {s11r s11i s21r s21i s12r s12i s22r s22i} {
     return [list $k $delta]
 }
 
-proc measure::sparameter_figures {band_file wide_file frequency band_low band_high} {
+# A wide sweep that stops short of span (low high) is refused, because K and
+# |D| are judged over the whole span.
+proc measure::sparameter_figures {band_file wide_file frequency band_low band_high {span {}}} {
     if {$band_low > $band_high} {
         error "band $band_low to $band_high is empty"
     }
     set band [read_sparameters $band_file]
     set wide [read_sparameters $wide_file]
+    if {[llength $span]} {
+        lassign $span span_low span_high
+        set frequencies [lindex $wide 0]
+        set first [lindex $frequencies 0]
+        set last [lindex $frequencies end]
+        set tolerance [expr {1e-9 * $span_high}]
+        if {$first > $span_low + $tolerance || $last < $span_high - $tolerance} {
+            error "$wide_file: sweep from [format %g $first] to [format %g $last] Hz does not\
+                    span [format %g $span_low] to [format %g $span_high] Hz"
+        }
+    }
 
     lassign $band frequencies s11r s11i s21r s21i s12r s12i s22r s22i
     set s21_db [lmap real $s21r imag $s21i {db $real $imag}]

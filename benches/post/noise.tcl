@@ -5,7 +5,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc run {arguments} {
     set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : ""}]
-    set options [measure::options $arguments [list freq {} rs {} temp $temp] 1]
+    set options [measure::options $arguments [dict merge [list freq {} rs {} temp $temp] \
+            [measure::operating_point_options]] 1]
+    measure::check_operating_point $options
     if {[dict get $options temp] eq ""} {
         error "no --temp given and SIGNOFF_TEMP is not set"
     }

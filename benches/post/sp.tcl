@@ -4,17 +4,18 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc run {arguments} {
-    set options [measure::options $arguments {freq {} band {}} 2]
+    set options [measure::options $arguments [dict merge {freq {} band {} span {}} \
+            [measure::operating_point_options]] 2]
+    measure::check_operating_point $options
     set freq [measure::option $options freq]
-    set band [split [dict get $options band] ,]
-    if {[llength $band] != 2} {
-        error "option --band: expected low,high in Hz, got '[dict get $options band]'"
+    lassign [measure::range_option $options band] low high
+    set span {}
+    if {[dict get $options span] ne ""} {
+        set span [measure::range_option $options span]
     }
-    set low [measure::number [lindex $band 0] "option --band"]
-    set high [measure::number [lindex $band 1] "option --band"]
 
     lassign [dict get $options files] band_file wide_file
-    measure::sparameter_figures $band_file $wide_file $freq $low $high
+    measure::sparameter_figures $band_file $wide_file $freq $low $high $span
 }
 
 measure::main sp run $argv
