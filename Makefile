@@ -19,6 +19,7 @@ unit:
 	$(TCLSH) tests/all.tcl
 
 signoff:
+	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/" >&2; exit 1; }
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS); \
