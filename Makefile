@@ -134,16 +134,15 @@ datasheet_plots:
 		$$runs
 	$(PYTHON) tools/plot_datasheet.py doc/records/sparams.csv doc/records/nf.csv doc
 
-# specification table of the datasheet from a finished signoff run of both
-# configurations; DATASHEET_RUN describes that run, for example
+# specification table of the datasheet from the reports of a finished signoff
+# run of both configurations; DATASHEET_RUN describes that run, for example
 # make datasheet_table DATASHEET_RUN="make test on commit 34d9fe7"
-DATASHEET_VALUES ?= build/signoff
+DATASHEET_REPORTS ?= build/signoff
 DATASHEET_RUN ?=
 datasheet_table:
 	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to a description of the run" >&2; exit 1; }
 	$(TCLSH) tools/datasheet_table.tcl --run "$(DATASHEET_RUN)" --pending signoff/pending --out doc/datasheet_spec.rst \
-		signoff/rolna.toml=$(DATASHEET_VALUES)/rolna/spec/values.csv \
-		signoff/rolna_core.toml=$(DATASHEET_VALUES)/rolna_core/spec/values.csv
+		$(DATASHEET_REPORTS)/rolna $(DATASHEET_REPORTS)/rolna_core
 
 clean:
 	rm -rf build

@@ -3,19 +3,12 @@
 set suite datasheet_table
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
-set cases tests/cases/datasheet
+set cases [file join $root tests cases datasheet]
 
-# The tool reads configurations relative to the project root, as make runs it.
 proc table {arguments} {
-    global root work
+    global work
     file delete [file join $work table.rst]
-    set here [pwd]
-    cd $root
-    try {
-        return [run_script tools/datasheet_table.tcl $arguments]
-    } finally {
-        cd $here
-    }
+    run_script [file join $::root tools datasheet_table.tcl] $arguments
 }
 
 # Rows of a generated list-table, each a list of its cells, by row name.
@@ -43,29 +36,44 @@ proc refused {result pattern} {
     return $result
 }
 
-# gain is held over the box at each corner, its slow_cold values written in
-# one order and its fast_hot values in the other.
-set values {row,where,value,unit,netlist
-gain,tt temp=0 vdd=2.35,14.9,dB,configured
-gain,tt temp=70 vdd=2.65,13.8,dB,configured
-gain,slow_cold temp=0 vdd=2.35,13.5,dB,configured
-gain,slow_cold temp=70 vdd=2.35,12.9,dB,configured
-gain,fast_hot temp=0 vdd=2.35,12.9,dB,configured
-gain,fast_hot temp=70 vdd=2.35,13.5,dB,configured
-bias,tt,0.30,V,configured
-bias,slow_cold,0.2,V,configured
-bias,fast_hot,0.5,V,configured
-nf_stretch,tt,3.2,dB,configured
-current,tt sample 1,3.4,mA,configured
-current,tt sample 2,3.1,mA,configured
-current,tt sample 3,3.5,mA,configured
+# A copy of the lna run folder under name, with one of its files replaced
+proc run_copy {name {file {}} {text {}}} {
+    global cases work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file copy [file join $cases lna] $folder
+    if {$file ne ""} {
+        write_file [file join $folder $file] $text
+    }
+    return $folder
 }
-write_text values.csv $values
+
+proc write_file {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc slurp {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The lna run holds gain over the box at each corner, its slow_cold values
+# written in one order and its fast_hot values in the other.
+set lna [file join $cases lna]
+set report [slurp [file join $lna report.json]]
+set spec_table [slurp [file join $lna spec table.md]]
+set values [slurp [file join $lna spec values.csv]]
 set out [file join $work table.rst]
-set options [list --run "make test on commit 1234567" --pending $cases/pending --out $out]
+set options [list --run "make test on commit 1234567" --pending [file join $cases pending] --out $out]
+
+# Table
 
 test datasheet_table-1.1 {rows, limits and corner ranges} -body {
-    table [list {*}$options $cases/lna.toml=[file join $work values.csv]]
+    table [list {*}$options $lna]
     set rows [read_table $out]
     list [dict get $rows Row] [dict get $rows gain] [dict get $rows current]
 } -result {{Configuration Description Limit tt slow_cold fast_hot Netlist Status}\
@@ -74,68 +82,124 @@ test datasheet_table-1.1 {rows, limits and corner ranges} -body {
         {lna {input HBT collector current} {at most 3.74 mA} {3.100 to 3.500 (3 samples)} {} {}\
         extracted met}}
 
-test datasheet_table-1.2 {a value outside its limits, an open row and a stretch row} -body {
-    table [list {*}$options $cases/lna.toml=[file join $work values.csv]]
+test datasheet_table-1.2 {a range of two limits, and a row without a description} -body {
+    table [list {*}$options $lna]
     set rows [read_table $out]
-    list [lindex [dict get $rows bias] end] [lrange [dict get $rows model_gap] end-1 end] \
-            [lindex [dict get $rows nf_stretch] end]
-} -result {{not met} {model {open, the model is not written yet}} {not met (stretch)}}
+    list [lindex [dict get $rows bias] 2] [lrange [dict get $rows nf_stretch] 1 2]
+} -result {{0.15 to 0.45 V} {{} {at most 3 dB}}}
 
-test datasheet_table-1.3 {run named in the caption, pipes escaped} -body {
-    table [list {*}$options $cases/lna.toml=[file join $work values.csv]]
-    set channel [open $out]
-    set text [read $channel]
-    close $channel
+test datasheet_table-1.3 {statuses of the report: missed, open and stretch} -body {
+    table [list {*}$options $lna]
+    set rows [read_table $out]
+    list [lindex [dict get $rows bias] end] [lindex [dict get $rows model_gap] end] \
+            [lindex [dict get $rows nf_stretch] end]
+} -result {missed {not measured (open, the model is not written yet)} {missed (stretch)}}
+
+# The gain values below fall short of the row's limit, but the report says
+# met, and the table is the report's.
+test datasheet_table-1.4 {the status is the report's, whatever the values} -body {
+    set folder [run_copy low_values spec/values.csv [string map {14.9 9.9 13.8 8.8} $values]]
+    table [list {*}$options $folder]
+    lrange [dict get [read_table $out] gain] 3 end
+} -result {{8.80 to 9.90} {12.90 to 13.50} {12.90 to 13.50} extracted met}
+
+test datasheet_table-1.5 {run named in the caption, pipes escaped} -body {
+    table [list {*}$options $lna]
+    set text [slurp $out]
     list [regexp -line {^\.\. list-table:: Specification rows, make test on commit 1234567$} $text] \
             [regexp {collector-base voltage, \\\|delta\\\| of the mirror} $text] \
             [string match ".. Generated by tools/datasheet_table.tcl*" $text]
 } -result {1 1 1}
 
-test datasheet_table-1.4 {configuration without a layout reads as schematic} -body {
-    set result [table [list {*}$options $cases/lna_schematic.toml=[file join $work values.csv]]]
-    list [dict get $result status] [lindex [dict get [read_table $out] gain] end-1]
-} -result {0 schematic}
+test datasheet_table-1.6 {configuration without a layout reads as schematic} -body {
+    set folder [run_copy lna_schematic report.json [string map \
+            {{"name": "lna"} {"name": "lna_schematic"} build/layout/amp.gds ip/amp_load.sp} $report]]
+    set result [table [list {*}$options $folder]]
+    set rows [read_table $out]
+    list [dict get $result status] [lindex [dict get $rows gain] 0] [lindex [dict get $rows gain] end-1] \
+            [lindex [dict get $rows model_gap] end]
+} -result {0 lna_schematic schematic {not measured (open, the model is not written yet)}}
 
-test datasheet_table-1.5 {values of an extracted netlist, whatever the configuration} -body {
-    write_text layout.csv [string map {configured layout} $values]
-    set result [table [list {*}$options $cases/lna_schematic.toml=[file join $work layout.csv]]]
+test datasheet_table-1.7 {values of an extracted netlist, whatever the configuration} -body {
+    set folder [run_copy lna_schematic report.json [string map {build/layout/amp.gds ip/amp_load.sp} $report]]
+    write_file [file join $folder spec values.csv] [string map {configured layout} $values]
+    set result [table [list {*}$options $folder]]
     list [dict get $result status] [lindex [dict get [read_table $out] gain] end-1]
 } -result {0 extracted}
 
+test datasheet_table-1.8 {two runs in one table} -body {
+    set folder [run_copy core report.json [string map {{"name": "lna"} {"name": "core"}} $report]]
+    table [list {*}$options $lna $folder]
+    llength [regexp -all -line -inline {^   \* - gain$} [slurp $out]]
+} -result 2
+
 # Refused inputs
 
-test datasheet_table-2.1 {missing values file} -body {
-    refused [table [list {*}$options $cases/lna.toml=[file join $work absent.csv]]] "*no values file*"
+test datasheet_table-2.1 {missing report} -body {
+    set folder [run_copy no_report]
+    file delete [file join $folder report.json]
+    refused [table [list {*}$options $folder]] "*no sign-off report*report.json*"
 } -result ok
 
-test datasheet_table-2.2 {garbled value} -body {
-    write_text garbled.csv "row,where,value,unit,netlist\ngain,tt,14.9x,dB,configured\n"
-    refused [table [list {*}$options $cases/lna.toml=[file join $work garbled.csv]]] "*line 2*not a number*"
+test datasheet_table-2.2 {garbled report} -body {
+    set folder [run_copy garbled report.json [string range $report 0 200]]
+    refused [table [list {*}$options $folder]] "*report.json is not JSON*"
 } -result ok
 
-test datasheet_table-2.3 {row with no values that is not pending} -body {
-    write_text partial.csv [regsub -all -line {^current,.*\n} $values {}]
-    refused [table [list {*}$options $cases/lna.toml=[file join $work partial.csv]]] \
-            "*current has no values and is not pending*"
+test datasheet_table-2.3 {report of a run that left out the spec check} -body {
+    set folder [run_copy partial report.json {{"name": "lna", "checks": {"drc": {"status": "pass"}}}}]
+    refused [table [list {*}$options $folder]] "*holds no spec check*"
 } -result ok
 
-test datasheet_table-2.4 {values of a row that the configuration lacks} -body {
-    write_text stranger.csv "$values\nwidth,tt,3,um,configured\n"
-    refused [table [list {*}$options $cases/lna.toml=[file join $work stranger.csv]]] \
-            "*row width, which*does not define*"
+test datasheet_table-2.4 {missing specification table} -body {
+    set folder [run_copy no_table]
+    file delete [file join $folder spec table.md]
+    refused [table [list {*}$options $folder]] "*no specification table*"
 } -result ok
 
-test datasheet_table-2.5 {no description of the run} -body {
-    refused [table [list --run " " --out $out $cases/lna.toml=[file join $work values.csv]]] "*usage*"
+test datasheet_table-2.5 {specification table of another form} -body {
+    set folder [run_copy other_table spec/table.md "| Row | Limit |\n|---|---|\n| gain | 11 |\n"]
+    refused [table [list {*}$options $folder]] "*header*"
 } -result ok
 
-test datasheet_table-2.6 {values file of another form} -body {
-    write_text table.md "| Row | Limit |\n|---|---|\n"
-    refused [table [list {*}$options $cases/lna.toml=[file join $work table.md]]] "*header*"
+test datasheet_table-2.6 {limit in the table unlike the report's} -body {
+    set folder [run_copy other_limit spec/table.md [string map {{at least 11 |} {at least 12 |}} $spec_table]]
+    refused [table [list {*}$options $folder]] "*row gain has the limit 'at least 11'*'at least 12'*"
 } -result ok
 
-test datasheet_table-2.7 {missing configuration} -body {
-    refused [table [list {*}$options $cases/nokit.toml=[file join $work values.csv]]] "*no configuration*"
+test datasheet_table-2.7 {status in the table unlike the report's} -body {
+    set folder [run_copy other_status spec/table.md [string map {{| 3.1 | 3.5 | met |} {| 3.1 | 3.5 | missed |}} \
+            $spec_table]]
+    refused [table [list {*}$options $folder]] "*row current is pass in report.json and missed*"
+} -result ok
+
+test datasheet_table-2.8 {row of the report missing from the table} -body {
+    set folder [run_copy short_table spec/table.md [regsub -line {^\| input HBT.*\n} $spec_table {}]]
+    refused [table [list {*}$options $folder]] "*report.json has rows that spec/table.md lacks (current)*"
+} -result ok
+
+test datasheet_table-2.9 {missing values file} -body {
+    set folder [run_copy no_values]
+    file delete [file join $folder spec values.csv]
+    refused [table [list {*}$options $folder]] "*no values file*"
+} -result ok
+
+test datasheet_table-2.10 {garbled value} -body {
+    set folder [run_copy garbled_value spec/values.csv "row,where,value,unit,netlist\ngain,tt,14.9x,dB,configured\n"]
+    refused [table [list {*}$options $folder]] "*line 2*not a number*"
+} -result ok
+
+test datasheet_table-2.11 {values of a row that the report does not name} -body {
+    set folder [run_copy stranger spec/values.csv "$values\nwidth,tt,3,um,configured\n"]
+    refused [table [list {*}$options $folder]] "*row width, which the report does not name*"
+} -result ok
+
+test datasheet_table-2.12 {no description of the run} -body {
+    refused [table [list --run " " --out $out $lna]] "*usage*"
+} -result ok
+
+test datasheet_table-2.13 {missing run folder} -body {
+    refused [table [list {*}$options [file join $work nokit]]] "*no sign-off report*"
 } -result ok
 
 file delete -force $work

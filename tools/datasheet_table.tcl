@@ -1,83 +1,112 @@
 #!/usr/bin/env tclsh
-# Specification table of the datasheet, in reStructuredText, from signoff runs' spec/values.csv
+# Specification table of the datasheet, in reStructuredText, from finished signoff runs
 
 package require Tcl 8.6
 package require csv
+package require json
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches post measure.tcl]
 
-# Configuration rows
+# Sign-off report
 
-# The few TOML forms that the configurations use: "string", number, boolean,
-# and arrays or inline tables kept as text.
-proc toml_value {text where} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $text -> value]} {
-        return [string map {\\" \" \\\\ \\} $value]
+proc read_report {folder} {
+    set file [file join $folder report.json]
+    set text [measure::read_text $file "sign-off report"]
+    if {[catch {json::json2dict $text} report]} {
+        error "$file is not JSON"
     }
-    regsub {\s+#.*$} $text {} text
-    if {[string is double -strict $text] || $text in {true false}} {
-        return $text
+    if {[catch {dict get $report name} name] || $name eq ""} {
+        error "$file names no configuration"
     }
-    if {[string index $text 0] in {[ \{}} {
-        return $text
+    if {![dict exists $report checks spec items]} {
+        error "$file holds no spec check (a run with --only that left it out?)"
     }
-    error "$where: cannot read the value '$text'"
+    return $report
 }
 
-# Reads a configuration and the files that it includes, which come first.
-# Returns a dict of rows (name -> fields, in order) and whether [library]
-# gives a layout.
-proc read_config {file} {
-    set lines [split [measure::read_text $file "configuration"] \n]
+# Cells of a Markdown table line, with \| read as a pipe inside a cell
+proc markdown_cells {line} {
+    set line [string map {\\| \x01} [string trim $line]]
+    set cells [lrange [split $line |] 1 end-1]
+    lmap cell $cells {string map {\x01 |} [string trim $cell]}
+}
 
-    set rows [dict create]
-    set layout 0
-    set section {}
-    set row {}
-    set number 0
-    set own {}
-    foreach line [concat $lines [list {[end]}]] {
+# Rows of spec/table.md as dicts of description, limit, unit and status
+proc read_spec_table {folder} {
+    set file [file join $folder spec table.md]
+    set lines [split [string trim [measure::read_text $file "specification table"]] \n]
+    set header {Row Limit Worst Unit Where Least Greatest Status}
+    if {[markdown_cells [lindex $lines 0]] ne $header} {
+        error "$file: header '[lindex $lines 0]' is not | [join $header { | }] |"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
         incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        set cells [markdown_cells $line]
+        if {[llength $cells] != 8} {
+            error "$file line $number: [llength $cells] cells, expected 8"
         }
-        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> header]} {
-            if {$section eq "spec"} {
-                foreach key {name figure} {
-                    if {![dict exists $row $key]} {
-                        error "$file: a \[\[spec\]\] before line $number has no $key"
-                    }
-                }
-                lappend own $row
-            }
-            set section $header
-            set row {}
-            continue
-        }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key text]} {
-            error "$file line $number: expected key = value"
-        }
-        set value [toml_value $text "$file line $number"]
-        if {$section eq "" && $key eq "include"} {
-            set included [read_config $value]
-            set rows [dict merge $rows [dict get $included rows]]
-            set layout [expr {$layout || [dict get $included layout]}]
-        } elseif {$section eq "spec"} {
-            dict set row $key $value
-        } elseif {$section eq "library" && $key eq "layout"} {
-            set layout 1
+        lassign $cells description limit - unit - - - status
+        lappend rows [dict create description $description limit $limit unit $unit status $status]
+    }
+    return $rows
+}
+
+# The report names the rows that table.md describes. Rows and stretch rows
+# come in the same order in both, each kind apart, so they are paired in turn.
+# The limit and the verdict of every pair must agree, else the two files are
+# of different runs.
+proc spec_rows {folder report table} {
+    set file [file join $folder report.json]
+    set items {}
+    foreach item [dict get $report checks spec items] {
+        if {[dict get $item name] ne "corners"} {
+            lappend items [list [dict get $item name] [dict get $item status] [dict get $item text]]
         }
     }
-    foreach row $own {
-        set name [dict get $row name]
-        if {[dict exists $rows $name]} {
-            error "$file: row $name is defined twice"
+    set stretches {}
+    set notes [expr {[dict exists $report checks spec notes] ? [dict get $report checks spec notes] : {}}]
+    foreach note $notes {
+        if {[regexp {^stretch row (\S+), (met|missed): (.*)$} $note -> name verdict text]} {
+            lappend stretches [list $name [expr {$verdict eq "met" ? "pass" : "fail"}] $text]
         }
-        dict set rows $name $row
     }
-    return [dict create rows $rows layout $layout]
+
+    set rows {}
+    foreach row $table {
+        set status [dict get $row status]
+        if {[string match "* (stretch)" $status]} {
+            set stretches [lassign $stretches entry]
+        } else {
+            set items [lassign $items entry]
+        }
+        if {$entry eq ""} {
+            error "$folder: spec/table.md has more rows than $file"
+        }
+        lassign $entry name verdict text
+        if {[regexp {^\S+ (?:\S+ )?\(([^)]*)\)} $text -> limit] && $limit ne [dict get $row limit]} {
+            error "$folder: row $name has the limit '$limit' in report.json\
+                    and '[dict get $row limit]' in spec/table.md"
+        }
+        if {($verdict eq "pass") != [string match "met*" $status]} {
+            error "$folder: row $name is $verdict in report.json and $status in spec/table.md"
+        }
+        dict set row name $name
+        lappend rows $row
+    }
+    if {[llength $items] || [llength $stretches]} {
+        set left [lmap entry [concat $items $stretches] {lindex $entry 0}]
+        error "$folder: report.json has rows that spec/table.md lacks ([join $left {, }])"
+    }
+    return $rows
+}
+
+# A report whose inputs hold a layout simulated the configured netlists
+# extracted.
+proc report_layout {report} {
+    set inputs [expr {[dict exists $report inputs] ? [dict keys [dict get $report inputs]] : {}}]
+    expr {[llength [lsearch -all -glob $inputs *.gds]] > 0}
 }
 
 # Open items: NAME:spec:ROW keys with their reasons.
@@ -96,8 +125,9 @@ proc read_pending {file} {
 
 # Values
 
-# Returns row -> list of {corner where value netlist}, in file order.
-proc read_values {file} {
+# Returns row -> list of {corner where value unit netlist}, in file order.
+proc read_values {folder} {
+    set file [file join $folder spec values.csv]
     set lines [split [string trim [measure::read_text $file "values file"]] \n]
     set header [csv::split [lindex $lines 0]]
     if {$header ne {row where value unit netlist}} {
@@ -119,43 +149,25 @@ proc read_values {file} {
                 || !$finite} {
             error "$file line $number: '$value' is not a number"
         }
-        dict lappend values $row [list [lindex $where 0] $where $value $netlist]
+        dict lappend values $row [list [lindex $where 0] $where $value $unit $netlist]
     }
     return $values
 }
 
 # Table
 
-proc number {value} {
-    set text [format %.4g $value]
-    regsub {e([-+])0*(\d)} $text {e\1\2} text
-    return $text
-}
-
-proc limit_text {row} {
-    set unit [expr {[dict exists $row unit] && [dict get $row unit] ne "" ? " [dict get $row unit]" : ""}]
-    set min [expr {[dict exists $row min] ? [dict get $row min] : ""}]
-    set max [expr {[dict exists $row max] ? [dict get $row max] : ""}]
-    if {$min ne "" && $max ne ""} {
-        return "[number $min] to [number $max]$unit"
+# "at least 0.15, at most 0.45" of table.md is written as a range.
+proc limit_text {limit unit} {
+    if {[regexp {^at least (\S+), at most (\S+)$} $limit -> low high]} {
+        set limit "$low to $high"
     }
-    if {$min ne ""} {
-        return "at least [number $min]$unit"
+    if {$limit eq ""} {
+        set limit none
     }
-    if {$max ne ""} {
-        return "at most [number $max]$unit"
+    if {$unit ne ""} {
+        append limit " $unit"
     }
-    return "none"
-}
-
-proc within {row value} {
-    if {[dict exists $row min] && $value < [dict get $row min]} {
-        return 0
-    }
-    if {[dict exists $row max] && $value > [dict get $row max]} {
-        return 0
-    }
-    return 1
+    return $limit
 }
 
 # Decimals that give the largest value of a row four significant digits, so
@@ -185,22 +197,20 @@ proc corner_text {entries places} {
     return $text
 }
 
-proc netlist_text {row entries layout} {
-    if {[string match model.* [dict get $row figure]]} {
-        return model
-    }
+proc netlist_text {name entries layout} {
+    set configured [expr {$layout ? "extracted" : "schematic"}]
     set kinds {}
     foreach entry $entries {
-        set netlist [lindex $entry 3]
+        set netlist [lindex $entry 4]
         switch -- $netlist {
             layout {lappend kinds extracted}
             schematic {lappend kinds schematic}
-            configured {lappend kinds [expr {$layout ? "extracted" : "schematic"}]}
-            default {error "row [dict get $row name]: unknown netlist '$netlist'"}
+            configured {lappend kinds $configured}
+            default {error "row $name: unknown netlist '$netlist'"}
         }
     }
     if {![llength $kinds]} {
-        return [expr {$layout ? "extracted" : "schematic"}]
+        return $configured
     }
     return [join [lsort -unique $kinds] ", "]
 }
@@ -216,7 +226,7 @@ proc main {arguments} {
     set run {}
     set out {}
     set pending_file {}
-    set pairs {}
+    set folders {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -glob -- $word {
@@ -224,48 +234,45 @@ proc main {arguments} {
             --out {set arguments [lassign $arguments out]}
             --pending {set arguments [lassign $arguments pending_file]}
             -* {error "unknown option $word"}
-            *=* {
-                set at [string first = $word]
-                lappend pairs [string range $word 0 $at-1] [string range $word $at+1 end]
-            }
-            default {error "expected CONFIG=VALUES, got '$word'"}
+            default {lappend folders $word}
         }
     }
-    if {[string trim $run] eq "" || $out eq "" || ![llength $pairs]} {
+    if {[string trim $run] eq "" || $out eq "" || ![llength $folders]} {
         error "usage: datasheet_table.tcl --run DESCRIPTION --out FILE ?--pending FILE?\
-                CONFIG=VALUES.csv ..."
+                build/signoff/NAME ..."
     }
     set pending [read_pending $pending_file]
 
     set corners {}
     set table {}
-    foreach {config_file values_file} $pairs {
-        set config [read_config $config_file]
-        set values [read_values $values_file]
-        set name [file rootname [file tail $config_file]]
+    foreach folder $folders {
+        set report [read_report $folder]
+        set name [dict get $report name]
+        set rows [spec_rows $folder $report [read_spec_table $folder]]
+        set values [read_values $folder]
+        set names [lmap row $rows {dict get $row name}]
         foreach row [dict keys $values] {
-            if {![dict exists $config rows $row]} {
-                error "$values_file holds row $row, which $config_file does not define"
+            if {$row ni $names} {
+                error "$folder: spec/values.csv holds row $row, which the report does not name"
             }
         }
-        dict for {row fields} [dict get $config rows] {
+        foreach row $rows {
             set entries {}
-            if {[dict exists $values $row]} {
-                set entries [dict get $values $row]
+            if {[dict exists $values [dict get $row name]]} {
+                set entries [dict get $values [dict get $row name]]
             }
             foreach entry $entries {
                 if {[lindex $entry 0] ni $corners} {
                     lappend corners [lindex $entry 0]
                 }
             }
-            lappend table [list $name $fields $entries [dict get $config layout] \
-                    [dict exists $pending $name:spec:$row]]
+            lappend table [list $name $row $entries [report_layout $report]]
         }
     }
 
     set lines {}
-    lappend lines ".. Generated by tools/datasheet_table.tcl from\
-            [join [dict values $pairs] {, }]. Edit the generator, not this file."
+    lappend lines ".. Generated by tools/datasheet_table.tcl from the sign-off reports in\
+            [join $folders {, }]. Edit the generator, not this file."
     lappend lines ""
     lappend lines ".. list-table:: Specification rows, [string trim $run]"
     lappend lines "   :header-rows: 1"
@@ -275,36 +282,25 @@ proc main {arguments} {
         lappend lines "    [cell $heading]"
     }
     foreach item $table {
-        lassign $item name row entries layout is_pending
-        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
-        if {![llength $entries]} {
-            if {!$is_pending} {
-                error "row $name:[dict get $row name] has no values and is not pending"
-            }
-            set status "open, [dict get $pending $name:spec:[dict get $row name]]"
-        } else {
-            set met 1
-            foreach entry $entries {
-                if {![within $row [lindex $entry 2]]} {
-                    set met 0
-                }
-            }
-            set status [expr {$met ? "met" : "not met"}]
-            if {$is_pending} {
-                set status "open, $status"
-            }
+        lassign $item name row entries layout
+        set row_name [dict get $row name]
+        set status [dict get $row status]
+        if {[dict exists $pending $name:spec:$row_name]} {
+            set status "$status (open, [dict get $pending $name:spec:$row_name])"
         }
-        if {$stretch} {
-            append status " (stretch)"
+        set description [dict get $row description]
+        if {$description eq $row_name} {
+            set description ""
         }
-        lappend lines "   * - [dict get $row name]"
+        set unit [dict get $row unit]
+        if {$unit eq "" && [llength $entries]} {
+            set unit [lindex $entries 0 3]
+        }
+
+        lappend lines "   * - $row_name"
         lappend lines "    [cell $name]"
-        set about "figure [dict get $row figure]"
-        if {[dict exists $row about]} {
-            set about [dict get $row about]
-        }
-        lappend lines "    [cell $about]"
-        lappend lines "    [cell [limit_text $row]]"
+        lappend lines "    [cell $description]"
+        lappend lines "    [cell [limit_text [dict get $row limit] $unit]]"
         foreach corner $corners {
             set here [lsearch -all -inline -index 0 -exact $entries $corner]
             set text {}
@@ -313,7 +309,7 @@ proc main {arguments} {
             }
             lappend lines "    [cell $text]"
         }
-        lappend lines "    [cell [netlist_text $row $entries $layout]]"
+        lappend lines "    [cell [netlist_text $row_name $entries $layout]]"
         lappend lines "    [cell $status]"
     }
 
