@@ -107,6 +107,75 @@ proc measure::write_text {file text} {
     close $channel
 }
 
+# Operating point
+
+# Options of a post script whose deck wrote its operating point: the file and
+# the windows of Ic1 and of VCB of Q1.
+proc measure::operating_point_options {} {
+    return {op {} ic1 {} vcb {}}
+}
+
+# Reads the "name = number" lines that a deck echoes into a file.
+proc measure::read_figures {file what} {
+    set figures [dict create]
+    set number 0
+    foreach line [split [read_text $file $what] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$file line $number: expected name = number, got '[string trim $line]'"
+        }
+        dict set figures $name [number $value "$file line $number"]
+    }
+    return $figures
+}
+
+proc measure::range_option {options key} {
+    set text [dict get $options $key]
+    set bounds [split $text ,]
+    if {[llength $bounds] != 2} {
+        error "option --$key: expected low,high, got '$text'"
+    }
+    lassign $bounds low high
+    set low [number $low "option --$key"]
+    set high [number $high "option --$key"]
+    if {$low > $high} {
+        error "option --$key: $low is above $high"
+    }
+    return [list $low $high]
+}
+
+# Refuses a run whose operating point lies outside the Ic1 or VCB window. The
+# bias can hold a second state in which the small-signal figures still look
+# plausible, so the state is checked before any figure is taken. Without any
+# of the three options nothing is checked (decks that write no operating point).
+proc measure::check_operating_point {options} {
+    if {[dict get $options op] eq "" && [dict get $options ic1] eq ""
+            && [dict get $options vcb] eq ""} {
+        return
+    }
+    foreach key {op ic1 vcb} {
+        if {[dict get $options $key] eq ""} {
+            error "missing option --$key"
+        }
+    }
+    set file [path [dict get $options op]]
+    set figures [read_figures $file "operating-point file"]
+    foreach {key figure unit} {ic1 ic1_ma mA vcb vcb_v V} {
+        lassign [range_option $options $key] low high
+        if {![dict exists $figures $figure]} {
+            error "$file: no line '$figure = number'"
+        }
+        set value [dict get $figures $figure]
+        if {$value < $low || $value > $high} {
+            error [format "operating point outside its window: %s = %.4g %s, window %g to %g %s" \
+                    $figure $value $unit $low $high $unit]
+        }
+    }
+}
+
 # Data files
 
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
@@ -227,35 +296,65 @@ proc measure::clip {times values start stop what} {
 
 # Spectra
 
-# Amplitude of the line at frequency over the whole span of a piecewise-linear
-# signal. Each straight piece times exp(-j w t) is integrated exactly by parts,
-# so a non-uniform time step needs no resampling.
-proc measure::line_amplitude {times values frequency} {
+# Values of a sampled signal at count even steps from start, each from the
+# cubic through the four data points around it (two at either end of the data).
+# A repeated time point is dropped, because the cubic needs distinct times.
+proc measure::resample {times values start step count} {
+    set xs {}
+    set ys {}
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne "" && $t <= $previous} {
+            continue
+        }
+        lappend xs $t
+        lappend ys $v
+        set previous $t
+    }
+    set last [expr {[llength $xs] - 1}]
+    if {$last < 3} {
+        error "[llength $xs] distinct time points, need at least 4"
+    }
+
+    set samples {}
+    set index 0
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$start + $k * $step}]
+        while {$index < $last - 1 && [lindex $xs $index+1] <= $x} {
+            incr index
+        }
+        set first [expr {min(max($index - 1, 0), $last - 3)}]
+        lassign [lrange $xs $first $first+3] x0 x1 x2 x3
+        lassign [lrange $ys $first $first+3] y0 y1 y2 y3
+        set d0 [expr {$x - $x0}]
+        set d1 [expr {$x - $x1}]
+        set d2 [expr {$x - $x2}]
+        set d3 [expr {$x - $x3}]
+        lappend samples [expr {
+                $y0 * $d1 * $d2 * $d3 / (($x0 - $x1) * ($x0 - $x2) * ($x0 - $x3))
+                + $y1 * $d0 * $d2 * $d3 / (($x1 - $x0) * ($x1 - $x2) * ($x1 - $x3))
+                + $y2 * $d0 * $d1 * $d3 / (($x2 - $x0) * ($x2 - $x1) * ($x2 - $x3))
+                + $y3 * $d0 * $d1 * $d2 / (($x3 - $x0) * ($x3 - $x1) * ($x3 - $x2))}]
+    }
+    return $samples
+}
+
+# Amplitude of the line at frequency in count even samples from start. The
+# window must hold a whole number of its cycles, so the plain sum over the
+# samples leaks nothing from the other lines.
+proc measure::line_amplitude {samples start step frequency} {
     variable pi
     set omega [expr {2 * $pi * $frequency}]
     set real 0.0
     set imag 0.0
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    set c0 [expr {cos($omega * $t0)}]
-    set s0 [expr {-sin($omega * $t0)}]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        set c1 [expr {cos($omega * $t1)}]
-        set s1 [expr {-sin($omega * $t1)}]
-        if {$t1 > $t0} {
-            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
-            set real [expr {$real - ($v1 * $s1 - $v0 * $s0) / $omega
-                    + $slope * ($c1 - $c0) / ($omega * $omega)}]
-            set imag [expr {$imag + ($v1 * $c1 - $v0 * $c0) / $omega
-                    + $slope * ($s1 - $s0) / ($omega * $omega)}]
-        }
-        set t0 $t1
-        set v0 $v1
-        set c0 $c1
-        set s0 $s1
+    set k 0
+    foreach v $samples {
+        set phase [expr {$omega * ($start + $k * $step)}]
+        set real [expr {$real + $v * cos($phase)}]
+        set imag [expr {$imag - $v * sin($phase)}]
+        incr k
     }
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    return [expr {2 * hypot($real, $imag) / $span}]
+    return [expr {2 * hypot($real, $imag) / [llength $samples]}]
 }
 
 proc measure::dbm {amplitude rload what} {
@@ -270,11 +369,12 @@ proc measure::dbm {amplitude rload what} {
 # Output power in dBm of each line (name -> frequency) in the window from
 # start, and the VCE peak there. The window must hold a whole number of cycles
 # of every line, else the tones leak into the IM3 bins. We also ask for 20
-# samples per cycle of the highest line on average, because the data are read
-# as straight pieces.
+# samples per cycle of the highest line on average. The output is resampled
+# evenly, as many samples as the window holds, because straight pieces between
+# ngspice's uneven points put an error of the strong tones into the IM3 bins.
 proc measure::tone_lines {times vout vce lines start window rload} {
     set stop [expr {$start + $window}]
-    lassign [clip $times $vout $start $stop vout] window_times window_vout
+    lassign [clip $times $vout $start $stop vout] window_times
     lassign [clip $times $vce $start $stop vce2] - window_vce
 
     dict for {line frequency} $lines {
@@ -284,13 +384,16 @@ proc measure::tone_lines {times vout vce lines start window rload} {
         }
     }
     set needed [expr {int(ceil(20 * $window * [tcl::mathfunc::max {*}[dict values $lines]]))}]
-    if {[llength $window_times] < $needed} {
-        error "only [llength $window_times] samples in the window from $start, need at least $needed"
+    set count [llength $window_times]
+    if {$count < $needed} {
+        error "only $count samples in the window from $start, need at least $needed"
     }
 
+    set step [expr {$window / $count}]
+    set samples [resample $times $vout $start $step $count]
     set power [dict create]
     dict for {line frequency} $lines {
-        set amplitude [line_amplitude $window_times $window_vout $frequency]
+        set amplitude [line_amplitude $samples $start $step $frequency]
         dict set power $line [dbm $amplitude $rload "vout at $line"]
     }
     return [list $power [tcl::mathfunc::max {*}$window_vce]]
@@ -374,8 +477,9 @@ proc measure::tone_gain {times vout vce f1 f2 pin start window rload drift} {
 # Entry of the two-tone post scripts: options, then figure (two_tone or
 # tone_gain) of the time, vout and vce2 columns of the one data file.
 proc measure::two_tone_entry {figure arguments} {
-    set options [options $arguments \
-            {f1 {} f2 {} pin {} start {} window {} rload 50 drift {}} 1]
+    set options [options $arguments [dict merge \
+            {f1 {} f2 {} pin {} start {} window {} rload 50 drift {}} [operating_point_options]] 1]
+    check_operating_point $options
     set values {}
     foreach key {f1 f2 pin start window rload drift} {
         lappend values [option $options $key]
@@ -441,12 +545,25 @@ proc measure::rollett {s11r s11i s21r s21i s12r s12i s22r s22i} {
     return [list $k $delta]
 }
 
-proc measure::sparameter_figures {band_file wide_file frequency band_low band_high} {
+# A wide sweep that stops short of span (low high) is refused, because K and
+# |D| are judged over the whole span.
+proc measure::sparameter_figures {band_file wide_file frequency band_low band_high {span {}}} {
     if {$band_low > $band_high} {
         error "band $band_low to $band_high is empty"
     }
     set band [read_sparameters $band_file]
     set wide [read_sparameters $wide_file]
+    if {[llength $span]} {
+        lassign $span span_low span_high
+        set frequencies [lindex $wide 0]
+        set first [lindex $frequencies 0]
+        set last [lindex $frequencies end]
+        set tolerance [expr {1e-9 * $span_high}]
+        if {$first > $span_low + $tolerance || $last < $span_high - $tolerance} {
+            error "$wide_file: sweep from [format %g $first] to [format %g $last] Hz does not\
+                    span [format %g $span_low] to [format %g $span_high] Hz"
+        }
+    }
 
     lassign $band frequencies s11r s11i s21r s21i s12r s12i s22r s22i
     set s21_db [lmap real $s21r imag $s21i {db $real $imag}]
@@ -555,14 +672,21 @@ proc measure::phase_margin {frequencies real imag} {
 # ngspice logs
 
 # Lines of an ngspice log that void a run. ngspice only warns of a singular
-# matrix and then tries gmin or source stepping. A warning that a completed
-# stepping follows is cleared, because the caller still checks the operating
-# point it reached. The warning can land inside another line, because ngspice
-# and the device models write to the log unsynchronised.
+# matrix and then tries gmin or source stepping. A warning is cleared by a
+# completed stepping of the same analysis only, because the caller still
+# checks the operating point that analysis reached. An analysis ends at its
+# data rows, and a new one starts at "Doing analysis" or at a "plot = NAME"
+# line that a deck echoes, so a warning that is still open there voids the run.
+# The warning can land inside another line, because ngspice and the device
+# models write to the log unsynchronised.
 proc measure::ngspice_errors {text} {
     set errors {}
     set unresolved {}
     foreach line [split $text \n] {
+        if {[regexp -nocase {doing analysis at|no\. of data rows|^\s*plot = } $line]} {
+            lappend errors {*}$unresolved
+            set unresolved {}
+        }
         if {[regexp -nocase {stepping completed} $line]} {
             set unresolved {}
         } elseif {[regexp -nocase {warning: singular matrix} $line]} {
