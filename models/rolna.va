@@ -14,6 +14,7 @@ module rolna_lna(rfin, rfout, vce, gnd);
     electrical rfin, rfout, vce, gnd;
     electrical gin, b1, e1, x, c2, vcas, nd, vb1;
     electrical lg_mid, le_mid, ld_mid, e1_int, x_int, loop_mid;
+    electrical heat1, heat2;
 
     branch (rfin, lg_mid) lg_branch;
     branch (e1, le_mid) le_branch;
@@ -83,9 +84,15 @@ module rolna_lna(rfin, rfout, vce, gnd);
     parameter real ccs1 = 0.13e-12 from [0:inf);
     parameter real ccs2 = 0.13e-12 from [0:inf);
 
+    // self-heating of a unit group, as the shift of ln(Ic) per watt
+    // dissipated, with its thermal time constant
+    parameter real thermal_gain = 0.0 from [0:inf);
+    parameter real thermal_time = 5e-9 from (0:inf);
+
     // operating point
     parameter real ic1 = 3.4e-3 from (0:inf);
     parameter real beta1 = 800 from (0:inf);
+    parameter real vbe1 = 0.75;
     parameter real vcb1 = 0.30;
     parameter real ic2 = 3.4e-3 from (0:inf);
     parameter real beta2 = 800 from (0:inf);
@@ -96,13 +103,14 @@ module rolna_lna(rfin, rfout, vce, gnd);
     parameter integer exponential = 1 from [0:1];
     parameter integer avalanche = 1 from [0:1];
     parameter integer cbc_charge = 1 from [0:1];
+    parameter integer self_heating = 1 from [0:1];
     // 0 replaces Rb, the mirror and the generator by chokes, an ideal short
     // at the difference frequency and near open at the tones
     parameter integer bias_network = 1 from [0:1];
     parameter real choke = 1e-6 from (0:inf);
 
-    real vt, vbe, vcb, it, ib, qbe, qbc, iavl;
-    real vbe2, vcb2x, it2, ib2, qbe2, qbc2, iavl2;
+    real vt, vbe, vcb, it, ib, qbe, qbc, iavl, heat;
+    real vbe2, vcb2x, it2, ib2, qbe2, qbc2, iavl2, heat2x;
 
     // collector-base depletion charge at reverse bias v
     analog function real qbc_total;
@@ -173,10 +181,11 @@ module rolna_lna(rfin, rfout, vce, gnd);
         // Q1: transfer current, base current, charges, avalanche
         vbe = V(b1, e1_int);
         vcb = V(x, b1);
+        heat = self_heating ? V(heat1, gnd) : 0;
         if (exponential)
-            it = ic1 * (limexp(vbe / (nf * vt)) - 1);
+            it = ic1 * (limexp(vbe / (nf * vt) + heat) - 1);
         else
-            it = ic1 / (nf * vt) * vbe;
+            it = ic1 * (vbe / (nf * vt) + heat);
         ib = it / beta1;
         qbe = cje * (vbe + 0.5 * kje * vbe * vbe) + tf * it;
         if (cbc_charge)
@@ -197,10 +206,11 @@ module rolna_lna(rfin, rfout, vce, gnd);
         // Q2: common base, the same terms at its own operating point
         vbe2 = V(vcas, x_int);
         vcb2x = V(c2, vcas);
+        heat2x = self_heating ? V(heat2, gnd) : 0;
         if (exponential)
-            it2 = ic2 * (limexp(vbe2 / (nf * vt)) - 1);
+            it2 = ic2 * (limexp(vbe2 / (nf * vt) + heat2x) - 1);
         else
-            it2 = ic2 / (nf * vt) * vbe2;
+            it2 = ic2 * (vbe2 / (nf * vt) + heat2x);
         ib2 = it2 / beta2;
         qbe2 = cje * (vbe2 + 0.5 * kje * vbe2 * vbe2) + tf * it2;
         if (cbc_charge)
@@ -217,6 +227,15 @@ module rolna_lna(rfin, rfout, vce, gnd);
         I(vcas, x_int) <+ ib2 + ddt(qbe2);
         I(c2, vcas) <+ ddt(qbc2) + iavl2;
         I(x_int, x) <+ V(x_int, x) / max(re, 1e-6);
+
+        // Thermal nodes carry the shift of ln(Ic), driven by the power
+        // dissipated above the operating point's.
+        I(heat1, gnd) <+ V(heat1, gnd) / max(thermal_gain, 1e-12)
+                + thermal_time / max(thermal_gain, 1e-12) * ddt(V(heat1, gnd));
+        I(heat1, gnd) <+ -((ic1 + it) * (vbe1 + vcb1 + V(x, e1_int)) - ic1 * (vbe1 + vcb1));
+        I(heat2, gnd) <+ V(heat2, gnd) / max(thermal_gain, 1e-12)
+                + thermal_time / max(thermal_gain, 1e-12) * ddt(V(heat2, gnd));
+        I(heat2, gnd) <+ -((ic2 + it2) * (vce2 + V(c2, x_int)) - ic2 * vce2);
 
         // collector-substrate junctions
         I(x, gnd) <+ ccs1 * ddt(V(x, gnd));

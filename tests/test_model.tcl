@@ -284,6 +284,119 @@ test generator-range {a sweep that misses the tone fails} -body {
     fit::loop_branch [lrange $f 0 80] [lrange $g 0 80] [lrange $c 0 80] 8e6 2.44e9
 } -returnCodes error -match glob -result {*must hold*}
 
+# Self-heating
+
+# Rise of the collector current after a step of the collector voltage, from a
+# single-pole thermal network closed through the dissipated power
+proc step_points {gain tau ic vce step fast} {
+    set jump [expr {$fast * $step}]
+    set loop [expr {$gain * $ic * ($vce + $step)}]
+    set shift [expr {$gain * (($ic + $jump) * ($vce + $step) - $ic * $vce) / (1 - $loop)}]
+    set closed [expr {$tau / (1 - $loop)}]
+    lmap dt {0.5e-9 1e-9 2e-9 3e-9 5e-9 8e-9 12e-9 20e-9 40e-9 80e-9} {
+        list $dt [expr {$jump + $ic * $shift * (1 - exp(-$dt / $closed))}]
+    }
+}
+
+test thermal-known {gain and time constant of a known network} -body {
+    set fitted [fit::thermal_step [step_points 4.2 5.4e-9 3.37e-3 1.057 0.02 1.4e-5] 3.37e-3 1.057 0.02]
+    list [relative [dict get $fitted gain] 4.2 1e-4] [relative [dict get $fitted time] 5.4e-9 1e-4] \
+            [relative [dict get $fitted fast] 1.4e-5 1e-3]
+} -result {ok ok ok}
+
+test thermal-double {a doubled gain and a doubled time constant are seen} -body {
+    set fitted [fit::thermal_step [step_points 8.4 10.8e-9 3.37e-3 1.057 0.02 1.4e-5] 3.37e-3 1.057 0.02]
+    list [relative [dict get $fitted gain] 8.4 1e-4] [relative [dict get $fitted time] 10.8e-9 1e-4]
+} -result {ok ok}
+
+test thermal-order {points in any order give the same fit} -body {
+    set points [step_points 4.2 5.4e-9 3.37e-3 1.057 0.02 1.4e-5]
+    set forward [fit::thermal_step $points 3.37e-3 1.057 0.02]
+    set backward [fit::thermal_step [lreverse $points] 3.37e-3 1.057 0.02]
+    list [relative [dict get $backward gain] [dict get $forward gain] 1e-9] \
+            [relative [dict get $backward time] [dict get $forward time] 1e-9]
+} -result {ok ok}
+
+test thermal-falling {a current that falls as the junction warms fails} -body {
+    fit::thermal_step [step_points -4.2 5.4e-9 3.37e-3 1.057 0.02 1.4e-5] 3.37e-3 1.057 0.02
+} -returnCodes error -match glob -result {*does not rise*}
+
+test thermal-slow {a time constant beyond the samples fails} -body {
+    fit::thermal_step [step_points 4.2 1e-6 3.37e-3 1.057 0.02 1.4e-5] 3.37e-3 1.057 0.02
+} -returnCodes error -match glob -result {*outside*}
+
+test thermal-garbled {a garbled sample fails} -body {
+    set points [step_points 4.2 5.4e-9 3.37e-3 1.057 0.02 1.4e-5]
+    lset points 3 1 nan
+    fit::thermal_step $points 3.37e-3 1.057 0.02
+} -returnCodes error -match glob -result {*not a number*}
+
+test thermal-source {the collector steps by exactly the step after the start} -body {
+    lindex [split [netlist::thermal_step_source 0.75 1.057 0.02 20e-9] \n] 1
+} -result {vstep_c cs 0 dc 1.057000 pwl(0 1.057000 2e-08 1.057000 2.001e-08 1.077000)}
+
+# Operating point
+
+set windows {ic1 {3.06e-3 3.74e-3} vcb {0.15 0.45}}
+set tolerance {ic1 0.01 vcb 0.005}
+
+test operating-point-known {a point inside the windows and on the op bench's passes} -body {
+    fit::check_operating_point {ic1 3.368e-3 vcb 0.3064} {ic1 3.372e-3 vcb 0.3064} $windows $tolerance
+} -result {}
+
+test operating-point-locked {the second bias state fails on both figures} -body {
+    fit::check_operating_point {ic1 49.3e-3 vcb 0.90} {ic1 49.3e-3 vcb 0.90} $windows $tolerance
+} -returnCodes error -match glob -result {*ic1 49.3 mA outside 3.06 to 3.74 mA*vcb 0.9 V outside 0.15 to 0.45 V*}
+
+test operating-point-edges {a current just under the window fails, its edge passes} -body {
+    list [catch {fit::check_operating_point {ic1 3.059e-3 vcb 0.3} {ic1 3.059e-3 vcb 0.3} \
+            $windows $tolerance}] \
+            [catch {fit::check_operating_point {ic1 3.06e-3 vcb 0.45} {ic1 3.06e-3 vcb 0.45} \
+            $windows $tolerance}]
+} -result {1 0}
+
+test operating-point-apart {2% from the op bench's deck fails in either order} -body {
+    set low {ic1 3.30e-3 vcb 0.30}
+    set high {ic1 3.37e-3 vcb 0.30}
+    list [catch {fit::check_operating_point $low $high $windows $tolerance} first] \
+            [catch {fit::check_operating_point $high $low $windows $tolerance} second] \
+            [string match "*against*" $first] [string match "*against*" $second]
+} -result {1 1 1 1}
+
+test operating-point-vcb-apart {VCB 10 mV from the op bench's deck fails} -body {
+    fit::check_operating_point {ic1 3.37e-3 vcb 0.31} {ic1 3.37e-3 vcb 0.30} $windows $tolerance
+} -returnCodes error -match glob -result {*vcb 0.31 V against 0.3 V*}
+
+test operating-point-missing {a figure missing from the op bench's deck fails} -body {
+    fit::check_operating_point {ic1 3.37e-3 vcb 0.30} {ic1 3.37e-3} $windows $tolerance
+} -returnCodes error -match glob -result {*no vcb in the reference figures*}
+
+test operating-point-garbled {a figure that is not a number fails} -body {
+    fit::check_operating_point {ic1 nan vcb 0.30} {ic1 3.37e-3 vcb 0.30} $windows $tolerance
+} -returnCodes error -match glob -result {*not a number*}
+
+# IIP3 sides
+
+test sides-known {each side is the model's less the transistors'} -body {
+    set deltas [fit::iip3_sides {iip3_low_dbm 2.052 iip3_high_dbm 7.327} \
+            {iip3_low_dbm 2.096 iip3_high_dbm 7.401}]
+    list [format %.3f [dict get $deltas lower]] [format %.3f [dict get $deltas upper]]
+} -result {-0.044 -0.074}
+
+test sides-order {swapping model and transistors turns the sign} -body {
+    set deltas [fit::iip3_sides {iip3_low_dbm 2.096 iip3_high_dbm 7.401} \
+            {iip3_low_dbm 2.139 iip3_high_dbm 8.011}]
+    list [format %.3f [dict get $deltas lower]] [format %.3f [dict get $deltas upper]]
+} -result {-0.043 -0.610}
+
+test sides-missing {a missing side fails} -body {
+    fit::iip3_sides {iip3_low_dbm 2.1} {iip3_low_dbm 2.1 iip3_high_dbm 7.4}
+} -returnCodes error -match glob -result {*no iip3_high_dbm in the model figures*}
+
+test sides-garbled {a garbled side fails} -body {
+    fit::iip3_sides {iip3_low_dbm 2.1 iip3_high_dbm 7.4} {iip3_low_dbm 2.1 iip3_high_dbm -}
+} -returnCodes error -match glob -result {*not a number*}
+
 # Simulation output
 
 test output-figures {figures read from a log} -body {

@@ -1,8 +1,10 @@
 Rolna model bench: Q1 and Q2 as devices
 @COMMON@
 @DEVICES@
-* base-current differences of a few nA carry M - 1
-.option reltol=1e-6 abstol=1e-15
+* Base-current differences of a few nA carry M - 1. Gear integration keeps
+* the thermal step free of the ringing that trapezoidal integration leaves
+* in the capacitive currents.
+.option reltol=1e-6 abstol=1e-15 method=gear
 
 * Q1 with its terminal voltages held
 vbase b 0 dc @VBE@ ac 0
@@ -20,6 +22,9 @@ vcascode_b b2 0 dc @VCAS@
 vcascode_c c2 0 dc @C2@ ac 0
 vcascode_e e2 0 dc @X@
 xq2 c2 b2 e2 0 q2_group
+
+* Q1 with a step on its collector voltage, for the self-heating
+@STEP@
 
 .control
 @COMMANDS@

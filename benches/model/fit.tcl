@@ -410,3 +410,140 @@ proc fit::log_interpolate {xs ys x} {
     }
     error "$x lies outside $x0 to $x1"
 }
+
+# Self-heating
+
+# Least-squares fit of i = settled - slow exp(-dt / tau) at one tau, as
+# {residual settled slow}
+proc fit::relaxation_trial {points tau} {
+    set basis {}
+    set ys {}
+    foreach point $points {
+        lassign $point dt i
+        lappend basis [list 1.0 [expr {-exp(-$dt / $tau)}]]
+        lappend ys $i
+    }
+    lassign [least_squares $basis $ys] settled slow
+    set residual 0.0
+    foreach row $basis y $ys {
+        set residual [expr {$residual + ($settled + $slow * [lindex $row 1] - $y) ** 2}]
+    }
+    list $residual $settled $slow
+}
+
+# Rise of the collector current after a step of the collector voltage with
+# the base voltage held. Points are {dt rise}, dt after the step, and ic and
+# vce are the operating point before it. The current jumps at the step and
+# then relaxes as the junction warms, so the slow part is the self-heating.
+# Returns the shift of ln(Ic) per watt dissipated (gain), the thermal time
+# constant without the electrothermal feedback (time), and the jump and the
+# slow part as conductances.
+proc fit::thermal_step {points ic vce step} {
+    require $points 2 6 "thermal step points"
+    foreach value [list $ic $vce $step] {
+        measure::number $value "thermal step operating point"
+    }
+    if {$ic <= 0 || $step == 0} {
+        error "thermal step: need ic > 0 and a step that is not zero (ic $ic, step $step)"
+    }
+    set points [lsort -real -index 0 $points]
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {$first <= 0} {
+        error "thermal step: sample at $first s is not after the step"
+    }
+
+    # tau on a log grid, then twice on a finer one round the best point
+    set low [expr {$first / 2.0}]
+    set high [expr {$last / 3.0}]
+    set steps 200
+    set best {}
+    foreach pass {coarse fine finer} {
+        set ratio [expr {pow($high / $low, 1.0 / $steps)}]
+        for {set k 0} {$k <= $steps} {incr k} {
+            set tau [expr {$low * pow($ratio, $k)}]
+            set trial [relaxation_trial $points $tau]
+            if {$best eq "" || [lindex $trial 0] < [lindex $best 0]} {
+                set best [concat $trial [list $tau $k]]
+            }
+        }
+        lassign $best - - - tau k
+        if {$pass eq "coarse" && ($k == 0 || $k == $steps)} {
+            error [format "thermal step: the time constant lies outside %.3g to %.3g s,\
+                    which the samples can tell" $low $high]
+        }
+        set low [expr {$tau / $ratio}]
+        set high [expr {$tau * $ratio}]
+        set steps 40
+    }
+    lassign $best residual settled slow tau
+    if {$slow <= 0} {
+        error "thermal step: the collector current does not rise as the junction warms\
+                (slow part $slow A)"
+    }
+
+    # The heat raises the current, which dissipates more, so the loop
+    # lengthens the time constant by 1 / (1 - gain ic vce).
+    set power [expr {($ic + $settled) * ($vce + $step) - $ic * $vce}]
+    set gain [expr {$slow / ($ic * $power)}]
+    set loop [expr {$gain * $ic * ($vce + $step)}]
+    if {$loop >= 1} {
+        error "thermal step: electrothermal loop gain $loop, the device runs away"
+    }
+    dict create gain $gain time [expr {$tau * (1 - $loop)}] \
+            fast [expr {($settled - $slow) / $step}] slow [expr {$slow / $step}]
+}
+
+# Operating point
+
+# Refuses an operating point of Q1 outside the windows or away from the op
+# bench's deck. own and reference are dicts with ic1 (A) and vcb (V); windows
+# maps each to {low high}; tolerance holds ic1 as a share of the reference and
+# vcb in volts. Every miss is listed in the error.
+proc fit::check_operating_point {own reference windows tolerance} {
+    set misses {}
+    foreach {name unit scale} {ic1 mA 1e3 vcb V 1} {
+        foreach source {own reference} {
+            if {![dict exists [set $source] $name]} {
+                error "operating point: no $name in the $source figures"
+            }
+            measure::number [dict get [set $source] $name] "operating point $name"
+        }
+        set value [dict get $own $name]
+        set other [dict get $reference $name]
+        lassign [dict get $windows $name] low high
+        foreach {figure label} [list $value "" $other " in the op bench's deck"] {
+            if {$figure < $low || $figure > $high} {
+                lappend misses [format "%s %.4g %s%s outside %.4g to %.4g %s" $name \
+                        [expr {$scale * $figure}] $unit $label [expr {$scale * $low}] \
+                        [expr {$scale * $high}] $unit]
+            }
+        }
+        set allowed [dict get $tolerance $name]
+        if {$name eq "ic1"} {
+            set allowed [expr {$allowed * abs($other)}]
+        }
+        if {abs($value - $other) > $allowed} {
+            lappend misses [format "%s %.4g %s against %.4g %s in the op bench's deck" $name \
+                    [expr {$scale * $value}] $unit [expr {$scale * $other}] $unit]
+        }
+    }
+    if {[llength $misses]} {
+        error "operating point: [join $misses {, }]"
+    }
+}
+
+# Model less transistor IIP3 on each IM3 side
+proc fit::iip3_sides {model transistors} {
+    set deltas [dict create]
+    foreach {side key} {lower iip3_low_dbm upper iip3_high_dbm} {
+        foreach source {model transistors} {
+            if {![dict exists [set $source] $key]} {
+                error "no $key in the $source figures"
+            }
+        }
+        dict set deltas $side [expr {[measure::number [dict get $model $key] "model $key"]
+                - [measure::number [dict get $transistors $key] "transistor $key"]}]
+    }
+    return $deltas
+}

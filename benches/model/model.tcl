@@ -14,6 +14,9 @@ set device_frequency 1e9
 set gummel_steps {-0.02 -0.01 0 0.01 0.02}
 set vcb_points {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
 set avalanche_floor 2e-5
+set thermal_step 0.02
+set thermal_start 20e-9
+set thermal_samples {0.5e-9 1e-9 1.5e-9 2e-9 3e-9 4e-9 6e-9 8e-9 12e-9 16e-9 24e-9 32e-9 48e-9 64e-9 96e-9}
 set network_ports {gin b1 e1 x c2 rfout vcas nd vb1}
 # elements of the model's network, the rest must stay under these sizes
 set network_capacitors {
@@ -24,6 +27,10 @@ set network_capacitors {
 set network_resistors {{b1 vb1} {nd gnd}}
 set stray_capacitance 1e-15
 set stray_conductance 1e-5
+# windows of the op bench's ic1 and vcb rows, and how far the characterised
+# point may sit from the op bench's deck
+set operating_windows {ic1 {3.06e-3 3.74e-3} vcb {0.15 0.45}}
+set operating_tolerance {ic1 0.01 vcb 0.005}
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -116,6 +123,10 @@ set vce2 [expr {$op(c2) - $op(x)}]
 note [format "operating point VBE1 %.4f V, VCB1 %.4f V, VBE2 %.4f V, VCB2 %.4f V, Ie1 %.4f mA" \
         $vbe1 $vcb1 $vbe2 $vcb2 [expr {1e3 * $op(ie1)}]]
 
+set values [simulate op_bench [netlist::bench_on_cells \
+        [measure::read_text [file join $root benches op.sp]] $common $root]]
+set op_bench [dict create ic1 [expr {1e-3 * [value $values ic1_ma]}] vcb [value $values vcb_v]]
+
 # Q1 and Q2 as devices
 
 set devices [netlist::device_deck $q1_units $q2_units]
@@ -133,7 +144,9 @@ foreach vcb $vcb_points {
 lappend commands [netlist::avalanche_sweep $vbe1 $op(ie1) [lindex $vcb_points 0] \
         [lindex $vcb_points end] 0.1 [llength $vcb_points]]
 lappend commands [netlist::cascode_point $device_frequency]
-set values [simulate device [string map [list @COMMON@ $common @DEVICES@ $devices \
+lappend commands [netlist::thermal_step_commands $thermal_start $thermal_samples]
+set step [netlist::thermal_step_source $vbe1 [expr {$vbe1 + $vcb1}] $thermal_step $thermal_start]
+set values [simulate device [string map [list @COMMON@ $common @DEVICES@ $devices @STEP@ $step \
         @VBE@ $vbe1 @VCB@ [expr {$vbe1 + $vcb1}] @IE@ $op(ie1) \
         @VCAS@ $op(vcas) @C2@ $op(c2) @X@ $op(x) \
         @COMMANDS@ [join $commands \n]] [measure::read_text [file join $here device.sp]]]]
@@ -154,6 +167,10 @@ foreach step $gummel_steps {
         set ib1 [value $values ib_$index]
     }
     incr index
+}
+if {[catch {fit::check_operating_point [dict create ic1 $ic1 vcb $vcb1] $op_bench \
+        $operating_windows $operating_tolerance} message]} {
+    fail $message
 }
 if {[catch {fit::gummel $points $vt} gummel]} {
     fail $gummel
@@ -185,6 +202,17 @@ if {[catch {fit::avalanche $points [dict get $collector_base phi] \
 }
 set ic2 [value $values ic_cascode]
 
+set points {}
+set index 0
+foreach dt $thermal_samples {
+    lappend points [list $dt [value $values step_rise_$index]]
+    incr index
+}
+if {[catch {fit::thermal_step $points [value $values step_before] \
+        [expr {$vbe1 + $vcb1}] $thermal_step} thermal]} {
+    fail $thermal
+}
+
 # The base current that the simulation gives is net of the avalanche current,
 # which the model carries as its own term, so beta is taken without it. At
 # fast_hot the net base current of Q2 flows out of the base.
@@ -215,6 +243,9 @@ note [format "Q1 M - 1 = %.4g at VCB %.3f V (a %.4g, b %.4g, %d points)" \
         [dict get $collector_base phi] [dict get $collector_base m]] $vcb1 \
         [dict get $avalanche a] [dict get $avalanche b] [dict get $avalanche points]]
 note [format "Q2 Ic %.4f mA, beta %.0f, VCB %.3f V" [expr {1e3 * $ic2}] $beta2 $vcb2]
+note [format "Q1 self-heating %.3f per W with %.2f ns, conductance %.3g S fast and %.3g S slow" \
+        [dict get $thermal gain] [expr {1e9 * [dict get $thermal time]}] \
+        [dict get $thermal fast] [dict get $thermal slow]]
 note [format "collector-substrate %.1f fF at Q1, %.1f fF at Q2" [expr {1e15 * $ccs1}] [expr {1e15 * $ccs2}]]
 
 # Passive network of the amp and the coils
@@ -323,8 +354,11 @@ dict set parameters phi_c [dict get $collector_base phi]
 dict set parameters m_c [dict get $collector_base m]
 dict set parameters avl_a [dict get $avalanche a]
 dict set parameters avl_b [dict get $avalanche b]
+dict set parameters thermal_gain [dict get $thermal gain]
+dict set parameters thermal_time [dict get $thermal time]
 dict set parameters ic1 $ic1
 dict set parameters beta1 $beta1
+dict set parameters vbe1 $vbe1
 dict set parameters vcb1 $vcb1
 dict set parameters ic2 $ic2
 dict set parameters beta2 $beta2
@@ -349,7 +383,7 @@ if {$card_only} {
 # Two-tone decks
 
 set bench [measure::read_text [file join $root benches twotone.sp]]
-set transistors [netlist::twotone_transistors $bench $common $root]
+set transistors [netlist::bench_on_cells $bench $common $root]
 set model [netlist::twotone_model $bench $header $root $osdi [file join $work rolna_card.lib]]
 
 set figures [dict create]
@@ -376,8 +410,15 @@ foreach {name text} [list model $model transistors $transistors] {
 
 set model_iip3 [dict get $figures model iip3_dbm]
 set transistor_iip3 [dict get $figures transistors iip3_dbm]
+if {[catch {fit::iip3_sides [dict get $figures model] [dict get $figures transistors]} sides]} {
+    fail $sides
+}
 puts [format "iip3_delta_db = %.4f" [expr {$model_iip3 - $transistor_iip3}]]
+puts [format "iip3_lower_delta_db = %.4f" [dict get $sides lower]]
+puts [format "iip3_upper_delta_db = %.4f" [dict get $sides upper]]
 puts [format "model_iip3_dbm = %.4f" $model_iip3]
 puts [format "transistor_iip3_dbm = %.4f" $transistor_iip3]
+puts [format "ic1_ma = %.5f" [expr {1e3 * $ic1}]]
+puts [format "vcb1_v = %.5f" $vcb1]
 puts [format "model_gain_db = %.4f" [dict get $figures model gain_db]]
 puts [format "transistor_gain_db = %.4f" [dict get $figures transistors gain_db]]

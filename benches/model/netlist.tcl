@@ -285,6 +285,37 @@ alter @vcascode_c[acmag] = 0
 } $frequency
 }
 
+# Self-heating from a step of the collector voltage. ngspice's AC analysis
+# gives the kit's electrothermal coupling with the wrong sign (the thermal
+# node falls as the collector voltage rises), so the step runs in a transient.
+proc netlist::thermal_step_source {vbe collector step start} {
+    format {vstep_b bs 0 dc %1$.6f
+vstep_c cs 0 dc %2$.6f pwl(0 %2$.6f %4$g %2$.6f %5$g %3$.6f)
+xq1_step cs bs 0 0 q1_group} $vbe $collector [expr {$collector + $step}] $start [expr {$start + 10e-12}]
+}
+
+proc netlist::thermal_step_commands {start samples} {
+    set stop [expr {$start + 1.25 * [tcl::mathfunc::max {*}$samples]}]
+    set text [format {
+* thermal step
+tran 20p %1$g 0 20p
+meas tran step_before find i(vstep_c) at=%2$g
+let step_before_a = -step_before
+echo "step_before = $&step_before_a"
+} $stop [expr {0.95 * $start}]]
+    # The rise is printed on its own, because the echo of the whole current
+    # rounds it to a few percent.
+    set index 0
+    foreach dt $samples {
+        append text [format {meas tran step_%1$d find i(vstep_c) at=%2$g
+let step_rise_%1$d = step_before - step_%1$d
+echo "step_rise_%1$d = $&step_rise_%1$d"
+} $index [expr {$start + $dt}]]
+        incr index
+    }
+    return $text
+}
+
 # Passive network
 
 # rolna_amp without its HBTs, with inner nodes brought out as ports
@@ -361,19 +392,20 @@ proc netlist::network_sources {ports} {
     return $text
 }
 
-# Two-tone decks
+# Bench decks
 
 # Replaces a line that must occur exactly once in the bench.
 proc netlist::replace_line {text old new} {
     set lines [split $text \n]
     set hits [lsearch -all -exact $lines $old]
     if {[llength $hits] != 1} {
-        error "two-tone bench holds '$old' [llength $hits] times, expected once"
+        error "bench holds '$old' [llength $hits] times, expected once"
     }
     join [lreplace $lines [lindex $hits 0] [lindex $hits 0] {*}$new] \n
 }
 
-proc netlist::twotone_transistors {bench common root} {
+# A bench deck of the whole LNA on the kit and the cells that signoff gives
+proc netlist::bench_on_cells {bench common root} {
     set text [replace_line $bench ".include ip/rolna.sp" \
             [list {*}[split [string trim $common] \n] ".include $root/ip/rolna.sp"]]
     replace_line $text ".include benches/loads/rolna_load.sp" \
