@@ -184,3 +184,39 @@ further. Those points are kept as failed or left out of the plots. The product n
 with vcas at 2.59 V and 22 mA drawn from vcc, and ngspice stopped there. Its
 cause is not traced. That supply is also above the box, and no corner,
 crossing or mismatch run in the box has shown such a state.
+
+Second bias state at the top of the box
+---------------------------------------
+
+At fast_hot, 2.65 V and 70 C, 50 uA into vbm for 1 us locked Ic1 at 49.3 mA
+with VCB of Q1 near 0.95 V and vcas at 2.51 V (scratch deck on the schematic,
+the same as the kick deck benches/kick.sp). The base current of Q1, reversed
+by avalanche, flows through Rb and Rf into vbm, which Q4 can only source. vbm
+rose, the shared base line bq lifted the ig sink, the ig node fell, Qs turned
+off and the PMOS pull-up took vcas up, so VCB of Q1 rose further. The failed
+0.50 V point of the VCB sweep (vcas 2.59 V, 22 mA) and the runaway above
+0.75 V are the same loop. The ig and ip sinks now take their bases from a
+follower Q5 of their own, so a lifted vbm turns them down instead of up, vbm
+has a 200 uA sink, and a clamp holds vcas about 0.4 V above its set point.
+The kick deck then returns Ic1 exactly at fast_hot, tt and slow_cold, 2.65 V,
+70 C, and at slow_cold, 2.35 V, 0 C (schematic). The sink alone, and the
+separate follower alone, each also return from 100 uA kicks, so leaving out
+the sink is caught by the vcb row (VCB falls to -0.15 V at fast_hot), not by
+the kick row.
+
+A first sizing of the new sink (rppd 2 um by 14.4 um, 370 uA) ran Q4 at twice
+the current density of Q5, so ig doubled and VCB rose to 0.47 V at fast_hot.
+The sink is now 2 um by 28.8 um (200 uA, 40 uA an emitter, as Q5).
+
+HBTs past the kit's 1.6 V at DC
+-------------------------------
+
+Q4 (1.94 V), Qp (1.88 V), Qs (1.67 V) and Q2 (1.65 V) ran past vce_max at
+fast_hot, 2.65 V and 70 C, and Qs also at slow_cold (1.92 V, because vcas is
+highest in the cold). Q4, Q5, Qp and Qs now have a diode-connected HBT in
+their collectors, and Ld is fed through 33 ohm (Rld, vld decoupled by the
+16 MIMs that decoupled vcc), which takes 0.1 V off Q2. The first cut of that
+feed kept Ld at 4.0 nH and lost 2.1 dB of S21 at tt (12.07 dB on the
+schematic), because the decoupling sits in series with Ld. Ld is now 4.8 nH
+(S21 14.5 dB, S22 -11.8 dB at tt, schematic). The largest DC VCE over the box
+is now 1.54 V (Q2, fast_hot, 2.65 V, 70 C, schematic op bench).
