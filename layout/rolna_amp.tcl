@@ -4,6 +4,7 @@ gds readonly true
 gds read npn13G2_nx8.gds
 gds read rppd_w1_l5p6.gds
 gds read rppd_w8_l0p5.gds
+gds read rppd_w8_l1.gds
 load rolna_amp
 
 proc rect {layer x0 y0 x1 y1} {
@@ -205,10 +206,24 @@ magic::gencell sg13g2::cap_cmim cp w 20 l 20
 mim_array cdamp 26 4 1 $cdamp_x $upper_y
 mim_array ccas 26 4 1 $ccas_x $upper_y
 
-# c2 from the bus up to the Cs top plate and out to the left edge
+# c2 from the bus up to the Cs top plate
 stack 2 6 -9.0 [lindex $c2_bus 0] -5.5 [lindex $c2_bus 1]
-rect m6 $left_edge [expr {[lindex $c2_bus 0] - 0.5}] -5.0 [expr {[lindex $c2_bus 1] + 0.5}]
 rect m6 -9.2 [expr {[lindex $c2_bus 0] - 0.5}] -5.0 [expr {$upper_y + 10.0}]
+
+# c2 plate over the Q2 collectors on Metal5 and TopMetal1, fed from its
+# middle like the e1 plate. It keeps 1.64 um of TopMetal1 space to the
+# ground ties at both ends and stays above the x taps of Q2.
+set c2_plate [list 12.2 [expr {[lindex $c2_bus 1] + 0.3}]]
+set c2_left -1.5
+set c2_right [expr {$last + 9.0}]
+for {set unit 0} {$unit < $units} {incr unit} {
+    set ux [expr {$unit * $pitch}]
+    set end [expr {min($ux + 13.75, $c2_right - 0.4)}]
+    stack 2 5 [expr {$ux - 0.8}] [expr {[lindex $c2_bus 0] + 0.1}] $end [expr {[lindex $c2_bus 1] - 0.1}]
+    rect via5 [expr {$ux - 0.8}] [expr {[lindex $c2_plate 0] + 0.4}] $end [expr {[lindex $c2_plate 1] - 0.4}]
+}
+rect m5 $c2_left [lindex $c2_plate 0] $c2_right [lindex $c2_plate 1]
+rect m6 $c2_left [lindex $c2_plate 0] $c2_right [lindex $c2_plate 1]
 
 # rfout: Cs bottom plate to the Cp top plate and out to the left edge
 set cs_right [expr {$cs_x + 23.2}]
@@ -235,15 +250,27 @@ rect m6 [expr {$cdamp_x + 4 * 27.2 - 1.5}] [expr {$upper_y + 19.0}] [expr {$ccas
 stack 1 5 [expr {$last + 16.3}] 8.0 [expr {$last + 17.5}] [expr {$q2_y + 3.4}]
 rect m5 [expr {$last + 16.24}] [expr {$q2_y + 1.0}] [expr {$last + 17.56}] [expr {$upper_y + 1.0}]
 
-# Cvcc on top, bottom plates on gnd
+# Cvld on top, bottom plates on gnd
 set cvcc_x [expr {$ccas_right - 16 * 21.2}]
 set cvcc_y [expr {$upper_y + 27.2 + 1.0}]
-lassign [mim_array cvcc 20 16 1 $cvcc_x $cvcc_y] cvcc_right cvcc_top
+lassign [mim_array cvld 20 16 1 $cvcc_x $cvcc_y] cvcc_right cvcc_top
 rect m5 [expr {$ccas_x + 5.0}] [expr {$upper_y + 26.0}] [expr {$ccas_right - 5.0}] [expr {$cvcc_y + 1.0}]
 rect m5 [expr {$cp_x + 2.0}] [expr {$upper_y + 20.0}] [expr {$cp_x + 19.0}] [expr {$cvcc_y + 1.0}]
 rect m5 $left_edge $cvcc_y $cvcc_x $cvcc_top
-set top_edge [expr {$cvcc_top + 1.0}]
-rect m6 [expr {$cvcc_x + 0.8}] [expr {$cvcc_top - 2.0}] [expr {$cvcc_x + 20.0}] $top_edge
+set top_edge [expr {$cvcc_top + 6.0}]
+
+# Rld over the Cvld unit next to the c2 tap, so that vld and c2 leave the
+# top edge side by side for Ld. vld rises on TopMetal1 from the unit's top
+# plate; the vcc landing sits 3.6 um to the right to keep TopMetal1 space.
+set vld_unit 9
+set vld_x [expr {$cvcc_x + $vld_unit * 21.2}]
+set rld_x [expr {$vld_x + 4.0}]
+set rld_y [expr {$cvcc_top + 2.6}]
+place rppd_w8_l1 $rld_x $rld_y
+rect m6 [expr {$vld_x + 0.8}] [expr {$cvcc_top - 2.0}] [expr {$vld_x + 6.0}] $top_edge
+stack 1 6 [expr {$rld_x + 0.2}] [expr {$cvcc_top + 1.0}] [expr {$rld_x + 1.5}] [expr {$cvcc_top + 2.3}]
+stack 1 6 [expr {$rld_x + 6.0}] [expr {$cvcc_top + 3.4}] [expr {$rld_x + 7.3}] [expr {$cvcc_top + 4.7}]
+rect m6 [expr {$rld_x + 5.65}] [expr {$cvcc_top + 3.05}] [expr {$rld_x + 7.65}] $top_edge
 
 # gnd strap on TopMetal2 over Cvcc
 # Each landing is a Metal5 and TopMetal1 island on gnd with both via layers,
@@ -272,7 +299,15 @@ foreach tie [list $left_tie $right_tie $rdamp_tie $cp_tie $cvcc_left_tie $cvcc_r
     rect m7 $x0 $y0 $x1 $y1
 }
 
-rect m7 $left_edge $strap_bottom $right_edge $strap_top
+# The strap is cut where the c2 tap rises through it, 5 um each side.
+set tap_half 8.0
+set e1_x [expr {($row_left + $row_right) / 2}]
+rect m7 $left_edge $strap_bottom [expr {$e1_x - $tap_half - 5.0}] $strap_top
+rect m7 [expr {$e1_x + $tap_half + 5.0}] $strap_bottom $right_edge $strap_top
+
+# c2 tap on TopMetal2 from the middle of the plate to the top edge
+rect via6 [expr {$e1_x - $tap_half}] [expr {[lindex $c2_plate 0] + 0.4}] [expr {$e1_x + $tap_half}] [expr {[lindex $c2_plate 1] - 0.4}]
+rect m7 [expr {$e1_x - $tap_half}] [lindex $c2_plate 0] [expr {$e1_x + $tap_half}] $top_edge
 rect m7 $left_edge [lindex $left_tie 1] -5.0 $strap_bottom
 rect m7 [lindex $right_tie 0] [lindex $right_tie 1] $right_edge $strap_bottom
 rect m7 [lindex $rdamp_tie 0] [lindex $rdamp_tie 1] [lindex $rdamp_tie 2] $strap_bottom
@@ -285,11 +320,12 @@ proc pin {name layer x y} {
 }
 pin gin m6 [expr {$cin_x + 10.0}] [expr {$bottom_edge + 0.5}]
 pin e1 m7 $e1_x [expr {$bottom_edge + 0.5}]
-pin c2 m6 [expr {$left_edge + 1.0}] [expr {[lindex $c2_bus 0] + 0.5}]
+pin c2 m7 $e1_x [expr {$top_edge - 0.5}]
+pin vld m6 [expr {$vld_x + 3.4}] [expr {$top_edge - 0.5}]
 pin rfout m5 [expr {$left_edge + 1.0}] [expr {$upper_y + 15.0}]
 pin vb1 m2 [expr {$right_edge - 0.5}] [expr {$rb_y - 0.3}]
 pin vcas m6 [expr {$right_edge - 1.0}] 8.0
-pin vcc m6 [expr {$cvcc_x + 10.0}] [expr {$top_edge - 0.5}]
+pin vcc m6 [expr {$rld_x + 6.65}] [expr {$top_edge - 0.5}]
 pin gnd m5 [expr {$left_edge + 1.0}] [expr {$cvcc_y + 7.0}]
 pin x m3 10.0 [expr {([lindex $x_bus 0] + [lindex $x_bus 1]) / 2}]
 pin b1 m2 10.0 [expr {([lindex $b1_bus 0] + [lindex $b1_bus 1]) / 2}]
