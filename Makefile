@@ -52,9 +52,12 @@ build/rolna.osdi: models/rolna.va
 	mkdir -p build
 	openvaf $< -o $@
 
-# own measurement of LU.b and the wide-metal spacing on the built cells
+# own measurement of LU.b, the wide-metal spacing and the DC current of the
+# main straps of rolna_amp (design currents in mA) on the built cells
+STRAPS := c2:3.4:Metal5,TopMetal1,TopMetal2 e1:3.4:Metal5,TopMetal1,TopMetal2 \
+	x:3.4:Metal3 vld:3.4:TopMetal1 vcc:4.0:TopMetal1 gnd:4.0:TopMetal2
 rules:
-	$(PYTHON) tools/rule_margins.py $(LAYOUT_CELLS:%=build/layout/%.gds)
+	$(PYTHON) tools/rule_margins.py $(STRAPS:%=--strap rolna_amp:%) $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # layout pictures for doc/, from a built core
 plots:

@@ -93,7 +93,7 @@ rect m1 [expr {$last + 15.6}] -3.13 [expr {$last + 17.6}] [expr {$q2_y + 3.58}]
 
 # buses: b1 under Q1, x and vcas between the rows, c2 over Q2
 set b1_bus {-5.4 -4.4}
-set x_bus {4.3 5.3}
+set x_bus {4.1 6.1}
 set vcas_bus {6.0 7.0}
 set c2_bus [list [expr {$q2_y + 4.3}] [expr {$q2_y + 5.3}]]
 set right_edge [expr {$last + 24.5}]
@@ -109,8 +109,8 @@ for {set unit 0} {$unit < $units} {incr unit} {
 
         # Q1 collector up to the x bus
         rect via1 [expr {$x - 0.25}] 1.10 [expr {$x + 0.25}] 1.38
-        rect m2 [expr {$x - 0.3}] 1.04 [expr {$x + 0.3}] [lindex $x_bus 1]
-        rect via2 [expr {$x - 0.25}] [expr {[lindex $x_bus 0] + 0.1}] [expr {$x + 0.25}] [expr {[lindex $x_bus 1] - 0.1}]
+        rect m2 [expr {$x - 0.3}] 1.04 [expr {$x + 0.3}] [expr {[lindex $x_bus 0] + 1.0}]
+        rect via2 [expr {$x - 0.25}] [expr {[lindex $x_bus 0] + 0.1}] [expr {$x + 0.25}] [expr {[lindex $x_bus 0] + 0.9}]
 
         # Q1 base down to the b1 bus
         rect m1 [expr {$x - 0.3}] -1.34 [expr {$x + 0.3}] -1.02

@@ -6,10 +6,10 @@ source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 exec $python [file join $root tests cases rule_cases.py] $work
 
-proc margins {name} {
+proc margins {name args} {
     global python root work
     set status 0
-    if {[catch {exec $python [file join $root tools rule_margins.py] \
+    if {[catch {exec $python [file join $root tools rule_margins.py] {*}$args \
             [file join $work $name] 2>@1} output options]} {
         lassign [dict get $options -errorcode] kind - status
         if {$kind ne "CHILDSTATUS"} {
@@ -19,7 +19,7 @@ proc margins {name} {
     }
     set rules {}
     foreach line [split $output \n] {
-        if {[regexp {^\S+ (.+): margin (\S+) um \(limit [^)]+\), .*, (ok|VIOLATION|n/a)$} \
+        if {[regexp {^\S+ (.+): margin (\S+) (?:um|mA) \(limit [^)]+\), .*, (ok|VIOLATION|n/a)$} \
                 $line -> rule margin verdict]} {
             dict set rules $rule [list $margin $verdict]
         }
@@ -124,6 +124,78 @@ test rules-2.11 {nearer neighbour on the left sets the margin} -body {
 test rules-2.12 {nearer neighbour on the right sets the margin} -body {
     margin [margins m1_two_near_right.gds] {Metal1 wide}
 } -result 0.030
+
+# Current density of straps
+
+proc strap {name current {net vx} {layer Metal2}} {
+    margins $name.gds --strap $name:$net:$current:$layer
+}
+
+test rules-4.1 {a 2 um Metal2 strap carries 3 mA within its 4 mA} -body {
+    set result [strap strap_2um 3.0]
+    list [dict get $result status] [verdict $result {vx current on Metal2}] \
+        [margin $result {vx current on Metal2}] [string match "*narrowest width 2.000 um*" [dict get $result out]]
+} -result {0 ok 1.000 1}
+
+test rules-4.2 {twice the current on the same strap fails} -body {
+    set result [strap strap_2um 6.0]
+    list [dict get $result status] [verdict $result {vx current on Metal2}] [margin $result {vx current on Metal2}]
+} -result {1 VIOLATION -2.000}
+
+test rules-4.3 {taps under the strap do not narrow it} -body {
+    margin [strap strap_taps 3.0] {vx current on Metal2}
+} -result 1.000
+
+test rules-4.4 {the narrower of two necks sets the width, listed last} -body {
+    set result [strap strap_necks_wide_first 3.0]
+    list [dict get $result status] [margin $result {vx current on Metal2}] \
+        [string match "*narrowest width 1.000 um at (31.000*" [dict get $result out]]
+} -result {1 -1.000 1}
+
+test rules-4.5 {the narrower of two necks sets the width, listed first} -body {
+    set result [strap strap_necks_narrow_first 3.0]
+    list [dict get $result status] [margin $result {vx current on Metal2}] \
+        [string match "*narrowest width 1.000 um at (11.000*" [dict get $result out]]
+} -result {1 -1.000 1}
+
+test rules-4.6 {an upright strap is measured across its height} -body {
+    set result [strap strap_upright 3.0 vy TopMetal2]
+    list [dict get $result status] [margin $result {vy current on TopMetal2}] \
+        [string match "*narrowest width 6.000 um*" [dict get $result out]]
+} -result {0 93.000 1}
+
+test rules-4.7 {a net with no label fails} -body {
+    set result [strap strap_2um 3.0 nonet]
+    list [dict get $result status] [string match "*no net labelled nonet*" [dict get $result out]]
+} -result {1 1}
+
+test rules-4.8 {a strap layer that the net does not draw fails} -body {
+    set result [strap strap_2um 3.0 vx Metal3]
+    list [dict get $result status] [string match "*net vx has no Metal3*" [dict get $result out]]
+} -result {1 1}
+
+test rules-4.9 {straps of a cell that is not checked fail} -body {
+    set result [margins strap_2um.gds --strap nocell:vx:3.0:Metal2]
+    list [dict get $result status] [string match "*straps given for nocell*" [dict get $result out]]
+} -result {1 1}
+
+test rules-4.10 {a strap with a garbled current fails} -body {
+    set result [margins strap_2um.gds --strap strap_2um:vx:three:Metal2]
+    list [dict get $result status] [string match "*not a number*" [dict get $result out]]
+} -result {1 1}
+
+# Metal layers present
+
+test rules-5.1 {Metal1 written under another number fails instead of reading n/a} -body {
+    set result [margins metal1_misnumbered.gds]
+    list [dict get $result status] [string match "*lacks Metal1 (8/0) around via 19/0*" [dict get $result out]] \
+        [dict size [dict get $result rules]]
+} -result {1 1 0}
+
+test rules-5.2 {a labelled metal that is absent fails} -body {
+    set result [margins metal2_absent.gds]
+    list [dict get $result status] [string match "*lacks Metal2 (10/0) under its labels*" [dict get $result out]]
+} -result {1 1}
 
 # Refused inputs
 

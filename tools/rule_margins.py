@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-# Margins of built GDS cells to the kit's LU.b and wide-metal spacing rules
+# Margins of built GDS cells to the kit's LU.b, wide-metal spacing and
+# metal current-density rules
 #
 # The kit's LU.b only asks that an N+ area touch the 20 um zone around a tie,
 # so we measure the farthest point of every area here as well.
-# Usage: rule_margins.py CELL.gds ...
+# Usage: rule_margins.py [--strap CELL:NET:MA:LAYER[,LAYER...] ...] CELL.gds ...
 
 import math
 import os
@@ -18,6 +19,33 @@ NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
+
+# metals with their via layers below them, bottom up
+METALS = [
+    ("Metal1", (8, 0), None),
+    ("Metal2", (10, 0), (19, 0)),
+    ("Metal3", (30, 0), (29, 0)),
+    ("Metal4", (50, 0), (49, 0)),
+    ("Metal5", (67, 0), (66, 0)),
+    ("TopMetal1", (126, 0), (125, 0)),
+    ("TopMetal2", (134, 0), (133, 0)),
+]
+LABEL_DATATYPE = 25
+
+# DC current limits of lines, from the kit's process specification
+# ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf, Rev. 1.2,
+# section 2.15, 11 years at 105 C): a fixed current up to a width, and a
+# current per um of width beyond it. TopMetal1 and TopMetal2 have no narrow range.
+# name: (narrow up to um, narrow limit mA, mA per um)
+CURRENT_DENSITY = {
+    "Metal1": (0.36, 0.36, 1.0),
+    "Metal2": (0.3, 0.6, 2.0),
+    "Metal3": (0.3, 0.6, 2.0),
+    "Metal4": (0.3, 0.6, 2.0),
+    "Metal5": (0.3, 0.6, 2.0),
+    "TopMetal1": (0.0, 0.0, 15.0),
+    "TopMetal2": (0.0, 0.0, 16.0),
+}
 
 TIE_REACH = 20.0
 EDGE_STEP = 0.01
@@ -165,36 +193,186 @@ def spacing_margin(layout, top, layer, wider, run, space):
         gap, box.center().x * layout.dbu, box.center().y * layout.dbu)
 
 
-def check(path):
-    layout, top = load(path)
-    results = [("LU.b", TIE_REACH) + tie_margin(layout, top)]
+# Metal layers present
+
+def layer_stack(layout, top):
+    """Refuses a cell whose metal is on an absent or misnumbered layer.
+
+    A cell that draws metal holds both metals of every via layer it holds,
+    and the drawn metal under every label. A layer written under a wrong
+    number leaves one of these missing.
+    """
+    present = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if not top.bbox_per_layer(index).empty():
+            present[(info.layer, info.datatype)] = True
+    missing = []
+    for position, (name, layer, via) in enumerate(METALS):
+        if via is None or via not in present:
+            continue
+        for below_or_above in (METALS[position - 1], METALS[position]):
+            if below_or_above[1] not in present:
+                missing.append("%s (%d/%d) around via %d/%d" % (
+                    below_or_above[0], below_or_above[1][0], below_or_above[1][1], via[0], via[1]))
+    for name, layer, via in METALS:
+        if (layer[0], LABEL_DATATYPE) in present and layer not in present:
+            missing.append("%s (%d/%d) under its labels" % (name, layer[0], layer[1]))
+    if missing:
+        raise InputError("%s: cell draws metal but lacks %s" % (top.name, "; ".join(sorted(set(missing)))))
+
+
+# Current density of straps
+#
+# A strap is the largest polygon of its net on one metal layer; the net is
+# found from its label and the metal and via connectivity of the cell. The
+# width is the narrowest cross-section of that polygon across its long axis
+# (the longer side of its bounding box): between two vertex coordinates along
+# the axis the cross-section of a Manhattan polygon is constant, so it is read
+# once in each such interval as the summed length of the polygon under a line
+# across it. Stubs and taps only add to a cross-section, and every layer named
+# for a strap must carry the whole current alone.
+
+def connectivity(layout, top):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = {}
+    previous = None
+    for name, layer, via in METALS:
+        metal = l2n.make_layer(layout.layer(*layer), name)
+        l2n.connect(metal)
+        label = l2n.make_text_layer(layout.layer(layer[0], LABEL_DATATYPE), name + "_label")
+        l2n.connect(metal, label)
+        if via is not None:
+            cut = l2n.make_layer(layout.layer(*via), name + "_via")
+            l2n.connect(cut)
+            l2n.connect(previous, cut)
+            l2n.connect(cut, metal)
+        metals[name] = metal
+        previous = metal
+    l2n.extract_netlist()
+    return l2n, metals
+
+
+def cross_section(polygon, dbu):
+    box = polygon.bbox()
+    along_x = box.width() >= box.height()
+    coordinates = sorted({(point.x if along_x else point.y) for point in polygon.each_point_hull()})
+    region = db.Region(polygon)
+    narrowest = None
+    for low, high in zip(coordinates, coordinates[1:]):
+        if high - low < 2:
+            continue
+        middle = (low + high) // 2
+        if along_x:
+            line = db.Box(middle, box.bottom, middle + 1, box.top)
+        else:
+            line = db.Box(box.left, middle, box.right, middle + 1)
+        length = (region & db.Region(line)).area()
+        if narrowest is None or length < narrowest[0]:
+            point = (middle, box.center().y) if along_x else (box.center().x, middle)
+            narrowest = (length, point)
+    length, (x, y) = narrowest
+    return length * dbu, x * dbu, y * dbu
+
+
+def capacity(layer_name, width):
+    narrow, narrow_limit, per_um = CURRENT_DENSITY[layer_name]
+    if width <= narrow:
+        return narrow_limit
+    return per_um * width
+
+
+def strap_margins(layout, top, straps):
+    l2n, metals = connectivity(layout, top)
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    results = []
+    for net_name, current, layers in straps:
+        net = circuit.net_by_name(net_name) if circuit is not None else None
+        if net is None:
+            raise InputError("%s: no net labelled %s" % (top.name, net_name))
+        for layer_name in layers:
+            shapes = l2n.shapes_of_net(net, metals[layer_name], True).merged()
+            if shapes.is_empty():
+                raise InputError("%s: net %s has no %s" % (top.name, net_name, layer_name))
+            main = max(shapes.each(), key=lambda polygon: polygon.area())
+            width, x, y = cross_section(main, layout.dbu)
+            limit = capacity(layer_name, width)
+            results.append(("%s current on %s" % (net_name, layer_name), limit, limit - current,
+                            "narrowest width %.3f um at (%.3f, %.3f) carries %g mA" % (width, x, y, current)))
+    return results
+
+
+def parse_strap(text):
+    fields = text.split(":")
+    if len(fields) != 4:
+        raise InputError("--strap %s: expected CELL:NET:MA:LAYER[,LAYER...]" % text)
+    cell, net, current, layers = fields
+    try:
+        current = float(current)
+    except ValueError:
+        raise InputError("--strap %s: current %s is not a number" % (text, current))
+    layers = layers.split(",")
+    for layer in layers:
+        if layer not in CURRENT_DENSITY:
+            raise InputError("--strap %s: unknown layer %s" % (text, layer))
+    if not net or current <= 0:
+        raise InputError("--strap %s: needs a net and a positive current" % text)
+    return cell, (net, current, layers)
+
+
+def check(layout, top, straps):
+    layer_stack(layout, top)
+    results = [("LU.b", TIE_REACH, "um") + tie_margin(layout, top)]
     for name, layer, wider, run, space in SPACING:
-        results.append((name, space) + spacing_margin(layout, top, layer, wider, run, space))
+        results.append((name, space, "um") + spacing_margin(layout, top, layer, wider, run, space))
+    for rule, limit, margin, where in strap_margins(layout, top, straps.get(top.name, [])):
+        results.append((rule, limit, "mA", margin, where))
     return top.name, results
 
 
-def main(paths):
+def main(arguments):
+    straps = {}
+    paths = []
+    try:
+        while arguments:
+            argument = arguments.pop(0)
+            if argument == "--strap":
+                if not arguments:
+                    raise InputError("--strap needs CELL:NET:MA:LAYER[,LAYER...]")
+                cell, strap = parse_strap(arguments.pop(0))
+                straps.setdefault(cell, []).append(strap)
+            else:
+                paths.append(argument)
+    except InputError as error:
+        print("rule_margins: %s" % error, file=sys.stderr)
+        return 1
     if not paths:
-        print("usage: rule_margins.py CELL.gds ...", file=sys.stderr)
+        print("usage: rule_margins.py [--strap CELL:NET:MA:LAYER[,LAYER...] ...] CELL.gds ...", file=sys.stderr)
         return 1
     status = 0
+    seen = set()
     for path in paths:
         try:
-            cell, results = check(path)
+            layout, top = load(path)
+            seen.add(top.name)
+            cell, results = check(layout, top, straps)
         except InputError as error:
             print("rule_margins: %s" % error, file=sys.stderr)
             status = 1
             continue
-        for rule, limit, margin, where in results:
+        for rule, limit, unit, margin, where in results:
             if margin is None:
                 verdict = "n/a"
                 shown = "-"
             else:
                 verdict = "ok" if margin >= 0 else "VIOLATION"
                 shown = "%.3f" % margin
-            print("%s %s: margin %s um (limit %g um), %s, %s" % (cell, rule, shown, limit, where, verdict))
+            print("%s %s: margin %s %s (limit %g %s), %s, %s" % (cell, rule, shown, unit, limit, unit, where, verdict))
             if margin is not None and margin < 0:
                 status = 1
+    for cell in sorted(set(straps) - seen):
+        print("rule_margins: straps given for %s, but no such cell was checked" % cell, file=sys.stderr)
+        status = 1
     return status
 
 

@@ -10,16 +10,22 @@ CONT = (6, 0)
 PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+METAL3 = (30, 0)
+VIA1 = (19, 0)
 TOPMETAL2 = (134, 0)
+LABEL = 25
 
 
-def write(folder, name, shapes):
+def write(folder, name, shapes, labels=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     for layer, (left, bottom, right, top) in shapes:
         index = layout.layer(*layer)
         cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+    for layer, text, x, y in labels:
+        index = layout.layer(layer[0], LABEL)
+        cell.shapes(index).insert(db.DText(text, x, y))
     layout.write(os.path.join(folder, name + ".gds"))
 
 
@@ -79,6 +85,32 @@ def main(folder):
 
     # a short run of 0.8 um beside a wide line is not held to the wide rule
     write(folder, "m1_short_run", [(METAL1, (0, 0, 1, 5)), (METAL1, (1.2, 0, 1.4, 0.8))])
+
+    # Straps: a Metal2 line 2 um wide and 50 um long, labelled on Metal1 and
+    # reached through Via1, so the net is found by connectivity
+    feed = [(METAL1, (-2, 0.5, 0.5, 1.5)), (VIA1, (0.1, 0.9, 0.3, 1.1)), (METAL2, (0, 0, 50, 2))]
+    write(folder, "strap_2um", feed, [(METAL1, "vx", -1.5, 1.0)])
+
+    # the same line with 0.5 um taps under it: the bar sets the width
+    taps = [(METAL2, (x, -3, x + 0.5, 0)) for x in (5, 15, 25, 35, 45)]
+    write(folder, "strap_taps", feed + taps, [(METAL1, "vx", -1.5, 1.0)])
+
+    # necks of 1.2 and 1.0 um in a 2 um line, in both orders
+    def necked(first, second):
+        return [(METAL1, (-2, 0.5, 0.5, 1.5)), (VIA1, (0.1, 0.9, 0.3, 1.1)),
+                (METAL2, (0, 0, 10, 2)), (METAL2, (10, 0, 12, first)), (METAL2, (12, 0, 30, 2)),
+                (METAL2, (30, 0, 32, second)), (METAL2, (32, 0, 50, 2))]
+    write(folder, "strap_necks_wide_first", necked(1.2, 1.0), [(METAL1, "vx", -1.5, 1.0)])
+    write(folder, "strap_necks_narrow_first", necked(1.0, 1.2), [(METAL1, "vx", -1.5, 1.0)])
+
+    # an upright TopMetal2 strap 6 um wide, labelled on itself
+    write(folder, "strap_upright", [(TOPMETAL2, (0, 0, 6, 60))], [(TOPMETAL2, "vy", 3, 30)])
+
+    # Metal1 written as 9/0: Via1 has no metal below it
+    write(folder, "metal1_misnumbered", [((9, 0), (-2, 0.5, 0.5, 1.5)), (VIA1, (0.1, 0.9, 0.3, 1.1)),
+                                         (METAL2, (0, 0, 50, 2))])
+    # Metal2 written as 11/0 under a Metal2 label: no Metal2 at all
+    write(folder, "metal2_absent", [((11, 0), (0, 0, 50, 2))], [(METAL2, "vx", 1, 1)])
 
     with open(os.path.join(folder, "garbled.gds"), "w") as handle:
         handle.write("this is not a GDS stream\n")
