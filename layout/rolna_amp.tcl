@@ -174,7 +174,7 @@ set bottom_edge [expr {$cin_y - 1.6}]
 rect m6 [expr {$cin_x + 0.8}] $bottom_edge [expr {$cin_x + 20.0}] [expr {$cin_y + 2.0}]
 
 # e1 from the middle of the plate down to the bottom edge
-# Over the Cin top plates the strap adds about 16 fF from e1 to gin, in
+# Over the Cin top plates the strap adds about 27 fF from e1 to gin, in
 # parallel with Cex; a narrower strap trades that back for inductance.
 set e1_x [expr {($row_left + $row_right) / 2}]
 set e1_half 8.0
