@@ -124,7 +124,7 @@ proc netlist::number {text} {
 
 # The three coils of the top cell, named by where they sit
 proc netlist::coils {lines} {
-    set roles {{rfin gin} lg {e1 gnd} le {vcc c2} ld}
+    set roles {{rfin gin} lg {e1 gnd} le {vld c2} ld}
     set top [subckt $lines rolna]
     set coils [dict create]
     foreach line [dict get $top lines] {
