@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim unit test signoff model model_power model_vcb model_vcb_schematic model_ct model_split model_plots layout rules plots vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
+.PHONY: all sim unit test signoff model model_power model_vcb model_vcb_schematic model_ct model_split model_plots layout rules plots records vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
 
 all: sim
 
@@ -77,6 +77,18 @@ convergence_sweep:
 # extracted core, so it reads build/layout as built and does not rebuild it
 blocker_sweep:
 	$(TCLSH) tools/sweep.tcl blocker
+
+# every record, curve and picture that the circuit moves, outside CI, on the
+# core that make layout draws first; RECORD_RUNS ngspice runs at once
+RECORD_RUNS ?= 3
+export RECORD_RUNS
+RECORDS := vcb_sweep cex_sweep convergence_sweep blocker_sweep \
+	model_power model_vcb model_vcb_schematic model_ct model_split \
+	noise_split datasheet_plots compression stability crossings
+.PHONY: records
+records: layout
+	@set -e; for record in $(RECORDS); do echo "== $$record"; $(MAKE) --no-print-directory $$record; done
+	$(MAKE) --no-print-directory record_plots model_plots plots
 
 # plots of the records, into doc/
 record_plots:

@@ -8,7 +8,10 @@ covers it. Rows S1 and S2 were found later in the first simulations of the
 bias mirror. They change the mirror, so they are kept here with the same fields.
 Rows S3 to S5 come from a review of the first circuit, in which its benches
 were rerun in scratch copies, and rows L1 to L4 from a review of the layout
-plan against the sign-off tool and the kit's generators and decks.
+plan against the sign-off tool and the kit's generators and decks. Rows D1
+to D9 come from a review of the drawn and signed-off core, in which start-up,
+supply dips and current kicks were simulated on the extracted cells, and rows
+H1 to H4 from measurements of that core made apart from the project's code.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +47,8 @@ plan against the sign-off tool and the kit's generators and decks.
      - The dominant pole is on the iref node (a 1 pF MIM), no large capacitor
        sits inside the loop, and vb1 is filtered behind Rf = 1 kohm outside it.
        The base line of Q3 is bypassed so that its pole stays out of the loop.
-     - row mirror_loop at every corner; the supply ramp of the op bench
+     - row mirror_loop at every corner (phase margin of the loop, opened at
+       its dominant node)
    * - R4
      - IIP3 against VCB is flat in the window, so a rule that picks the
        sweep's peak can put VCB at an edge, where corners and mismatch carry
@@ -167,3 +171,110 @@ plan against the sign-off tool and the kit's generators and decks.
        area from the nearest contacted tie, and the spacing beside wide lines
        on every metal tier. ``make rules`` runs it on the built cells.
      - tests rules-1.1 to 3.2 in tests/test_rules.tcl
+   * - D1
+     - The bias had a second stable state inside the box. At fast_hot, 2.65 V
+       and 70 C, 50 uA into vbm for 1 us locked Ic1 at 49.3 mA with VCB of Q1
+       near 0.95 V and vcas near 2.5 V. The base current of Q1, reversed by
+       avalanche, flowed into vbm, which Q4 can only source, and lifted the
+       base line that the ig sink shared with Q3.
+     - high
+     - vbm has a 200 uA sink (rppd 2 um by 28.8 um), the ig and ip sinks take
+       their bases from a follower of their own, and a clamp row bounds vcas
+       about 0.4 V above its set point (doc/failures.rst, "Second bias state
+       at the top of the box").
+     - project row kick at every corner, 2.35 and 2.65 V, 0 and 70 C; tests
+       kick-3.1 and kick-3.2 (the locking case on the bias before and after
+       its repair); fault base_line_sink_missing
+   * - D2
+     - Q4 (1.94 V), Qp (1.88 V), Qs (1.67 V) and Q2 (1.65 V) ran past the
+       card's vce_max of 1.6 V at DC at fast_hot, 2.65 V and 70 C.
+     - high
+     - Diode-connected HBTs in the collectors of Q4, Q5, Qp and Qs, and Ld fed
+       through Rld = 33 ohm from a decoupled vld, which takes 0.1 V off Q2.
+     - project row vce_dc (largest DC VCE of every HBT, named by the op bench)
+       at every corner over the box
+   * - D3
+     - The sp, noise and two-tone benches ran from an operating point that
+       nothing checked, and the log reader cleared a singular-matrix warning
+       once any later analysis completed a stepping.
+     - medium
+     - The three benches print Ic1 and VCB of their operating point and
+       their post scripts refuse a run outside 3.06 to 3.74 mA or 0.15 to
+       0.45 V. The reader clears a warning only inside its own analysis and
+       resets at each plot. The model bench compares its operating point with
+       the op bench's. On the repaired bias the warning came from a start at
+       zero supply (doc/failures.rst, "Operating point missed by stepping").
+     - tests ngspice_log-2.1 to 2.5 (a warning followed by a stepping of
+       another analysis fails), sp-5 and sp-6, noise-4 and twotone-6 (the
+       operating-point windows)
+   * - D4
+     - K and delta were read only to 20 GHz with coils of constant loss and
+       no inductance in the ground, supply and e1 straps.
+     - medium
+     - The locked K row stays. A record gives mu from 0.1 to 60 GHz with
+       coils whose loss grows with frequency and which self-resonate, and
+       with the strap inductances estimated from their drawn size.
+     - ``make stability`` (doc/records.rst)
+   * - D5
+     - The 17 collectors of Q2 shared a Metal2 line 1 um wide and 343 um long,
+       tapped at one end.
+     - medium
+     - c2 is a plate on Metal5, TopMetal1 and TopMetal2 tapped from its
+       middle, as e1 is. The own rule measurement checks the DC current of
+       the c2, e1, x, vld, vcc and gnd straps against the kit's current
+       density and prints the margin.
+     - ``make rules``; tests rules-4.1 to 4.10
+   * - D6
+     - Records and curves had been made on trees with uncommitted changes.
+     - medium
+     - Every record is made again on a committed tree by ``make records``,
+       and each names the commit it ran on.
+     - the first lines of the files in doc/records/
+   * - D7
+     - The datasheet table judged the rows with its own reader of the limits.
+     - medium
+     - tools/datasheet_table.tcl takes each row's limit and status from the
+       sign-off report and table and makes no judgement of its own.
+     - tests datasheet_table-* in tests/test_datasheet_table.tcl
+   * - D8
+     - The wide S-parameter sweep was not checked for its span, an absent
+       metal layer read as n/a, make passed with no configuration, and CI did
+       not install tcllib.
+     - low
+     - Each now fails: the sp post refuses a sweep that does not run from 0.1
+       to 20 GHz, the rule measurement refuses an absent or misnumbered metal
+       layer, ``make signoff`` stops when signoff/ holds no configuration, and
+       .ci/run installs tcllib when ``package require csv`` fails.
+     - tests sp-4.1 to 4.5 (span), rules-5.1 and 5.2 (metal layers), make-1.1
+       to 1.3 (configurations)
+   * - D9
+     - Words went beyond the runs in this table, doc/failures.rst, the README
+       and the layout pictures.
+     - low
+     - Each was reworded to what the runs show.
+     - reading
+   * - H1
+     - The model's upper IM3 side (2 f2 - f1) read IIP3 0.64 to 0.92 dB high
+       at tt, while the lower side held within 0.04 dB.
+     - medium
+     - The model bench prints the upper-side difference, held by a project
+       row of at most 0.5 dB at every corner.
+     - project row model_iip3_upper
+   * - H2
+     - Compression was not reported.
+     - medium
+     - A single-tone bench at 2.44 GHz gives the input and output 1 dB
+       compression points at each corner, with VCE2 beside them.
+     - ``make compression`` (doc/records.rst, datasheet)
+   * - H3
+     - The datasheet quoted S22 at 2.44 GHz only.
+     - low
+     - The datasheet gives the worst S22 over the band at each corner.
+     - the datasheet's S-parameter table, from ``make datasheet_plots``
+   * - H4
+     - The two-tone post script interpolated ngspice's time points linearly,
+       which read the upper side of a model run 0.09 dB low.
+     - low
+     - The output is resampled with even cubic interpolation.
+     - test twotone-5.1, whose time steps follow the beat, so that straight
+       pieces between them miss the known IM3 lines

@@ -127,8 +127,8 @@ decoupling capacitors. Extraction is capacitance only, so no run showed it,
 but an end-fed plate adds about a third of its inductance in series with Le.
 The plate is now fed from its middle by a TopMetal2 strap 16 um wide to the e1
 port at the bottom edge, and a TopMetal2 ground strap joins the rings, Ccas,
-Cvcc, Cp and Rdamp. The strap over the Cin array adds 16 fF from e1 to gin,
-which raised NF at typical from 1.864 to 1.881 dB
+Cvcc, Cp and Rdamp. The strap over the Cin array couples e1 to gin (about 27 fF in the
+extraction of the cell as now drawn), which raised NF at typical from 1.864 to 1.881 dB
 (``signoff sim signoff/rolna.toml noise --corner tt --at vdd=2.5 --at temp=27``,
 extracted).
 
@@ -164,8 +164,9 @@ The first device deck held Q2 with its emitter at ground, so its collector
 sat 1.4 V above the substrate instead of 2.5 V, and the collector-substrate
 capacitance read 105 fF instead of 95 fF. The cascode is now held at the node
 voltages of the whole LNA's operating point. Model gain at tt fell from 14.84
-to 14.80 dB, 0.3 dB above the transistors' 14.50 dB, and that difference is
-still open. It moves IIP3, which is referred to the input, by much less.
+to 14.80 dB, 0.3 dB above the transistors' 14.50 dB. That offset was not
+traced further and no row holds the model's gain. It moves IIP3, which is
+referred to the input, by much less.
 
 Bias lost above a VCB of 0.75 V in the VCB sweep
 ------------------------------------------------
@@ -200,9 +201,11 @@ follower Q5 of their own, so a lifted vbm turns them down instead of up, vbm
 has a 200 uA sink, and a clamp holds vcas about 0.4 V above its set point.
 The kick deck then returns Ic1 exactly at fast_hot, tt and slow_cold, 2.65 V,
 70 C, and at slow_cold, 2.35 V, 0 C (schematic). The sink alone, and the
-separate follower alone, each also return from 100 uA kicks, so leaving out
-the sink is caught by the vcb row (VCB falls to -0.15 V at fast_hot), not by
-the kick row.
+separate follower alone, each also return from 100 uA kicks. Leaving out the
+sink therefore shows in the operating point and not in a kick return: vcas
+settles near 1.36 V and VCB of Q1 near -0.15 V at tt, 2.5 V, 27 C, and the
+kick bench refuses that operating point at every corner (planted fault
+base_line_sink_missing, on a patched copy of the extracted core).
 
 A first sizing of the new sink (rppd 2 um by 14.4 um, 370 uA) ran Q4 at twice
 the current density of Q5, so ig doubled and VCB rose to 0.47 V at fast_hot.
@@ -220,3 +223,33 @@ feed kept Ld at 4.0 nH and lost 2.1 dB of S21 at tt (12.07 dB on the
 schematic), because the decoupling sits in series with Ld. Ld is now 4.8 nH
 (S21 14.5 dB, S22 -11.8 dB at tt, schematic). The largest DC VCE over the box
 is now 1.54 V (Q2, fast_hot, 2.65 V, 70 C, schematic op bench).
+
+Operating point missed by stepping
+----------------------------------
+
+On the repaired circuit the sp bench found no operating point at tt, 0 C,
+2.65 V and at tt, 70 C, 2.35 V, on the schematic and on the extracted core.
+Newton from an all-zero start stopped with "temperature limiting function
+received NaN" in the self-heating node of an HBT of the generator, and gmin
+and source stepping then ended on a singular matrix at the same device. The
+zero-supply start puts the thermal network of the self-heating model at a
+point where its limiting function has no value. The sp, noise and two-tone
+benches and the control files now carry ``optran``, which ramps the supplies
+over 2 us in a transient and starts the operating point from its end, as the
+op and kick benches do in their own power-up. Every box point of the three
+corners then converges (``signoff sim signoff/rolna_core.toml sp``, extracted),
+and the benches still print Ic1 and VCB of the point they ran from and refuse
+one outside the windows. signoff notes such a run as "an operating point
+converged only by ngspice's transient fallback".
+
+The loop benches then still failed at 5 of 24 box points (vcb_loop at
+fast_hot, 0 C, 2.35 V, for one). Their supply and reference carried the PWL
+ramp of the power-up transient, and optran takes such a source at its
+time-zero value, so it settled the whole circuit at zero supply (vcas
+1.8e-9 V), which the comparison with the power-up transient refused. The
+deck now runs the operating point and the AC runs from DC-only sources and
+sets the ramp with ``alter`` just before the power-up transient, and the log
+reader clears a failed stepping by a finished transient op of the same
+analysis. Both points then pass (mirror_loop at tt, 0 C, 2.65 V gives 82.7
+degrees, ``signoff sim signoff/rolna.toml mirror_loop --corner tt --at
+vdd=2.65 --at temp=0 --samples 0``, extracted).

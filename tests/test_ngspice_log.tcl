@@ -73,5 +73,31 @@ test ngspice_log-3.2 {sp bench log with the stepping of its first analysis lost 
     llength [measure::ngspice_errors [regsub $completed $sp_log {}]]
 } -result 1
 
+# Transient fallback of optran
+
+set gmin_failed "Warning: Dynamic gmin stepping failed"
+set true_failed "Warning: True gmin stepping failed"
+set source_failed "Warning: source stepping failed"
+set fallback {"Note: Transient op started" "Note: Ramptime enabled" "Note: Transient op finished successfully"}
+
+test ngspice_log-4.1 {failed steppings cleared by a finished transient op} -body {
+    measure::ngspice_errors [log $analysis $stepping $gmin_failed $true_failed $source_failed \
+            {*}$fallback "No. of Data Rows : 1"]
+} -result {}
+
+test ngspice_log-4.2 {failed steppings with no transient op before the data rows} -body {
+    measure::ngspice_errors [log $analysis $stepping $gmin_failed $source_failed "No. of Data Rows : 1"]
+} -result [list $gmin_failed $source_failed]
+
+test ngspice_log-4.3 {failed stepping in one analysis, transient op in the next} -body {
+    measure::ngspice_errors [log $analysis $gmin_failed "No. of Data Rows : 1" \
+            $analysis {*}$fallback "No. of Data Rows : 81"]
+} -result [list $gmin_failed]
+
+test ngspice_log-4.4 {a failed transient op is an error} -body {
+    lsort [measure::ngspice_errors [log $analysis $gmin_failed "Note: Transient op started" \
+            "Warning: Transient op failed" "No. of Data Rows : 1"]]
+} -result [lsort [list $gmin_failed "Warning: Transient op failed"]]
+
 file delete -force $work
 cleanupTests

@@ -9,7 +9,12 @@ source [file join $root benches post measure.tcl]
 source [file join $root tools runs.tcl]
 set config tools/datasheet.toml
 set osdi [file join $root build rolna.osdi]
-set max_runs 3
+# ngspice runs at once, each on one thread
+set max_runs [expr {[info exists env(RECORD_RUNS)] ? $env(RECORD_RUNS) : 3}]
+if {![string is integer -strict $max_runs] || $max_runs < 1} {
+    puts stderr "RECORD_RUNS must be a whole number of runs, not '$max_runs'"
+    exit 1
+}
 set tones {f1 2.436e9 f2 2.444e9 start 270e-9 window 250e-9 rload 50 drift 0.2}
 
 # exponential only: avalanche off and Cbc linearised at the operating point

@@ -7,7 +7,12 @@ package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools runs.tcl]
 set config signoff/rolna.toml
-set max_runs 3
+# ngspice runs at once, each on one thread
+set max_runs [expr {[info exists env(RECORD_RUNS)] ? $env(RECORD_RUNS) : 3}]
+if {![string is integer -strict $max_runs] || $max_runs < 1} {
+    puts stderr "RECORD_RUNS must be a whole number of runs, not '$max_runs'"
+    exit 1
+}
 set layout_cells {rolna_amp rolna_mirror rolna_vcb}
 
 # Tree copies

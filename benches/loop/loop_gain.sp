@@ -5,11 +5,11 @@ Rolna bias loop gain by Tian's method
 .include @ROOT@/benches/loads/rolna_load.sp
 .option method=gear reltol=1e-4
 
-* supply and bench reference. The transient ramps them as the op bench does,
-* the operating point and the AC runs take the DC values.
-vcc vcc 0 dc {vdd} pwl(0 0 1u {vdd})
+* supply and bench reference. The operating point and the AC runs take the
+* DC values, and the ramp of the power-up transient is set at its run.
+vcc vcc 0 dc {vdd}
 vlv vdd_lv 0 {vdd_lv}
-iref 0 iref dc 100u pwl(0 0 1u 100u)
+iref 0 iref dc 100u
 rref iref 0 1meg
 
 * ports
@@ -24,19 +24,11 @@ xdut rfin rfout vcc 0 iref rolna
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* When Newton, gmin and source stepping all miss the operating point, a
+* transient from a 2 us supply ramp finds it. The op is still compared with
+* the end of the power-up transient at the end.
+optran 1 1 1 10n 10u 2u
 save v(xdut.vcas) v(xdut.xamp.x) v(xdut.xamp.b1) v(xdut.e1) v(@PATH@.loop_in) i(v.@PATH@.vloop)
-
-* power-up reference
-tran 10n 6u
-echo "plot = $curplot"
-meas tran ramp_vcas avg v(xdut.vcas) from=5.5u to=6u
-meas tran ramp_vx avg v(xdut.xamp.x) from=5.5u to=6u
-meas tran ramp_vb avg v(xdut.xamp.b1) from=5.5u to=6u
-meas tran ramp_ve1 avg v(xdut.e1) from=5.5u to=6u
-let ramp_vcb = ramp_vx - ramp_vb
-echo "ramp_vcas_v = $&ramp_vcas"
-echo "ramp_vcb_v = $&ramp_vcb"
-echo "ramp_ve1_v = $&ramp_ve1"
 
 * operating point of the AC runs
 op
@@ -64,5 +56,23 @@ let t = 1 / (ac1.vin - i(v.@PATH@.vloop)) - 1
 let tr = real(t)
 let ti = imag(t)
 wrdata loop.dat tr ti
+
+* power-up reference
+* The ramp goes on only now, because optran would take a PWL source at its
+* time-zero value and settle the whole circuit at zero supply.
+let supply = @vcc[dc]
+let reference = @iref[dc]
+alter @vcc[pwl] = [ 0 0 1u $&supply ]
+alter @iref[pwl] = [ 0 0 1u $&reference ]
+tran 10n 6u
+echo "plot = $curplot"
+meas tran ramp_vcas avg v(xdut.vcas) from=5.5u to=6u
+meas tran ramp_vx avg v(xdut.xamp.x) from=5.5u to=6u
+meas tran ramp_vb avg v(xdut.xamp.b1) from=5.5u to=6u
+meas tran ramp_ve1 avg v(xdut.e1) from=5.5u to=6u
+let ramp_vcb = ramp_vx - ramp_vb
+echo "ramp_vcas_v = $&ramp_vcas"
+echo "ramp_vcb_v = $&ramp_vcb"
+echo "ramp_ve1_v = $&ramp_ve1"
 .endc
 .end

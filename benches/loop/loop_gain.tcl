@@ -11,7 +11,8 @@ set model npn13G2
 set base 1
 set sweep {start 100 stop 20e9}
 set tolerance {vcas_v 5e-3 vcb_v 5e-3 ve1_v 50e-6}
-set plots {tran1 op1 ac1 ac2}
+# analyses of the deck in their order; optran may add a transient plot of its own
+set plots {op ac ac tran}
 
 set root [pwd]
 set here [file dirname [file normalize [info script]]]
@@ -179,10 +180,9 @@ set errors [measure::ngspice_errors $text]
 if {$status || [llength $errors]} {
     fail "ngspice: [string trim [lindex [concat $errors {{exited non-zero}}] 0]] (see $log)"
 }
-foreach plot $plots {
-    if {![regexp "\nplot = $plot\\s*\n" $text]} {
-        fail "analysis $plot did not run (see $log)"
-    }
+set ran [lmap {- plot} [regexp -all -inline -line {^plot = ([a-z]+)\d+\s*$} $text] {set plot}]
+if {$ran ne $plots} {
+    fail "analyses [join $ran {, }] ran instead of [join $plots {, }] (see $log)"
 }
 if {[regexp {Transient op started} $text]} {
     puts stderr "loop_gain: ngspice reached the operating point by its transient fallback"

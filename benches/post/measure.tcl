@@ -672,9 +672,11 @@ proc measure::phase_margin {frequencies real imag} {
 # ngspice logs
 
 # Lines of an ngspice log that void a run. ngspice only warns of a singular
-# matrix and then tries gmin or source stepping. A warning is cleared by a
-# completed stepping of the same analysis only, because the caller still
-# checks the operating point that analysis reached. An analysis ends at its
+# matrix or a failed stepping and then tries the next way to the operating
+# point (gmin stepping, source stepping, the transient of optran). A warning
+# is cleared by a completed stepping or a finished transient op of the same
+# analysis only, because the caller still checks the operating point that
+# analysis reached. An analysis ends at its
 # data rows, and a new one starts at "Doing analysis" or at a "plot = NAME"
 # line that a deck echoes, so a warning that is still open there voids the run.
 # The warning can land inside another line, because ngspice and the device
@@ -687,9 +689,9 @@ proc measure::ngspice_errors {text} {
             lappend errors {*}$unresolved
             set unresolved {}
         }
-        if {[regexp -nocase {stepping completed} $line]} {
+        if {[regexp -nocase {stepping completed|transient op finished successfully} $line]} {
             set unresolved {}
-        } elseif {[regexp -nocase {warning: singular matrix} $line]} {
+        } elseif {[regexp -nocase {warning: singular matrix|warning: [a-z ]*stepping failed} $line]} {
             lappend unresolved [string trim $line]
         } elseif {[regexp -nocase {error|abort|too small|singular|failed} $line]} {
             lappend errors [string trim $line]
