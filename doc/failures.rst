@@ -204,8 +204,13 @@ The kick deck then returns Ic1 exactly at fast_hot, tt and slow_cold, 2.65 V,
 separate follower alone, each also return from 100 uA kicks. Leaving out the
 sink therefore shows in the operating point and not in a kick return: vcas
 settles near 1.36 V and VCB of Q1 near -0.15 V at tt, 2.5 V, 27 C, and the
-kick bench refuses that operating point at every corner (planted fault
-base_line_sink_missing, on a patched copy of the extracted core).
+kick bench refuses that operating point at every corner. signoff counts a
+refused run as an error and not as a failed row, so the planted fault
+base_line_sink_missing is caught by the vcb row (VCB of -0.05 to -0.19 V over
+the box) and not by the kick row, whose returns stay exact without the sink
+(signoff run signoff/rolna.toml, faults, extracted). A kick row that caught
+the missing sink would need a bias that returns only through the sink, which
+is weaker than the circuit as built.
 
 A first sizing of the new sink (rppd 2 um by 14.4 um, 370 uA) ran Q4 at twice
 the current density of Q5, so ig doubled and VCB rose to 0.47 V at fast_hot.
@@ -253,3 +258,13 @@ reader clears a failed stepping by a finished transient op of the same
 analysis. Both points then pass (mirror_loop at tt, 0 C, 2.65 V gives 82.7
 degrees, ``signoff sim signoff/rolna.toml mirror_loop --corner tt --at
 vdd=2.65 --at temp=0 --samples 0``, extracted).
+
+With Cex drawn at a quarter (planted fault cex_quarter), the transient of
+optran at tt, 70 C, 2.35 V stopped with "timestep too small" at its 10 ns
+step, so the s11 row gave no value there and the fault could not be judged.
+optran now steps at 1 ns, and the same point converges to Ic1 3.351 mA and
+VCB 0.302 V (ngspice on a copy of that run's deck). A 5 us ramp over 20 us
+instead ended at Ic1 near zero, which the operating-point windows refuse. A
+plain power-up of the unpatched core over 5, 50 and 200 us reaches the same
+Ic1 of 3.359 mA at tt, 70 C, 2.35 V, so that state comes from the fallback
+and not from the circuit.

@@ -27,7 +27,7 @@ set wr_vecnames
 * When Newton, gmin and source stepping all miss the operating point, a
 * transient from a 2 us supply ramp finds it. The op is still compared with
 * the end of the power-up transient at the end.
-optran 1 1 1 10n 10u 2u
+optran 1 1 1 1n 10u 2u
 save v(xdut.vcas) v(xdut.xamp.x) v(xdut.xamp.b1) v(xdut.e1) v(@PATH@.loop_in) i(v.@PATH@.vloop)
 
 * operating point of the AC runs
