@@ -18,8 +18,8 @@ set wr_singlescale
 set wr_vecnames
 * When Newton, gmin and source stepping all miss the operating point (the
 * HBTs' self-heating stalls from an all-zero start at some box points), a
-* transient from a 2 us supply ramp finds it, as the op bench does.
-optran 1 1 1 1n 10u 2u
+* transient from a 2 us supply ramp finds it.
+optran 1 1 1 10n 10u 2u
 
 * operating point that both sweeps start from, as the op bench reads it
 op

@@ -235,36 +235,44 @@ Operating point missed by stepping
 On the repaired circuit the sp bench found no operating point at tt, 0 C,
 2.65 V and at tt, 70 C, 2.35 V, on the schematic and on the extracted core.
 Newton from an all-zero start stopped with "temperature limiting function
-received NaN" in the self-heating node of an HBT of the generator, and gmin
-and source stepping then ended on a singular matrix at the same device. The
-zero-supply start puts the thermal network of the self-heating model at a
-point where its limiting function has no value. The sp, noise and two-tone
-benches and the control files now carry ``optran``, which ramps the supplies
-over 2 us in a transient and starts the operating point from its end, as the
-op and kick benches do in their own power-up. Every box point of the three
-corners then converges (``signoff sim signoff/rolna_core.toml sp``, extracted),
-and the benches still print Ic1 and VCB of the point they ran from and refuse
-one outside the windows. signoff notes such a run as "an operating point
-converged only by ngspice's transient fallback".
+received NaN" in the self-heating node of an HBT, and gmin and source
+stepping then ended on a singular matrix at the same device. The kit's
+npn13G2 carries self-heating with up to 11.6 kK/W for a one-emitter device,
+so a first Newton step with an ampere through a device puts its thermal node
+out of range, and the NaN then spoils every later step of that analysis.
 
-The loop benches then still failed at 5 of 24 box points (vcb_loop at
-fast_hot, 0 C, 2.35 V, for one). Their supply and reference carried the PWL
-ramp of the power-up transient, and optran takes such a source at its
-time-zero value, so it settled the whole circuit at zero supply (vcas
-1.8e-9 V), which the comparison with the power-up transient refused. The
-deck now runs the operating point and the AC runs from DC-only sources and
-sets the ramp with ``alter`` just before the power-up transient, and the log
-reader clears a failed stepping by a finished transient op of the same
-analysis. Both points then pass (mirror_loop at tt, 0 C, 2.65 V gives 82.7
-degrees, ``signoff sim signoff/rolna.toml mirror_loop --corner tt --at
-vdd=2.65 --at temp=0 --samples 0``, extracted).
+The decks that solve their own operating point now carry ``optran`` with a
+10 ns step, a transient from a 2 us ramp of the supplies that ngspice runs
+when the stepping fails. The sp, noise and two-tone benches print Ic1 and VCB
+of the operating point they ran from and refuse one outside the windows, and
+signoff notes every run that converged this way. The loop benches failed at
+5 of 24 box points at first, because their supply carried the PWL ramp of the
+power-up transient and optran takes such a source at its time-zero value, so
+it settled the whole circuit at zero supply (vcas 1.8e-9 V). Their deck now
+takes the DC values for the operating point and the AC runs and sets the PWL
+ramp with ``alter`` just before the power-up transient, and the log reader
+clears a failed stepping by a finished transient op of the same analysis.
+Two loop runs still failed after that, at fast_hot and slow_cold, 70 C,
+2.35 V, with a singular-matrix warning left open. Their logs had the notes
+of one analysis after the data rows of the next, because ngspice's stdout
+was block-buffered into the log while its notes on stderr were not. The
+loop bench now runs ngspice line-buffered, as signoff does, and both points
+pass (82.9 and 79.8 degrees).
 
-With Cex drawn at a quarter (planted fault cex_quarter), the transient of
-optran at tt, 70 C, 2.35 V stopped with "timestep too small" at its 10 ns
-step, so the s11 row gave no value there and the fault could not be judged.
-optran now steps at 1 ns, and the same point converges to Ic1 3.351 mA and
-VCB 0.302 V (ngspice on a copy of that run's deck). A 5 us ramp over 20 us
-instead ended at Ic1 near zero, which the operating-point windows refuse. A
-plain power-up of the unpatched core over 5, 50 and 200 us reaches the same
-Ic1 of 3.359 mA at tt, 70 C, 2.35 V, so that state comes from the fallback
-and not from the circuit.
+The fallback is not exact. At tt, 70 C, 2.35 V it gives Ic1 3.350 mA and
+S21 12.76 dB, where Newton from a starting guess near the state reaches
+3.359 mA, the op bench's power-up value to five digits, and 12.92 dB (ngspice
+on a copy of that run's deck, extracted). Two repairs were tried and
+dropped. With a 1 ns step the fallback of the sp analysis, which solves its
+own operating point after the checked one, ended in another state there and
+read 10.30 dB. A ``.nodeset`` of vcas, vld and c2 in every deck made Newton
+exact at that point, but the NaN then struck at 9 other runs of the
+sp, noise, two-tone and loop benches. So a figure from a run that signoff
+notes as a transient fallback can be off by about 0.2 dB in S21, and the
+S21 row keeps 0.78 dB of margin at its worst point.
+
+With Cex drawn at a quarter (planted fault cex_quarter), the repaired circuit
+holds S11 at -9.40 dB at worst (fast_hot, 0 C, 2.65 V), inside the -9 dB row,
+where the earlier circuit read -8.02 dB. The fault is no longer caught by the
+s11 row and stays in signoff/pending as a listed miss (signoff run
+signoff/rolna.toml, faults, extracted).

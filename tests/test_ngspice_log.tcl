@@ -73,7 +73,7 @@ test ngspice_log-3.2 {sp bench log with the stepping of its first analysis lost 
     llength [measure::ngspice_errors [regsub $completed $sp_log {}]]
 } -result 1
 
-# Transient fallback of optran
+# Transient fallback
 
 set gmin_failed "Warning: Dynamic gmin stepping failed"
 set true_failed "Warning: True gmin stepping failed"

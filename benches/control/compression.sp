@@ -21,8 +21,8 @@ set wr_singlescale
 set wr_vecnames
 * When Newton, gmin and source stepping all miss the operating point (the
 * HBTs' self-heating stalls from an all-zero start at some box points), a
-* transient from a 2 us supply ramp finds it, as the op bench does.
-optran 1 1 1 1n 10u 2u
+* transient from a 2 us supply ramp finds it.
+optran 1 1 1 10n 10u 2u
 
 * one transient a level from the operating point, read over 100 to 150 ns
 let index = 0

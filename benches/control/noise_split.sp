@@ -18,8 +18,8 @@ xdut rfin rfout vcc 0 iref rolna
 .control
 * When Newton, gmin and source stepping all miss the operating point (the
 * HBTs' self-heating stalls from an all-zero start at some box points), a
-* transient from a 2 us supply ramp finds it, as the op bench does.
-optran 1 1 1 1n 10u 2u
+* transient from a 2 us supply ramp finds it.
+optran 1 1 1 10n 10u 2u
 * One point with a summary, so that the plot holds the output density of
 * every noise generator next to the total.
 noise v(rfout) vsrc lin 1 2.44e9 2.44e9 1

@@ -24,10 +24,11 @@ xdut rfin rfout vcc 0 iref rolna
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* When Newton, gmin and source stepping all miss the operating point, a
-* transient from a 2 us supply ramp finds it. The op is still compared with
-* the end of the power-up transient at the end.
-optran 1 1 1 1n 10u 2u
+* When Newton, gmin and source stepping all miss the operating point (the
+* HBTs' self-heating stalls from an all-zero start at some box points), a
+* transient from a 2 us ramp of the DC sources finds it. The op is still
+* compared with the end of the power-up transient at the end.
+optran 1 1 1 10n 10u 2u
 save v(xdut.vcas) v(xdut.xamp.x) v(xdut.xamp.b1) v(xdut.e1) v(@PATH@.loop_in) i(v.@PATH@.vloop)
 
 * operating point of the AC runs
@@ -58,8 +59,8 @@ let ti = imag(t)
 wrdata loop.dat tr ti
 
 * power-up reference
-* The ramp goes on only now, because optran would take a PWL source at its
-* time-zero value and settle the whole circuit at zero supply.
+* The ramp goes on only now, so that the operating point and the AC runs
+* above take the DC values of the sources.
 let supply = @vcc[dc]
 let reference = @iref[dc]
 alter @vcc[pwl] = [ 0 0 1u $&supply ]

@@ -11,7 +11,7 @@ set model npn13G2
 set base 1
 set sweep {start 100 stop 20e9}
 set tolerance {vcas_v 5e-3 vcb_v 5e-3 ve1_v 50e-6}
-# analyses of the deck in their order; optran may add a transient plot of its own
+# analyses of the deck in their order
 set plots {op ac ac tran}
 
 set root [pwd]
@@ -171,7 +171,9 @@ measure::write_text $deck [string map [list \
 file delete -force [file join $work loop.dat]
 
 cd $work
-set status [catch {exec ngspice -b $deck > $log 2>@1}]
+# Line-buffered, so that the notes on stderr stay in order with the analyses
+# on stdout, which the log reader needs.
+set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1}]
 
 # ngspice goes on after a failed analysis, and later lines can then read the
 # vectors of an older plot. Every error line and every plot name are checked.

@@ -673,7 +673,7 @@ proc measure::phase_margin {frequencies real imag} {
 
 # Lines of an ngspice log that void a run. ngspice only warns of a singular
 # matrix or a failed stepping and then tries the next way to the operating
-# point (gmin stepping, source stepping, the transient of optran). A warning
+# point (gmin stepping, source stepping, its transient fallback). A warning
 # is cleared by a completed stepping or a finished transient op of the same
 # analysis only, because the caller still checks the operating point that
 # analysis reached. An analysis ends at its

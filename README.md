@@ -12,7 +12,9 @@ al., RF Linearity Characteristics of SiGe HBTs, sections V.C and V.D).
 ```
                                   vcc
                                    |
-                                [Ld 4.0 nH]
+                                 [Rld 33 ohm]
+                                   +-- vld, decoupled
+                                [Ld 4.8 nH]
    rfin --[Lg 1.8 nH]-- gin --Cin-- b1       c2 --Cs--+-- rfout --> 50 ohm port
    (50 ohm)                    |    \  Q2 /           |            + mixer input
                               Rb     Q1 x            Cp
@@ -20,10 +22,10 @@ al., RF Linearity Characteristics of SiGe HBTs, sections V.C and V.D).
                               vb1    e1              gnd
                                |     |
                                |  [Le 0.9 nH]   rolna_amp: Q1, Q2, Cex, Cin, Rb,
-                               |    gnd         Ccas, Cs, Cp, supply decoupling
+                               |    gnd         Ccas, Cs, Cp, Rld, decoupling
    iref --> rolna_mirror ------+
               |  ig, ip sinks          rolna_vcb: PMOS pull-up, Q2 replica, Rset,
-              +----------------------> shunt HBT Qs --> vcas
+              +----------------------> shunt HBT Qs, vcas clamp --> vcas
 ```
 
 The three coils are lumped models with a Q of 10 outside the drawn core. Every
@@ -36,9 +38,9 @@ records behind it are in doc/records.rst.
 | Block | Schematic | Layout | Contents |
 |---|---|---|---|
 | rolna | ip/rolna.sp | not drawn | the three leaves, the coils, estimated wire loads between blocks |
-| rolna_amp | ip/rolna_amp.sp | layout/rolna_amp.tcl | Q1 (136 emitters), cascode Q2, Cex, Cin, Rb, Ccas with damping, Cs and Cp, supply decoupling |
-| rolna_mirror | ip/rolna_mirror.sp | layout/rolna_mirror.tcl | Q3 (4 emitters) with its cascode, beta helper Q4, ig and ip sinks, vb1 filter |
-| rolna_vcb | ip/rolna_vcb.sp | layout/rolna_vcb.tcl | PMOS pull-up, Q2 replica, Rset (VCB = ig Rset), shunt HBT Qs |
+| rolna_amp | ip/rolna_amp.sp | layout/rolna_amp.tcl | Q1 (136 emitters), cascode Q2, Cex, Cin, Rb, Ccas with damping, Cs and Cp, the Ld feed Rld with the vld decoupling |
+| rolna_mirror | ip/rolna_mirror.sp | layout/rolna_mirror.tcl | Q3 (4 emitters) with its cascode, beta helper Q4 with the 200 uA base-line sink, follower Q5 that feeds the ig and ip sinks, collector diodes, vb1 filter |
+| rolna_vcb | ip/rolna_vcb.sp | layout/rolna_vcb.tcl | PMOS pull-up, Q2 replica, Rset (VCB = ig Rset), shunt HBT Qs with its collector diode, vcas clamp |
 | rolna_coil | ip/rolna_coil.sp | not drawn | L with a series loss for Q = 10 at 2.44 GHz |
 
 | Port | Direction | Function |
