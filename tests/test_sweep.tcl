@@ -79,4 +79,32 @@ test sweep-3.4 {no peak recorded at all} -body {
 } -returnCodes error -match glob -result "*no VCE peak recorded*"
 
 file delete -force $work
+# Summary lines of signoff sim
+
+test sweep-3.1 {figures of a whole line} -body {
+    set result [parse_summaries "op tt temp=27.0 vdd=2.5: vcb_v=0.29221, ic1_ma=3.3569" op]
+    list [figure $result op.vcb_v] [figure $result op.ic1_ma] [dict get $result errors]
+} -result {0.29221 3.3569 {}}
+
+test sweep-3.2 {a line cut short by signoff keeps the figures before the cut} -body {
+    set result [parse_summaries "op tt temp=27.0 vdd=2.5: vcb_v=0.29221, vce_qdf_v=0.7971 and 13 more" op]
+    list [figure $result op.vcb_v] [figure $result op.vce_qdf_v] [figure $result op.ic1_ma] \
+            [dict get $result errors]
+} -result {0.29221 0.7971 {} {}}
+
+test sweep-3.3 {a garbled figure fails the run} -body {
+    set result [parse_summaries "op tt temp=27.0 vdd=2.5: vcb_v=0.29x, ic1_ma=3.3569" op]
+    llength [dict get $result errors]
+} -result 1
+
+test sweep-3.4 {a failed run in place of the figures fails} -body {
+    set result [parse_summaries "op tt temp=27.0 vdd=2.5: the command of bench op exited with 1" op]
+    llength [dict get $result errors]
+} -result 1
+
+test sweep-3.5 {a bench without a summary line fails} -body {
+    set result [parse_summaries "twotone tt: gain_db=14.5" op]
+    dict get $result errors
+} -result {{op: no summary line (twotone tt: gain_db=14.5)}}
+
 cleanupTests

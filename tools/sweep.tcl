@@ -108,7 +108,8 @@ proc run_finished {job text failed finished total} {
 }
 
 # Each bench prints one summary line per run, "BENCH WHERE: name=value, ...",
-# or the reason in place of its figures when the run failed.
+# or the reason in place of its figures when the run failed. signoff cuts a
+# long line short with "and N more", and the figures before that still count.
 proc parse_summaries {text benches} {
     set figures [dict create]
     set errors {}
@@ -119,6 +120,7 @@ proc parse_summaries {text benches} {
                 continue
             }
             set found 1
+            regsub { and [0-9]+ more$} $payload {} payload
             set pairs [split [string map {", " \x1f} $payload] \x1f]
             set good 1
             foreach pair $pairs {
