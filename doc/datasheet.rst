@@ -123,6 +123,30 @@ Rows that ask for it are also run over both supplies (2.35 and 2.65 V) and
 both temperatures (0 and 70 C) at every corner. The IIP3 rows use two tones of -30 dBm each at 2.436
 and 2.444 GHz.
 
+Bias
+----
+
+The mirror sets Ic1 from the reference through Q3, which sits at the VCB of
+Q1 under its own cascode. The beta helper Q4 drives the base lines of Q3 and
+Q1 from vbm, which has a sink of its own (200 uA in a rppd), so the base
+current of Q1, which avalanche can reverse, always finds a path to ground. A
+separate follower Q5 feeds the ig and ip sinks, so a disturbance on vbm moves
+them down and not up. The generator holds vcas at VBE1 + ig Rset + VBE2, and a
+clamp row stops vcas about 0.4 V above that. Every HBT whose collector would
+sit near the supply has a diode-connected HBT in series, and Ld is fed from
+vld, 0.1 V below the supply, so every HBT stays within the kit's 1.6 V at DC.
+
+The bias has one operating point. The kick bench (benches/kick.sp) powers the
+LNA up, drives 100 uA for 1 us into vbm, vb1, ig and vcas in turn, then dips
+the supply to 1.8 V and back, and reads Ic1 after each. The kick row holds
+every return within 2% at every corner, and the state that locked the
+earlier bias at 28 to 49 mA (doc/failures.rst) is one of its tests.
+
+The off mode is planned on these properties. Q1 is to be turned off through
+vb1 alone, which leaves the ig and ip sinks, and so the generator and vcas,
+running from their own follower, and a restart has only the one operating
+point to return to. No mode is built or run yet.
+
 Specification
 -------------
 

@@ -236,6 +236,10 @@ proc vcb_sweep {} {
             copy_tree $folder
             rewrite_device $folder ip/rolna_vcb.sp xrset \
                     [dict create w ${width}u l ${length}u]
+            # the two-tone run refuses a VCB outside its window, which moves
+            # with the target, as wide as the specification's
+            rewrite_text $folder signoff/rolna.toml "--vcb 0.15,0.45 twotone.dat" \
+                    [format "--vcb %.2f,%.2f twotone.dat" [expr {$target - 0.15}] [expr {$target + 0.15}]]
             dict set points $name [dict create folder $folder temp $temp \
                     target $target width $width length $length]
         }
