@@ -15,6 +15,10 @@ xmix rfout vdd_lv 0 rolna_mixer_input
 
 xdut rfin rfout vcc 0 iref rolna
 
+* gear for the transient that ngspice falls back on to find the operating
+* point; trap stalled in it at a crossing corner (ff, 70 C, 2.65 V)
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
