@@ -259,6 +259,13 @@ was block-buffered into the log while its notes on stderr were not. The
 loop bench now runs ngspice line-buffered, as signoff does, and both points
 pass (82.9 and 79.8 degrees).
 
+At the crossing corner fast_devices_slow_passives, 70 C, 2.65 V the
+fallback itself stopped with "timestep too small" under trapezoidal
+integration. The small-signal decks now set gear integration, which only that
+transient uses there, and the point converges (Ic1 3.375 mA against 3.390 mA
+in the op bench; a 5 us ramp over 20 us instead ended with Q1 off, which the
+operating-point windows refuse).
+
 The fallback is not exact. At tt, 70 C, 2.35 V it gives Ic1 3.350 mA and
 S21 12.76 dB, where Newton from a starting guess near the state reaches
 3.359 mA, the op bench's power-up value to five digits, and 12.92 dB (ngspice
