@@ -12,7 +12,7 @@ module rolna_lna(rfin, rfout, vce, gnd);
     inout rfin, rfout, gnd;
     output vce;
     electrical rfin, rfout, vce, gnd;
-    electrical gin, b1, e1, x, c2, vcas, nd, vb1;
+    electrical gin, b1, e1, x, c2, vcas, nd, vb1, vld;
     electrical lg_mid, le_mid, ld_mid, e1_int, x_int, loop_mid;
     electrical heat1, heat2;
 
@@ -41,6 +41,7 @@ module rolna_lna(rfin, rfout, vce, gnd);
     parameter real c_vcas = 3.0e-12 from [0:inf);
     parameter real c_nd = 0.0 from [0:inf);
     parameter real c_vb1 = 0.0 from [0:inf);
+    parameter real c_vld = 9.6e-12 from [0:inf);
 
     // amp passives and wiring, between nodes
     parameter real c_gin_b1 = 20e-12 from [0:inf);
@@ -55,8 +56,12 @@ module rolna_lna(rfin, rfout, vce, gnd);
     parameter real c_e1_vcas = 0.0 from [0:inf);
     parameter real c_c2_vcas = 0.0 from [0:inf);
     parameter real c_c2_nd = 0.0 from [0:inf);
+    parameter real c_c2_vld = 0.0 from [0:inf);
+    parameter real c_vcas_vld = 0.0 from [0:inf);
     parameter real r_b1_vb1 = 1.5e3 from (0:inf);
     parameter real r_nd = 10.0 from (0:inf);
+    // Ld feed resistor, from vld to the supply
+    parameter real r_vld = 33.0 from (0:inf);
 
     // mirror at vb1, at the difference frequency
     parameter real g_mirror = 1e-3 from [0:inf);
@@ -136,9 +141,10 @@ module rolna_lna(rfin, rfout, vce, gnd);
         V(le_branch) <+ le * ddt(I(le_branch));
         I(le_mid, gnd) <+ V(le_mid, gnd) / max(rle, 1e-6);
 
-        // output tank
+        // output tank, fed from the supply through Rld and decoupled at vld
         V(ld_branch) <+ ld * ddt(I(ld_branch));
-        I(ld_mid, gnd) <+ V(ld_mid, gnd) / max(rld, 1e-6);
+        I(ld_mid, vld) <+ V(ld_mid, vld) / max(rld, 1e-6);
+        I(vld, gnd) <+ V(vld, gnd) / r_vld;
 
         // passives and wiring
         I(gin, gnd) <+ c_gin * ddt(V(gin, gnd));
@@ -150,6 +156,7 @@ module rolna_lna(rfin, rfout, vce, gnd);
         I(vcas, gnd) <+ c_vcas * ddt(V(vcas, gnd));
         I(nd, gnd) <+ c_nd * ddt(V(nd, gnd));
         I(vb1, gnd) <+ c_vb1 * ddt(V(vb1, gnd));
+        I(vld, gnd) <+ c_vld * ddt(V(vld, gnd));
         I(gin, b1) <+ c_gin_b1 * ddt(V(gin, b1));
         I(b1, e1) <+ c_b1_e1 * ddt(V(b1, e1));
         I(c2, rfout) <+ c_c2_rfout * ddt(V(c2, rfout));
@@ -162,6 +169,8 @@ module rolna_lna(rfin, rfout, vce, gnd);
         I(e1, vcas) <+ c_e1_vcas * ddt(V(e1, vcas));
         I(c2, vcas) <+ c_c2_vcas * ddt(V(c2, vcas));
         I(c2, nd) <+ c_c2_nd * ddt(V(c2, nd));
+        I(c2, vld) <+ c_c2_vld * ddt(V(c2, vld));
+        I(vcas, vld) <+ c_vcas_vld * ddt(V(vcas, vld));
         I(nd, gnd) <+ V(nd, gnd) / r_nd;
 
         // bias feeds

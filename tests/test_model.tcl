@@ -197,7 +197,7 @@ set top_text {
 .subckt rolna rfin rfout vcc gnd iref
 xlg rfin gin rolna_coil l=1.8n q=10
 xle e1 gnd rolna_coil l=0.9n q=10
-xld vcc c2 rolna_coil l=4n q=10
+xld vld c2 rolna_coil l=4.8n q=10
 cwgin gin gnd 40f
 .ends rolna
 }
@@ -205,7 +205,11 @@ cwgin gin gnd 40f
 test netlist-coils {coils found by their nodes} -body {
     set coils [netlist::coils [netlist::logical_lines $top_text]]
     list [dict get $coils lg] [dict get $coils ld]
-} -result {{l=1.8n q=10} {l=4n q=10}}
+} -result {{l=1.8n q=10} {l=4.8n q=10}}
+
+test netlist-coil-supply {Ld fed from vcc, as before vld, is refused} -body {
+    netlist::coils [netlist::logical_lines [string map {"xld vld c2" "xld vcc c2"} $top_text]]
+} -returnCodes error -match glob -result {*xld sits between vcc c2*}
 
 test netlist-coil-missing {a coil out of its place fails} -body {
     netlist::coils [netlist::logical_lines [string map {"xle e1 gnd" "xle e1 x"} $top_text]]
@@ -241,6 +245,45 @@ X4 gin b1 cap_cmim l=29u w=29u
 test netlist-no-cell {a missing subcircuit fails} -body {
     netlist::subckt [netlist::logical_lines $top_text] rolna_amp
 } -returnCodes error -match glob -result {*no .subckt rolna_amp*}
+
+set amp_text {
+.subckt rolna_amp gin e1 c2 rfout vb1 vcas vld vcc gnd
+X1 x b1 e1 gnd npn13g2 nx=8
+X2 c2 vcas x gnd npn13g2 nx=8
+X3 gin b1 cap_cmim l=29u w=29u
+X4 vcc vld gnd rppd w=8u l=1u b=0
+R1 vcas nd 25
+.ends
+}
+
+test netlist-passive-call {supply and ground at node 0, the rest by name} -body {
+    netlist::passive_call [netlist::subckt [netlist::logical_lines $amp_text] rolna_amp] \
+            {b1 x nd} {gin b1 e1 x c2 rfout vcas nd vb1 vld}
+} -result {xpassive gin e1 c2 rfout vb1 vcas vld 0 0 b1 x nd rolna_amp_passive}
+
+test netlist-passive-floating {a port that the network does not drive fails} -body {
+    netlist::passive_call [netlist::subckt [netlist::logical_lines $amp_text] rolna_amp] \
+            {b1 x nd} {gin b1 e1 x c2 rfout vcas nd vb1}
+} -returnCodes error -match glob -result {*port vld is not a port*}
+
+test netlist-passive-amp {the HBTs leave, inner nodes become ports} -body {
+    set text [netlist::passive_amp [netlist::subckt [netlist::logical_lines $amp_text] rolna_amp] {b1 x nd}]
+    list [lindex [split $text \n] 0] [regexp -nocase {npn13g2} $text] [regexp {X4 vcc vld} $text]
+} -result {{.subckt rolna_amp_passive gin e1 c2 rfout vb1 vcas vld vcc gnd b1 x nd} 0 1}
+
+test netlist-twotone-model {the model deck of the two-tone bench reads no transistor node} -body {
+    set text [netlist::twotone_model [measure::read_text [file join $root benches twotone.sp]] \
+            /h /r /o /c]
+    list [regexp {xdut} $text] [regexp -line {^nlna rfin rfout vce 0 rolna_card$} $text] \
+            [regexp -line {^pre_osdi /o$} $text] [regexp -line {^\.save v\(rfout\) v\(vce\)$} $text] \
+            [regexp {op_point} $text]
+} -result {0 1 1 1 0}
+
+test netlist-twotone-extra {a further transistor node in the two-tone bench fails} -body {
+    set bench [measure::read_text [file join $root benches twotone.sp]]
+    netlist::twotone_model [string map {".control\n" ".control\nprint v(xdut.e1)\n"} $bench] \
+            /h /r /o /c
+} -returnCodes error -match glob -result {*still reads the transistors*}
 
 test netlist-bench-line {a bench line missing from the two-tone deck fails} -body {
     netlist::twotone_model "title\n.control\n.endc" /h /r /o /c
@@ -376,6 +419,24 @@ test operating-point-garbled {a figure that is not a number fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # IIP3 sides
+
+test nodes-known {bias nodes within the tolerance pass} -body {
+    fit::check_nodes bias {ig 0.7090 ip 1.8990} {ig 0.7089 ip 1.8995} 0.005
+} -result {}
+
+test nodes-apart {a node 10 mV off fails, in either order} -body {
+    list [catch {fit::check_nodes bias {ig 0.719 ip 1.9} {ig 0.709 ip 1.9} 0.005} one] \
+            [catch {fit::check_nodes bias {ig 0.709 ip 1.9} {ig 0.719 ip 1.9} 0.005} other] \
+            [string match "*ig at 0.7190 V against 0.7090 V*" $one]
+} -result {1 1 1}
+
+test nodes-missing {a node missing from the deck fails} -body {
+    fit::check_nodes bias {ig 0.709} {ig 0.709 ip 1.9} 0.005
+} -returnCodes error -match glob -result {*no voltage of ip*}
+
+test nodes-garbled {a voltage that is not a number fails} -body {
+    fit::check_nodes bias {ig nan ip 1.9} {ig 0.709 ip 1.9} 0.005
+} -returnCodes error -match glob -result {*not a number*}
 
 test sides-known {each side is the model's less the transistors'} -body {
     set deltas [fit::iip3_sides {iip3_low_dbm 2.052 iip3_high_dbm 7.327} \

@@ -8,7 +8,17 @@ xvcb vcas ig ip vcc 0 rolna_vcb
 vport_vb1 vb1 0 dc @VB1@ ac 0
 vport_vcas vcas 0 dc @VCAS@ ac 0
 @WIRES@
+* At fast_hot, dynamic gmin stepping from the default gmin runs into a
+* singular matrix, and only true gmin stepping then finds the point. With
+* 1e-10 S the dynamic stepping completes, and the admittances move by 1e-6.
+.option gmin=1e-10
+
 .control
+op
+let bias_ig = v(ig)
+let bias_ip = v(ip)
+echo "bias_ig = $&bias_ig"
+echo "bias_ip = $&bias_ip"
 alter @vport_vb1[acmag] = 1
 ac lin 1 @FREQUENCY@ @FREQUENCY@
 let y = -i(vport_vb1)

@@ -533,6 +533,26 @@ proc fit::check_operating_point {own reference windows tolerance} {
     }
 }
 
+# Refuses node voltages of one deck that sit more than tolerance volts from
+# another deck's. own and reference are dicts from node name to volts, and
+# every node of reference must be in own.
+proc fit::check_nodes {what own reference tolerance} {
+    set misses {}
+    dict for {node other} $reference {
+        if {![dict exists $own $node]} {
+            error "$what: no voltage of $node"
+        }
+        set value [measure::number [dict get $own $node] "$what $node"]
+        measure::number $other "$what $node"
+        if {abs($value - $other) > $tolerance} {
+            lappend misses [format "%s at %.4f V against %.4f V" $node $value $other]
+        }
+    }
+    if {[llength $misses]} {
+        error "$what: [join $misses {, }] in the whole LNA"
+    }
+}
+
 # Model less transistor IIP3 on each IM3 side
 proc fit::iip3_sides {model transistors} {
     set deltas [dict create]

@@ -17,20 +17,25 @@ set avalanche_floor 2e-5
 set thermal_step 0.02
 set thermal_start 20e-9
 set thermal_samples {0.5e-9 1e-9 1.5e-9 2e-9 3e-9 4e-9 6e-9 8e-9 12e-9 16e-9 24e-9 32e-9 48e-9 64e-9 96e-9}
-set network_ports {gin b1 e1 x c2 rfout vcas nd vb1}
+set network_ports {gin b1 e1 x c2 rfout vcas nd vb1 vld}
 # elements of the model's network, the rest must stay under these sizes
 set network_capacitors {
     {gin gnd} {b1 gnd} {e1 gnd} {x gnd} {c2 gnd} {rfout gnd} {vcas gnd} {nd gnd} {vb1 gnd}
-    {gin b1} {b1 e1} {c2 rfout} {vcas nd} {b1 x} {e1 x} {x c2} {gin e1} {x vcas}
-    {e1 vcas} {c2 vcas} {c2 nd}
+    {vld gnd} {gin b1} {b1 e1} {c2 rfout} {vcas nd} {b1 x} {e1 x} {x c2} {gin e1} {x vcas}
+    {e1 vcas} {c2 vcas} {c2 nd} {c2 vld}
+    {vcas vld}
 }
-set network_resistors {{b1 vb1} {nd gnd}}
+# The Ld feed resistor runs to vcc, which the network deck grounds, so it
+# appears from vld to gnd.
+set network_resistors {{b1 vb1} {nd gnd} {vld gnd}}
 set stray_capacitance 1e-15
 set stray_conductance 1e-5
 # windows of the op bench's ic1 and vcb rows, and how far the characterised
 # point may sit from the op bench's deck
 set operating_windows {ic1 {3.06e-3 3.74e-3} vcb {0.15 0.45}}
 set operating_tolerance {ic1 0.01 vcb 0.005}
+# how far the bias deck's ig and ip may sit from the whole LNA's, in volts
+set bias_tolerance 0.005
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -112,7 +117,7 @@ set common [string map [list @HEADER@ $header @CELLS@ $env(SIGNOFF_NETLIST) @ROO
 # Operating point of the whole LNA
 
 set values [simulate op [string map [list @COMMON@ $common @ROOT@ $root] [measure::read_text [file join $here op.sp]]]]
-foreach name {vb1 b1 e1 x c2 vcas ie1} {
+foreach name {vb1 b1 e1 x c2 vcas ie1 ig ip} {
     set op($name) [value $values op_$name]
 }
 set vbe1 [expr {$op(b1) - $op(e1)}]
@@ -250,8 +255,12 @@ note [format "collector-substrate %.1f fF at Q1, %.1f fF at Q2" [expr {1e15 * $c
 
 # Passive network of the amp and the coils
 
+if {[catch {netlist::passive_call $amp {b1 x nd} $network_ports} call]} {
+    fail $call
+}
 set values [simulate network [string map [list @COMMON@ $common \
         @PASSIVE@ [netlist::passive_amp $amp {b1 x nd}] \
+        @CALL@ $call \
         @WIRES@ [netlist::wire_lines $wires $network_ports] \
         @COILS@ [netlist::coil_lines $coils] \
         @SOURCES@ [netlist::network_sources $network_ports] \
@@ -268,6 +277,7 @@ if {[catch {fit::network_elements $network_ports $matrix $omega} elements]} {
     fail $elements
 }
 set parameters [dict create]
+set misses {}
 dict for {pair element} $elements {
     lassign $element g c
     lassign $pair j k
@@ -276,21 +286,25 @@ dict for {pair element} $elements {
     set name [expr {$k eq "gnd" ? "c_$j" : "c_${j}_$k"}]
     if {$capacitor} {
         if {$c < -$stray_capacitance} {
-            fail [format "network: %s is negative (%.3g F)" $name $c]
+            lappend misses [format "%s is negative (%.3g F)" $name $c]
         }
         dict set parameters $name [expr {max($c, 0.0)}]
     } elseif {abs($c) > $stray_capacitance} {
-        fail [format "network: %.3g F from %s to %s has no element in the model" $c $j $k]
+        lappend misses [format "%.3g F from %s to %s has no element in the model" $c $j $k]
     }
     if {$resistor} {
         if {$g <= 0} {
-            fail "network: no conductance from $j to $k"
+            lappend misses "no conductance from $j to $k"
+        } else {
+            set name [expr {$k eq "gnd" ? "r_$j" : "r_${j}_$k"}]
+            dict set parameters $name [expr {1.0 / $g}]
         }
-        set name [expr {$k eq "gnd" ? "r_$j" : "r_${j}_$k"}]
-        dict set parameters $name [expr {1.0 / $g}]
     } elseif {abs($g) > $stray_conductance} {
-        fail [format "network: %.3g S from %s to %s has no element in the model" $g $j $k]
+        lappend misses [format "%.3g S from %s to %s has no element in the model" $g $j $k]
     }
+}
+if {[llength $misses]} {
+    fail "network: [join $misses {, }]"
 }
 foreach coil {lg le ld} {
     set z_re [value $values z_${coil}_re]
@@ -310,6 +324,10 @@ set values [simulate bias [string map [list @COMMON@ $common \
         @VB1@ $op(vb1) @VCAS@ $op(vcas) @FREQUENCY@ $difference_frequency \
         @WIRES@ [netlist::wire_lines $wires {ig ip}] @ROOT@ $root] \
         [measure::read_text [file join $here bias.sp]]]]
+set own [dict create ig [value $values bias_ig] ip [value $values bias_ip]]
+if {[catch {fit::check_nodes bias $own [dict create ig $op(ig) ip $op(ip)] $bias_tolerance} message]} {
+    fail $message
+}
 set omega [expr {2 * acos(-1) * $difference_frequency}]
 set y_re [value $values y_vb1_re]
 set y_im [value $values y_vb1_im]
@@ -392,8 +410,15 @@ foreach {name text} [list model $model transistors $transistors] {
     file mkdir [file join $work $name]
     set saved $work
     set work [file join $saved $name]
-    simulate twotone $text
+    set values [simulate twotone $text]
     set work $saved
+    if {$name eq "transistors"} {
+        set start [dict create ic1 [expr {1e-3 * [value $values ic1_ma]}] vcb [value $values vcb_v]]
+        if {[catch {fit::check_operating_point $start $op_bench \
+                $operating_windows $operating_tolerance} message]} {
+            fail "transistors: $message"
+        }
+    }
     set table [measure::read_table [file join $work $name twotone.dat]]
     dict with tones {
         if {[catch {measure::two_tone [measure::column $table time] \

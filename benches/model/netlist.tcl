@@ -343,6 +343,23 @@ proc netlist::passive_amp {cell inner} {
     return ".subckt rolna_amp_passive [join [concat $ports $inner]]\n$text.ends rolna_amp_passive\n"
 }
 
+# The call of rolna_amp_passive with the supply and ground at node 0. Every
+# other port of rolna_amp must be a port of the network deck, because a port
+# left floating there would drop its elements from the model unseen.
+proc netlist::passive_call {cell inner ports} {
+    set nodes {}
+    foreach node [concat [dict get $cell ports] $inner] {
+        if {[string tolower $node] in {vcc gnd}} {
+            lappend nodes 0
+        } elseif {$node in $ports} {
+            lappend nodes $node
+        } else {
+            error "rolna_amp port $node is not a port of the model's network"
+        }
+    }
+    return "xpassive [join $nodes] rolna_amp_passive"
+}
+
 proc netlist::coil_lines {coils} {
     set text {}
     dict for {role parameters} $coils {
@@ -419,10 +436,28 @@ proc netlist::twotone_model {bench header root osdi card} {
             [list ".include $root/benches/loads/rolna_load.sp"]]
     set text [replace_line $text "xdut rfin rfout vcc 0 iref rolna" \
             [list "nlna rfin rfout vce 0 rolna_card" "rvce vce 0 1meg"]]
-    set text [replace_line $text ".save v(rfout) v(xdut.c2) v(xdut.xamp.x) v(xdut.vcas)" \
+    set text [replace_line $text \
+            ".save v(rfout) v(xdut.c2) v(xdut.xamp.x) v(xdut.vcas) v(xdut.xamp.b1) @r.xdut.xle.r1\[i\]" \
             [list ".save v(rfout) v(vce)"]]
     set text [replace_line $text "let vce2 = v(xdut.c2) - v(xdut.xamp.x)" [list "let vce2 = v(vce)"]]
-    set text [replace_line $text "let vcas_start = v(xdut.vcas)\[0\]" {}]
-    set text [replace_line $text {echo "vcas_start_v = $&vcas_start"} {}]
-    replace_line $text ".control" [list ".control" "pre_osdi $osdi"]
+
+    # The model has no inner nodes, and its operating point is a parameter.
+    foreach line {
+        "let vcas_start = v(xdut.vcas)\[0\]"
+        {echo "vcas_start_v = $&vcas_start"}
+        "* operating point that the transient starts from, as the op bench reads it"
+        "let ic1_ma = 1e3 * @r.xdut.xle.r1\[i\]\[0\]"
+        "let vcb_v = v(xdut.xamp.x)\[0\] - v(xdut.xamp.b1)\[0\]"
+        {echo "ic1_ma = $&ic1_ma"}
+        {echo "vcb_v = $&vcb_v"}
+        {echo "ic1_ma = $&ic1_ma" > op_point.txt}
+        {echo "vcb_v = $&vcb_v" >> op_point.txt}
+    } {
+        set text [replace_line $text $line {}]
+    }
+    set text [replace_line $text ".control" [list ".control" "pre_osdi $osdi"]]
+    if {[regexp -line {^.*xdut.*$} $text line]} {
+        error "model deck still reads the transistors: '$line'"
+    }
+    return $text
 }

@@ -16,7 +16,7 @@ xmix rfout vdd_lv 0 rolna_mixer_input
 
 xdut rfin rfout vcc 0 iref rolna
 
-.save v(xdut.vb1) v(xdut.xamp.b1) v(xdut.e1) v(xdut.xamp.x) v(xdut.c2) v(xdut.vcas) @r.xdut.xle.r1[i]
+.save v(xdut.vb1) v(xdut.xamp.b1) v(xdut.e1) v(xdut.xamp.x) v(xdut.c2) v(xdut.vcas) v(xdut.ig) v(xdut.ip) @r.xdut.xle.r1[i]
 
 .control
 tran 10n 6u
@@ -27,6 +27,8 @@ meas tran op_x avg v(xdut.xamp.x) from=5.5u to=6u
 meas tran op_c2 avg v(xdut.c2) from=5.5u to=6u
 meas tran op_vcas avg v(xdut.vcas) from=5.5u to=6u
 meas tran op_ie1 avg @r.xdut.xle.r1[i] from=5.5u to=6u
+meas tran op_ig avg v(xdut.ig) from=5.5u to=6u
+meas tran op_ip avg v(xdut.ip) from=5.5u to=6u
 echo "op_vb1 = $&op_vb1"
 echo "op_b1 = $&op_b1"
 echo "op_e1 = $&op_e1"
@@ -34,5 +36,7 @@ echo "op_x = $&op_x"
 echo "op_c2 = $&op_c2"
 echo "op_vcas = $&op_vcas"
 echo "op_ie1 = $&op_ie1"
+echo "op_ig = $&op_ig"
+echo "op_ip = $&op_ip"
 .endc
 .end
