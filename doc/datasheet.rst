@@ -439,14 +439,17 @@ extracted leaves at the corner:
 Group                       Parameters
 ==========================  ==================================================
 coils                       lg, rlg, le, rle, ld, rld
-amp passives and wiring     c_NODE and c_NODE_NODE, r_b1_vb1 (Rb), r_nd (Rdamp)
+amp passives and wiring     c_NODE and c_NODE_NODE, r_b1_vb1 (Rb), r_nd (Rdamp),
+                            r_vld (Rld, the Ld feed from vcc)
 mirror at vb1               g_mirror, c_mirror (at 8 MHz)
 generator at vcas           g_generator, c_generator (at the tones),
                             r_loop, l_loop (the regulating loop)
 HBT terms                   nf, re, cje, kje, tf, cbc_fixed, cbc_junction,
                             phi_c, m_c, avl_a, avl_b, ccs1, ccs2
+self-heating                thermal_gain, thermal_time
 operating point             ic1, beta1, vcb1, ic2, beta2, vcb2, vce2
-switches                    exponential, avalanche, cbc_charge, bias_network
+switches                    exponential, avalanche, cbc_charge, self_heating,
+                            bias_network
 ==========================  ==================================================
 
 The transfer current of each HBT is ic (exp(vbe / (nf vt)) - 1) behind an
@@ -455,12 +458,17 @@ tf times that current, its collector-base charge the integral of
 cbc_fixed + cbc_junction / (1 + VCB / phi_c)^m_c, and its avalanche current
 (M - 1) times the collector current, with
 M - 1 = avl_a (VCB + phi_c) exp(-avl_b (VCB + phi_c)^(m_c - 1)) (the terms of
-Niu et al., RF Linearity Characteristics of SiGe HBTs, section II). A switch
+Niu et al., RF Linearity Characteristics of SiGe HBTs, section II). Each
+HBT's own heating shifts ln(Ic) by thermal_gain per watt dissipated above the
+operating point, through one thermal pole of thermal_time, both fitted to a
+step of Q1's collector voltage. A switch
 at 0 holds its term linear at the operating point, and bias_network = 0
 replaces Rb, the mirror and the generator by ideal chokes.
 
-The model's IIP3 agrees with the extracted transistors within 0.2 dB at every
-corner, and its gain reads about 0.3 dB high. It makes no noise, holds the
+The model's IIP3 on the lower IM3 side agrees with the extracted transistors
+within 0.15 dB at every corner, its upper side within 0.5 dB at tt and
+fast_hot but 0.85 dB low at slow_cold (doc/failures.rst), and its gain reads
+0.09 to 0.17 dB high. It makes no noise, holds the
 operating point fixed (so it cannot show the runaway of the bias at high VCB),
 and sees the bias blocks only through their admittances.
 

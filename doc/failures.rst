@@ -283,3 +283,53 @@ holds S11 at -9.40 dB at worst (fast_hot, 0 C, 2.65 V), inside the -9 dB row,
 where the earlier circuit read -8.02 dB. The fault is no longer caught by the
 s11 row and stays in signoff/pending as a listed miss (signoff run
 signoff/rolna.toml, faults, extracted).
+
+Model bench on the repaired amplifier
+-------------------------------------
+
+The model bench first refused the wire load on vld, which neither its network
+nor its bias deck held, and then stopped on a changed ``.save`` line of the
+two-tone bench, from which it builds the model's deck. The model now carries
+Rld from vld to the supply and the vld decoupling in its network and card
+(r_vld 41.2 ohm and c_vld 9.8 pF fitted at tt), and the model's deck is built
+from the present two-tone bench and refused if any transistor node is left in
+it. The bias deck had no clean operating point at fast_hot (dynamic gmin
+stepping failed and only true gmin stepping found it, which the log reader
+refuses). It now runs at a gmin of 1e-10 S, which moves the fitted
+admittances by about 1e-6, and its ig and ip must match those of the whole
+LNA within 5 mV.
+
+Upper IM3 side of the model
+---------------------------
+
+With the model bench running again, the lower IM3 side holds within 0.15 dB
+at every corner, but the upper side (2 f2 - f1) reads -0.47 dB at tt, -0.85 dB
+at slow_cold and +0.18 dB at fast_hot against the transistors (signoff sim
+signoff/rolna.toml model, extracted, the bench's reltol 1e-5 and 5 ps step),
+so the model_iip3_upper row misses at slow_cold. The upper side lies about
+20 dB below the lower one, near the numerical floor of the two-tone settings.
+Three attempts were made, each on scratch copies of the model bench's decks.
+
+1. Simulator accuracy. Both decks at reltol 1e-6 and a 1 ps step move the
+   model's upper side by 0.8 dB at tt, and a further tenfold tighter reltol by
+   0.05 dB or less. The upper-side difference then reads +0.11 dB at tt,
+   -0.66 dB at slow_cold and +0.16 dB at fast_hot. slow_cold still misses,
+   and those settings take 35 to 40 minutes a corner against 7, so the bench
+   keeps its settings.
+2. Self-heating. With it off in both decks (selft = 0 on the transistors,
+   self_heating = 0 in the model) the gap at slow_cold is still -0.56 dB.
+   Heating moves the upper side by +0.55 dB in the model and +0.65 dB in the
+   transistors, all of it in Q1, so it carries at most 0.1 dB of the gap.
+3. Terminations at the difference frequency. A 1 uF short on vb1 or on vcas
+   in both decks leaves the upper-side error unchanged, so the mirror and the
+   generator are not the cause. An 8 MHz short on vld shows that the
+   transistors' vld contribution is about 23% larger than the model's, with
+   the same phase, which fits the collector-substrate junction of Q2 at c2,
+   held linear in the model. With that junction's charge added (the kit's
+   ps 0.46 and ms 0.23) the vld contribution matches, but slow_cold moves
+   further off (lower side -0.30 dB, upper -0.79 dB), so it was not taken.
+
+The remaining upper-side error is a nearly constant complex offset at tt and
+slow_cold that no single term produces, so at least two terms of the model
+are wrong together. The row stays in signoff/pending with its best figure,
+-0.66 dB at slow_cold.
