@@ -56,63 +56,29 @@ records behind it are in doc/records.rst.
 The core is drawn and every bench runs on its extraction (Magic,
 capacitance only), with the estimated wire loads between the blocks kept in
 ip/rolna.sp. The coils stay lumped models. The typical column is the run of
-`make sim` (tt, 2.5 V, 27 C, extracted) and the schematic column the same run
-on the schematic leaves, `signoff sim signoff/rolna.toml op sp noise twotone
-vcb_loop mirror_loop --corner tt --at vdd=2.5 --at temp=27 --samples 0
---schematic`, both on commit e365369. The worst column is the run of
-`make test` (.ci/run) on a clean clone of commit 483ea2e, whose
-`signoff run signoff/rolna.toml` covers tt, slow_cold and fast_hot on the
-extracted core, each over 2.35 and 2.65 V and 0 and 70 C where the row asks
-for it, and 30 mismatch samples for the mismatch rows. The circuit and
-layout scripts are the same in both commits, and the bench scripts that
-changed between them give the same figures (the model bench at tt reads
-+0.0429 dB in both, `signoff sim signoff/rolna.toml model --corner tt
---samples 0` on e365369).
+`make sim` (tt, 2.5 V, 27 C, extracted) on commit @SIM@. The worst column is
+`signoff run signoff/rolna.toml` in `make test` (.ci/run) on a clean clone of
+commit @CI@, which covers tt, slow_cold and fast_hot on the extracted core,
+each over 2.35 and 2.65 V and 0 and 70 C where the row asks for it, and 30
+mismatch samples for the mismatch rows.
 
-| Row | Limit | Schematic, typical | Extracted, typical | Extracted, worst | Where |
-|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.2 dB | 14.5 dB | 13.4 dB | slow_cold, 70 C, 2.35 V |
-| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.71 dB | 1.88 dB | 2.59 dB | slow_cold, 70 C, 2.65 V |
-| IIP3, two tones at -30 dBm | at least -10 dBm | 3.2 dBm | 2.1 dBm | 1.3 dBm | slow_cold |
-| S11, 2.40 to 2.48 GHz | at most -9 dB | -18.5 dB | -14.1 dB | -12.3 dB | slow_cold, 70 C, 2.35 V |
-| Rollett K, 0.1 to 20 GHz | above 1 | 3.03 | 2.15 | 1.98 | fast_hot, 0 C, 2.65 V |
-| abs(delta), 0.1 to 20 GHz | below 1 | 0.965 | 0.989 | 0.990 | fast_hot, 0 C, 2.65 V |
-| power, reference included | at most 12 mW (tt) | 9.63 mW | 9.63 mW | 10.33 mW | mismatch sample 3 |
-| VCB of Q1 | 0.15 to 0.45 V | 0.306 V | 0.306 V | 0.268 to 0.358 V | over corners |
-| VCB of Q1 over mismatch | 0.15 to 0.45 V | | | 0.275 to 0.354 V | 30 samples |
-| headroom vcc - vcas at 2.35 V, 0 C | at least 0.1 V | 0.69 V (2.5 V, 27 C) | 0.69 V (2.5 V, 27 C) | 0.43 V | slow_cold |
-| VCE peak of Q2 | at most 2 V | 1.66 V | 1.67 V | 1.90 V | fast_hot |
-| generator loop phase margin | at least 45 deg | 65.8 deg | 64.9 deg | 60.1 deg | slow_cold, 0 C, 2.65 V |
-| mirror loop phase margin | at least 45 deg | 65.4 deg | 65.8 deg | 64.5 deg | slow_cold, 0 C, 2.65 V |
-| tone gain in the transient | at least 11 dB | 14.2 dB | 14.5 dB | 13.9 dB | fast_hot |
-| Ic1 (project row) | 3.06 to 3.74 mA | 3.37 mA | 3.37 mA | 3.34 mA | fast_hot, 0 C, 2.35 V |
-| model IIP3 less transistor IIP3 | within 1 dB | -0.02 dB | +0.04 dB | +0.19 dB | fast_hot |
-| stretch: IIP3 at tt | at least -5 dBm | 3.2 dBm | 2.1 dBm | | |
-| stretch: NF at tt | at most 3 dB | 1.71 dB | 1.88 dB | | |
+| Row | Limit | Typical | Worst | Where |
+|---|---|---|---|---|
+@ROWS@
 
-Extraction lowers the typical IIP3 by 1.1 dB. The two IM3 sides now differ
-(2.1 dBm below the tones and 7.4 dBm above them at tt), which points to the
-added capacitance shifting the phases of terms that partly cancel in the
-IM3. We have not yet traced which net does it. S11 loses 4.4 dB and NF rises
-by 0.17 dB. The largest wiring load in the extracted netlist is 314 fF on b1,
-which carries the bottom plates of Cin. The IIP3 figure is read at steady
-state with an integration setting that agrees within 0.08 dB with a 1 ps
-step (doc/records.rst).
-
-The model row compares the Verilog-A model, with its card taken from the
-extracted leaves at each corner by the model bench, against the transistors
-in the same two-tone deck: +0.04 dB at tt, -0.10 dB at slow_cold and +0.19 dB
-at fast_hot in that run, whose tt figure the typical column carries. The schematic
-figure is `signoff sim signoff/rolna.toml model --corner tt --at vdd=2.5 --at
-temp=27 --samples 0 --schematic` on commit 483ea2e: model 3.20 dBm against
-3.22 dBm from the transistors. signoff/pending is empty: every row, cell and fault of
-the specification is built, and both `signoff run signoff/rolna.toml` and
-`signoff run signoff/rolna_core.toml` end in SIGNOFF PASS in that run, which
-took 9 min 28 s on 8 cores. The same run on a clean clone of commit 8684cdf,
-with HOME an empty folder, gave every figure of both configurations the same
-and SIGNOFF PASS on both, in 9 min 8 s. The crossings of process, passives and supply that the
-corner box does not hold were run with `make crossings` on the extracted
-core, and every row was met there (doc/records.rst).
+Every row is met except the model's upper IM3 side at slow_cold, which stays
+open in signoff/pending after three recorded attempts (doc/failures.rst, "Upper
+IM3 side of the model"). `signoff run signoff/rolna.toml` therefore ends in
+SIGNOFF OPEN, with that row and the planted fault cex_quarter as its open
+items, and `signoff run signoff/rolna_core.toml` in @CORE@. The fault
+cex_quarter draws Cex at a quarter, and the repaired circuit keeps S11 inside
+its row with it, so the s11 row no longer catches it. The kick row reads 0%
+because Ic1 returns to its value before each disturbance within the six
+digits that the bench prints. A run that signoff notes as converged only by
+ngspice's transient fallback can be about 0.2 dB off in S21 (doc/failures.rst,
+"Operating point missed by stepping"). The crossings of process, passives and
+supply that the corner box does not hold were run with `make crossings` on
+the extracted core, and every row was met there (doc/records.rst).
 
 ## Layout
 
@@ -121,29 +87,34 @@ rppd resistors come from the kit's KLayout PCells (layout/kit_cells.py), the
 MIMs and PMOS devices from Magic's generators. `make layout` builds
 build/layout/CELL.gds from source and fails on any size that a generator
 clamps. signoff/rolna_core.toml holds the drawn core to the kit's DRC, to
-LVS against the schematic, and to the S21 row on its extraction. Area and
-wiring figures are from that configuration's run in `make test` (.ci/run) on
-a clean clone of commit 483ea2e; the wiring is the extracted capacitance.
+LVS against the schematic, and to the S21 row on its extraction. The sizes
+are those of the built GDS, and the wiring is the extracted capacitance in
+the rolna_core run of `make test` (.ci/run) on a clean clone of commit @CI@.
 
 | Cell | Size | Area | Wiring | Matching |
 |---|---|---|---|---|
-| rolna_amp | 356 x 136 um | 48,555 um2 | 1,031 fF | Q1 and Q2 as two rows of 17 units, each Q2 unit over its Q1 unit, with the x strap between the rows |
-| rolna_mirror | 85 x 94 um | 7,944 um2 | 162 fF | Q3 and the ig sink as one row ABBAABBA with a dummy at each end, emitter resistors mirrored under the centre |
-| rolna_vcb | 163 x 24 um | 3,894 um2 | 223 fF | Qs and the Q2 replica interleaved in one row with end dummies, the PMOS units in one row with end dummies, Rset as one straight rppd |
+| rolna_amp | 356.5 x 141.2 um | 50,338 um2 | @WAMP@ | Q1 and Q2 as two rows of 17 units, each Q2 unit over its Q1 unit, with the x strap between the rows |
+| rolna_mirror | 91.6 x 96.9 um | 8,876 um2 | @WMIR@ | Q3 and the ig sink as one row ABBAABBA with a dummy at each end, emitter resistors mirrored under the centre, the Q3 cascodes over their Q3 units, and a third row with Qp, Q4, Q5 and the collector diodes |
+| rolna_vcb | 163.2 x 41.1 um | 6,701 um2 | @WVCB@ | Qs and the Q2 replica interleaved in one row with end dummies, a second HBT row with the collector diodes and the vcas clamp, the PMOS units in one row with end dummies, Rset as one straight rppd |
 
 The pictures are doc/rolna_amp.png, doc/rolna_mirror.png and
 doc/rolna_vcb.png (`make plots`). Every part of every N+ area lies within
-2.2 um of a contacted substrate tie, and tools/rule_margins.py measures this
-and the wide-metal spacing on every build (`make rules`).
+2.1 um of a contacted substrate tie, and tools/rule_margins.py measures this,
+the wide-metal spacing and the DC current of the main straps of rolna_amp
+against the kit's current density on every build (`make rules`). The
+narrowest strap for its current is x on Metal3, 2 um wide for 3.4 mA against
+the 4 mA that the kit allows there.
 
 Note that the extraction has no resistance or inductance, so the straps of
 rolna_amp are drawn for it by hand. The e1 plate (7 um wide on TopMetal1 and
 Metal5) covers the 348 um of the Q1 row and is fed from its middle by a
 TopMetal2 strap 16 um wide and 72 um long to the e1 port at the bottom edge.
 Fed from one end, the plate would add about a third of its inductance to Le,
-and fed from the middle about a twelfth. The substrate rings, the bottom
-plates of Ccas, Cvcc and Cp and the ground end of Rdamp meet on an 18 um
-TopMetal2 ground strap along the top of the cell.
+and fed from the middle about a twelfth. The collectors of Q2 meet on a c2
+plate on Metal5, TopMetal1 and TopMetal2, tapped from its middle in the same
+way. The substrate rings, the bottom plates of Ccas, Cvcc and Cp and the
+ground end of Rdamp meet on an 18 um TopMetal2 ground strap along the top of
+the cell.
 
 ## Getting started
 
