@@ -184,7 +184,7 @@ H1 to H4 from measurements of that core made apart from the project's code.
        at the top of the box").
      - project row kick at every corner, 2.35 and 2.65 V, 0 and 70 C; tests
        kick-3.1 and kick-3.2 (the locking case on the bias before and after
-       its repair); fault base_line_sink_missing
+       its repair); fault base_line_sink_missing, caught by the vcb row
    * - D2
      - Q4 (1.94 V), Qp (1.88 V), Qs (1.67 V) and Q2 (1.65 V) ran past the
        card's vce_max of 1.6 V at DC at fast_hot, 2.65 V and 70 C.
@@ -258,8 +258,12 @@ H1 to H4 from measurements of that core made apart from the project's code.
        at tt, while the lower side held within 0.04 dB.
      - medium
      - The model bench prints the upper-side difference, held by a project
-       row of at most 0.5 dB at every corner.
-     - project row model_iip3_upper
+       row of at most 0.5 dB at every corner. The term is not found: self-
+       heating and the bias terminations are ruled out, and the model's
+       linear collector-substrate charge of Q2 is one of at least two wrong
+       terms.
+     - project row model_iip3_upper, met at tt and fast_hot and open at
+       slow_cold (-0.85 dB) after three attempts (doc/failures.rst)
    * - H2
      - Compression was not reported.
      - medium

@@ -53,7 +53,9 @@ proc simulate {name text} {
     set log [file join $work $name.log]
     measure::write_text $deck $text
     cd $work
-    set status [catch {exec ngspice -b $deck > $log 2>@1}]
+    # line-buffered, so that the notes on stderr stay in order with the
+    # analyses on stdout, which the log reader needs
+    set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1}]
     cd $::root
     set output [measure::read_text $log]
     set errors [measure::ngspice_errors $output]

@@ -147,7 +147,9 @@ doc/records/:
 | `make blocker_sweep` | VCE2 peak and tone gain against tone power | extracted |
 | `make noise_split`, `make datasheet_plots`, `make datasheet_table` | NF split, S-parameter and NF curves, the datasheet's table | extracted |
 | `make cex_sweep`, `make convergence_sweep` | IIP3 and NF against Cex, two-tone convergence | schematic |
+| `make compression`, `make stability` | 1 dB compression at 2.44 GHz, mu from 0.1 to 60 GHz with lossy self-resonant coils and strap inductances | extracted |
 | `make crossings` | every short bench at the crossings of the corner box | extracted |
+| `make records` | every record above, then the pictures, on the core that it draws first | |
 | `make plots`, `make record_plots`, `make model_plots` | the pictures in doc/ | |
 
 ## Layout of the repository
