@@ -257,7 +257,9 @@ Two loop runs still failed after that, at fast_hot and slow_cold, 70 C,
 of one analysis after the data rows of the next, because ngspice's stdout
 was block-buffered into the log while its notes on stderr were not. The
 loop bench now runs ngspice line-buffered, as signoff does, and both points
-pass (82.9 and 79.8 degrees).
+pass (82.9 and 79.8 degrees). The model bench ran ngspice the same way, and
+its bias deck failed for the same reason at tt, 70 C in ``make model_vcb``,
+so it runs line-buffered too.
 
 At the crossing corner fast_devices_slow_passives, 70 C, 2.65 V the
 fallback itself stopped with "timestep too small" under trapezoidal
