@@ -149,19 +149,21 @@ datasheet_plots:
 		$$runs
 	$(PYTHON) tools/plot_datasheet.py doc/records/sparams.csv doc/records/nf.csv doc
 
-# compression at 2.44 GHz and stability from 0.1 to 60 GHz, at the three corners
+# compression at 2.44 GHz and stability from 0.1 to 60 GHz, the three corners at once
 .PHONY: compression stability
 compression stability:
 	$(DATASHEET_LAYOUT)
-	@set -e; mkdir -p build/datasheet/$@; runs=; for point in $(DATASHEET_POINTS); do \
+	@set -e; mkdir -p build/datasheet/$@; runs=; pids=; for point in $(DATASHEET_POINTS); do \
 		set -- $$(echo $$point | tr : ' '); \
 		echo "$@: $$1 at $$2 V and $$3 C"; \
 		$(SIGNOFF) sim tools/datasheet.toml $(if $(filter stability,$@),stability stability_wideband,$@) \
 			--corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 -j $(DATASHEET_JOBS) \
-			--out build/datasheet/$@/$$1 > build/datasheet/$@/$$1.log \
-			|| { cat build/datasheet/$@/$$1.log; exit 1; }; \
+			--out build/datasheet/$@/$$1 > build/datasheet/$@/$$1.log & \
+		pids="$$pids $$!"; \
 		runs="$$runs build/datasheet/$@/$$1"; \
 	done; \
+	failed=; for pid in $$pids; do wait $$pid || failed=1; done; \
+	if [ -n "$$failed" ]; then for run in $$runs; do cat $$run.log; done; exit 1; fi; \
 	for bench in $(if $(filter stability,$@),stability stability_wideband,$@); do \
 		$(TCLSH) tools/datasheet_records.tcl figures $$bench doc/records/$$bench.csv \
 			"$(DATASHEET_TREE), signoff sim tools/datasheet.toml $$bench --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0" \
