@@ -116,7 +116,7 @@ crossings: layout
 DATASHEET_POINTS := tt:2.5:27 slow_cold:2.35:0 fast_hot:2.65:70
 DATASHEET_CORNERS := tt slow_cold fast_hot
 DATASHEET_JOBS := 2
-DATASHEET_TREE = commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
+DATASHEET_TREE = commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo " with uncommitted changes in $$(git status --porcelain | cut -c4- | cut -d/ -f1 | sort -u | paste -sd, - | sed 's/,/, /g')")
 DATASHEET_LAYOUT = @for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds \
 	|| { echo "no build/layout/$$cell.gds, run make layout first" >&2; exit 1; }; done
 
