@@ -56,21 +56,44 @@ records behind it are in doc/records.rst.
 The core is drawn and every bench runs on its extraction (Magic,
 capacitance only), with the estimated wire loads between the blocks kept in
 ip/rolna.sp. The coils stay lumped models. The typical column is the run of
-`make sim` (tt, 2.5 V, 27 C, extracted) on commit @SIM@. The worst column is
+benches of `make sim` (tt, 2.5 V, 27 C, extracted; `signoff sim
+signoff/rolna.toml op sp noise twotone vcb_loop mirror_loop --corner tt --at
+vdd=2.5 --at temp=27 --samples 0`) on commit 1918925, and the model rows at
+tt from the run of the worst column. The worst column is
 `signoff run signoff/rolna.toml` in `make test` (.ci/run) on a clean clone of
-commit @CI@, which covers tt, slow_cold and fast_hot on the extracted core,
+commit 121403e, which covers tt, slow_cold and fast_hot on the extracted core,
 each over 2.35 and 2.65 V and 0 and 70 C where the row asks for it, and 30
 mismatch samples for the mismatch rows.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-@ROWS@
+| S21 at 2.44 GHz | at least 11 dB | 13.6 dB | 11.8 dB | slow_cold, 70 C, 2.35 V |
+| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.88 dB | 2.59 dB | slow_cold, 70 C, 2.65 V |
+| IIP3, two tones at -30 dBm | at least -10 dBm | 1.9 dBm | 1.0 dBm | slow_cold |
+| S11, 2.40 to 2.48 GHz | at most -9 dB | -15.1 dB | -12.9 dB | slow_cold, 70 C, 2.65 V |
+| Rollett K, 0.1 to 20 GHz | above 1 | 1.98 | 1.83 | fast_hot, 0 C, 2.65 V |
+| abs(delta), 0.1 to 20 GHz | below 1 | 0.990 | 0.991 | fast_hot, 0 C, 2.65 V |
+| power, reference included | at most 12 mW (tt) | 10.06 mW | 10.68 mW | mismatch sample 9 |
+| VCB of Q1 | 0.15 to 0.45 V | 0.293 V | 0.251 to 0.352 V | over corners |
+| VCB of Q1 over mismatch | 0.15 to 0.45 V | | 0.245 to 0.329 V | 30 samples |
+| headroom vcc - vcas at 2.35 V, 0 C | at least 0.1 V | 0.70 V (2.5 V, 27 C) | 0.44 V | slow_cold |
+| VCE peak of Q2 | at most 2 V | 1.51 V | 1.78 V | fast_hot |
+| generator loop phase margin | at least 45 deg | 80.1 deg | 76.0 deg | slow_cold, 70 C, 2.65 V |
+| mirror loop phase margin | at least 45 deg | 81.9 deg | 79.8 deg | slow_cold, 70 C, 2.65 V |
+| tone gain in the transient | at least 11 dB | 13.6 dB | 12.9 dB | slow_cold |
+| Ic1 (project row) | 3.06 to 3.74 mA | 3.36 mA | 3.33 mA | fast_hot, 0 C, 2.35 V |
+| largest DC VCE of every HBT (project row) | at most 1.6 V | 1.29 V | 1.54 V (Q2) | fast_hot, 70 C, 2.65 V |
+| Ic1 return after kicks and a supply dip (project row) | within 2% | | 0% | every corner over the box |
+| model IIP3 less transistor IIP3, lower IM3 side | within 1 dB | +0.05 dB | +0.14 dB | fast_hot |
+| model IIP3 less transistor IIP3, upper IM3 side (project row) | within 0.5 dB | -0.48 dB | -0.85 dB, open | slow_cold |
+| stretch: IIP3 at tt | at least -5 dBm | 1.9 dBm | | |
+| stretch: NF at tt | at most 3 dB | 1.88 dB | | |
 
 Every row is met except the model's upper IM3 side at slow_cold, which stays
 open in signoff/pending after three recorded attempts (doc/failures.rst, "Upper
 IM3 side of the model"). `signoff run signoff/rolna.toml` therefore ends in
 SIGNOFF OPEN, with that row and the planted fault cex_quarter as its open
-items, and `signoff run signoff/rolna_core.toml` in @CORE@. The fault
+items, and `signoff run signoff/rolna_core.toml` in SIGNOFF PASS. The fault
 cex_quarter draws Cex at a quarter, and the repaired circuit keeps S11 inside
 its row with it, so the s11 row no longer catches it. The kick row reads 0%
 because Ic1 returns to its value before each disturbance within the six
@@ -89,13 +112,13 @@ build/layout/CELL.gds from source and fails on any size that a generator
 clamps. signoff/rolna_core.toml holds the drawn core to the kit's DRC, to
 LVS against the schematic, and to the S21 row on its extraction. The sizes
 are those of the built GDS, and the wiring is the extracted capacitance in
-the rolna_core run of `make test` (.ci/run) on a clean clone of commit @CI@.
+the rolna_core run of `make test` (.ci/run) on a clean clone of commit 121403e.
 
 | Cell | Size | Area | Wiring | Matching |
 |---|---|---|---|---|
-| rolna_amp | 356.5 x 141.2 um | 50,338 um2 | @WAMP@ | Q1 and Q2 as two rows of 17 units, each Q2 unit over its Q1 unit, with the x strap between the rows |
-| rolna_mirror | 91.6 x 96.9 um | 8,876 um2 | @WMIR@ | Q3 and the ig sink as one row ABBAABBA with a dummy at each end, emitter resistors mirrored under the centre, the Q3 cascodes over their Q3 units, and a third row with Qp, Q4, Q5 and the collector diodes |
-| rolna_vcb | 163.2 x 41.1 um | 6,701 um2 | @WVCB@ | Qs and the Q2 replica interleaved in one row with end dummies, a second HBT row with the collector diodes and the vcas clamp, the PMOS units in one row with end dummies, Rset as one straight rppd |
+| rolna_amp | 356.5 x 141.2 um | 50,338 um2 | 1,152 fF | Q1 and Q2 as two rows of 17 units, each Q2 unit over its Q1 unit, with the x strap between the rows |
+| rolna_mirror | 91.6 x 96.9 um | 8,876 um2 | 253 fF | Q3 and the ig sink as one row ABBAABBA with a dummy at each end, emitter resistors mirrored under the centre, the Q3 cascodes over their Q3 units, and a third row with Qp, Q4, Q5 and the collector diodes |
+| rolna_vcb | 163.2 x 41.1 um | 6,701 um2 | 277 fF | Qs and the Q2 replica interleaved in one row with end dummies, a second HBT row with the collector diodes and the vcas clamp, the PMOS units in one row with end dummies, Rset as one straight rppd |
 
 The pictures are doc/rolna_amp.png, doc/rolna_mirror.png and
 doc/rolna_vcb.png (`make plots`). Every part of every N+ area lies within
