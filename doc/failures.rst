@@ -284,7 +284,10 @@ With Cex drawn at a quarter (planted fault cex_quarter), the repaired circuit
 holds S11 at -9.40 dB at worst (fast_hot, 0 C, 2.65 V), inside the -9 dB row,
 where the earlier circuit read -8.02 dB. The fault is no longer caught by the
 s11 row and stays in signoff/pending as a listed miss (signoff run
-signoff/rolna.toml, faults, extracted).
+signoff/rolna.toml, faults, extracted). The two-tone bench on a patched copy
+at fast_hot reads a tone gain of 15.9 dB, IIP3 -0.10 dBm and a VCE2 peak of
+1.84 V (signoff sim signoff/rolna.toml twotone --corner fast_hot, extracted),
+so no other row of the specification catches the fault either.
 
 Model bench on the repaired amplifier
 -------------------------------------
