@@ -5,15 +5,15 @@ Rolna is a 2.4 GHz low-noise amplifier for the receiver of a body-area-network
 radio in a wearable patch. It is an inductively degenerated cascode of npn13G2
 HBTs on IHP SG13G2 and runs from 2.5 V over 0 to 70 C. The input HBT Q1 takes
 3.4 mA, set by a bias mirror from a 100 uA reference current. A cascode
-base-bias generator holds the collector-base voltage of Q1 at 0.30 V, well
-inside the 0.15 to 0.45 V window of the specification.
+base-bias generator sets the collector-base voltage of Q1 to 0.30 V, the
+middle of the 0.15 to 0.45 V window of the specification.
 
 On the extracted core at the typical corner (tt, 2.5 V, 27 C) Rolna gives
-14.5 dB of S21 and an S11 of -14.4 dB at 2.44 GHz, an NF of 1.88 dB, an IIP3
-of 2.1 dBm and draws 9.63 mW with the reference included. The S-parameters
-come from ``make datasheet_plots`` and the other three figures from the run
-that the specification table names. Both runs are described with their
-figures below.
+13.6 dB of S21 and an S11 of -15.5 dB at 2.44 GHz, an NF of 1.88 dB, an IIP3
+of 1.90 dBm and draws 10.06 mW with the reference included. The S-parameters
+come from ``make datasheet_plots`` on commit 2025963, and the other three
+figures from ``make test`` (.ci/run) on a clean clone of commit 8371a34. Both
+runs are described with their figures below.
 
 Block diagram
 -------------
@@ -22,7 +22,9 @@ Block diagram
 
                                       vcc
                                        |
-                                    [Ld 4.0 nH]
+                                    [Rld 33 ohm]
+                                       +-- vld, decoupled
+                                    [Ld 4.8 nH]
        rfin --[Lg 1.8 nH]-- gin --Cin-- b1       c2 --Cs--+-- rfout --> 50 ohm port
        (50 ohm)                    |    \  Q2 /           |            + mixer input
                                   Rb     Q1 x            Cp
@@ -30,16 +32,17 @@ Block diagram
                                   vb1    e1              gnd
                                    |     |
                                    |  [Le 0.9 nH]   rolna_amp: Q1, Q2, Cex, Cin, Rb,
-                                   |    gnd         Ccas, Cs, Cp, supply decoupling
+                                   |    gnd         Ccas, Cs, Cp, Rld, decoupling
        iref --> rolna_mirror ------+
                   |  ig, ip sinks          rolna_vcb: PMOS pull-up, Q2 replica, Rset,
-                  +----------------------> shunt HBT Qs --> vcas
+                  +----------------------> shunt HBT Qs, vcas clamp --> vcas
 
 The drawn core is three leaf cells. rolna_amp holds the signal path, with Q1
-as 17 units of eight emitters and the cascode Q2 of the same size. rolna_mirror
-mirrors the reference current into the base feed of Q1 (ratio 34) and sinks
-ig = 100 uA and ip of about 28 uA for the generator. rolna_vcb sets vcas so that
-VCB of Q1 equals ig Rset, with Rset a 3 kohm rppd resistor.
+as 17 units of eight emitters and the cascode Q2 of the same size. It also
+holds Rld (33 ohm), which feeds Ld from vcc, and the MIMs that decouple vld.
+rolna_mirror mirrors the reference current into the base feed of Q1 (ratio
+34) and sinks ig = 100 uA and ip of about 28 uA for the generator. rolna_vcb
+sets vcas so that VCB of Q1 equals ig Rset, with Rset a 3 kohm rppd resistor.
 
 Application
 -----------
@@ -65,11 +68,11 @@ Coil    Connects     Inductance     Q          Series loss
 ======  ===========  =============  =========  =====================
 Lg      rfin to gin  1.8 nH         10         2.76 ohm
 Le      e1 to gnd    0.9 nH         10         1.38 ohm
-Ld      vcc to c2    4.0 nH         10         6.13 ohm
+Ld      vld to c2    4.8 nH         10         7.36 ohm
 ======  ===========  =============  =========  =====================
 
 ip/rolna.sp also holds estimated wire loads between the blocks and to the
-coils (40 fF on gin, e1 and c2, 30 fF on vcas and 20 fF on vb1, ig and ip),
+coils (40 fF on gin, e1, c2 and vld, 30 fF on vcas and 20 fF on vb1, ig and ip),
 because the blocks are not yet placed together in one layout.
 
 Ports and pins
@@ -85,7 +88,7 @@ gnd      ground     ground and substrate
 iref     input      100 uA reference current into the pin
 =======  =========  ==================================================
 
-The drawn core has three more pins for the coils and shares four nets between
+The drawn core has four more pins for the coils and shares four nets between
 its leaves, which ip/rolna.sp wires together.
 
 =======  ==============================  ==========================================
@@ -94,6 +97,7 @@ Pin      Cells                           Function
 gin      rolna_amp                       input side of Cin, to Lg
 e1       rolna_amp                       emitter of Q1, to Le
 c2       rolna_amp                       collector of Q2, to Ld
+vld      rolna_amp                       supply end of Ld, fed by Rld and decoupled
 vb1      rolna_amp, rolna_mirror         filtered base feed of Q1, through Rb
 vcas     all three                       cascode base, held by rolna_vcb
 ig       rolna_mirror, rolna_vcb         100 uA sink that sets VCB across Rset
@@ -135,6 +139,8 @@ them down and not up. The generator holds vcas at VBE1 + ig Rset + VBE2, and a
 clamp row stops vcas about 0.4 V above that. Every HBT whose collector would
 sit near the supply has a diode-connected HBT in series, and Ld is fed from
 vld, 0.1 V below the supply, so every HBT stays within the kit's 1.6 V at DC.
+The largest DC VCE over the box is 1.54 V (fast_hot, 2.65 V, 70 C, in
+``make test`` (.ci/run) on a clean clone of commit 8371a34, extracted).
 
 The bias has one operating point. The kick bench (benches/kick.sp) powers the
 LNA up, drives 100 uA for 1 us into vbm, vb1, ig and vcas in turn, then dips
@@ -175,15 +181,30 @@ S-parameters
 
 S21, S11 and S22 from 1 to 4 GHz at the three corners, on the extracted core,
 from ``make datasheet_plots`` (the sparams_curve bench of tools/datasheet.toml)
-on commit 34d9fe7 with uncommitted changes. The data are in
-doc/records/sparams.csv. The grey band is 2.40 to 2.48 GHz.
+on commit 2025963. Each corner runs at its own supply and temperature (tt at
+2.5 V and 27 C, slow_cold at 2.35 V and 0 C, fast_hot at 2.65 V and 70 C). The
+data are in doc/records/sparams.csv. The grey band is 2.40 to 2.48 GHz.
 
-S21 peaks at 14.6 dB near 2.5 GHz at tt and moves by 0.2 dB across the band.
-At fast_hot the peak moves up to 2.6 GHz, and S21 rises by 0.5 dB across the
-band. The input match is broad, with its minimum near 2.9 GHz
-(-16.3 dB at tt), so S11 falls slowly through the band. The output match is
-narrower. S22 reads -10.7 dB at 2.44 GHz at tt and -7.1 dB at fast_hot, where
-its minimum moves up to 2.62 GHz. No row of the specification bounds S22.
+The output tank now peaks below the band. S21 is highest at 2.28 GHz at tt
+(14.3 dB), 2.20 GHz at slow_cold and 2.38 GHz at fast_hot, so it falls across
+the band, by 0.6 dB at tt (13.9 to 13.3 dB), 0.8 dB at slow_cold and 0.3 dB at
+fast_hot. At 2.44 GHz it reads 13.6, 13.0 and 13.9 dB. The input match is
+broad, with its minimum near 2.8 GHz (-17.2 dB at tt), so S11 is worst at the
+lower band edge (-15.1, -16.0 and -13.7 dB at 2.40 GHz). The output match
+follows the tank and is best at its peak (-25.5 dB at tt), so S22 is worst at
+the upper band edge.
+
+==========  ==============  ==================
+Corner      S21 at 2.44     Worst S22 from
+            GHz (dB)        2.40 to 2.48 GHz
+==========  ==============  ==================
+tt          13.63           -6.78 dB
+slow_cold   12.96           -4.79 dB
+fast_hot    13.88           -10.89 dB
+==========  ==============  ==================
+
+Every worst S22 is at 2.48 GHz. No row of the specification bounds S22, but
+the mixer behind the port sees this mismatch at slow_cold.
 
 Noise figure
 ~~~~~~~~~~~~
@@ -193,8 +214,9 @@ Noise figure
 NF from 2.0 to 2.9 GHz at the three corners, referred to 290 K, on the
 extracted core, from the same ``make datasheet_plots`` run (the nf_curve bench).
 The data are in doc/records/nf.csv. NF rises slowly with frequency, from
-1.85 dB at 2.40 GHz to 1.91 dB at 2.475 GHz at tt, and it is highest at
-fast_hot (1.95 to 2.00 dB over the same points).
+1.85 dB at 2.40 GHz to 1.91 dB at 2.475 GHz at tt and from 1.88 to 1.94 dB at
+slow_cold, and it is highest at fast_hot (1.96 to 2.01 dB over the same
+points).
 
 IIP3 against VCB
 ~~~~~~~~~~~~~~~~
@@ -208,7 +230,8 @@ the schematic (``make model_vcb_schematic``). Right: the model with its card
 from the extracted core, whole and with avalanche, the collector-base charge or
 both switched off (``make model_vcb``). The grey band is the 0.15 to 0.45 V
 window. Drawn by ``make model_plots``. The section on the optimum VCB below
-reads these curves.
+reads these curves and names the commit of each record. Note that the
+transistor sweep was made on the circuit before the bias repair.
 
 IIP3 and IM3 against tone power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -217,12 +240,12 @@ IIP3 and IM3 against tone power
 
 The tone and IM3 at the output and the IIP3 against the power of each tone,
 at tt and 27 C, from the model with its card from the extracted core
-(``make model_power`` and ``make model_plots``, doc/records/model_power.csv,
-reltol 1e-7 with a 1 ps step). IM3 rises by 3.0 dB per dB up to -30 dBm,
-where IIP3 holds at 2.05 dBm within 0.05 dB. From about -27 dBm the
-fifth-order terms lift the lower IIP3 and lower the upper one. The points
-from -15 dBm up stopped with "timestep too small" in the mixer input of the
-load and are not drawn.
+(``make model_power`` on commit e2c1d25, doc/records/model_power.csv, reltol
+1e-7 with a 1 ps step, drawn by ``make model_plots``). IM3 rises by 3.0 dB per
+dB up to -30 dBm, where IIP3 stays between 1.85 and 1.90 dBm. From about
+-27 dBm the fifth-order terms lift the lower IIP3 (2.25 dBm at -20 dBm) and
+lower the upper one. The points from -17.5 dBm up stopped with "timestep too
+small" at the mixer supply (vlv) and are not drawn.
 
 IIP3 against Ct
 ~~~~~~~~~~~~~~~
@@ -231,10 +254,11 @@ IIP3 against Ct
 
 IIP3 and tone gain against the b1 to e1 capacitance (Cex with its wiring,
 1.42 pF as drawn), from the model at tt and 27 C with Lg and Le as they are
-(``make model_ct``, doc/records/model_ct.csv). Ct adds about 0.40 pF of
-Q1's base-emitter capacitance. IIP3 rises with Ct and the gain falls, and NF
-rises with Ct too (the Cex sweep of doc/records.rst), so the drawn 1.42 pF is
-the trade of the design.
+(``make model_ct`` on commit 1357848, doc/records/model_ct.csv). Ct adds
+about 0.40 pF of Q1's base-emitter capacitance. IIP3 rises with Ct, from
+-0.47 dBm at 0.5 pF to 3.32 dBm at 3 pF, and the gain falls from 15.6 to
+11.2 dB. NF rises with Ct too (the Cex sweep of doc/records.rst), so the drawn
+1.42 pF is the trade of the design.
 
 Blocker record
 ~~~~~~~~~~~~~~
@@ -243,29 +267,77 @@ Blocker record
 
 The VCE peak of the cascode Q2 and the tone gain against the power of each of
 two in-band tones, at tt (2.5 V, 27 C) and fast_hot (2.65 V, 70 C), on the
-extracted core (``make blocker_sweep`` on commit 342b878 with uncommitted
-changes in the sweep script, doc/records/blocker_sweep.csv, drawn by
-``make record_plots``).
+extracted core (``make blocker_sweep`` on commit e2c1d25,
+doc/records/blocker_sweep.csv, drawn by ``make record_plots``).
 
 ==========  ===========  ==========  ===========  ==========
 Tone (dBm)  VCE2, tt     Gain, tt    VCE2,        Gain,
                                      fast_hot     fast_hot
 ==========  ===========  ==========  ===========  ==========
--30         1.67 V       14.50 dB    1.90 V       13.86 dB
--25         1.87 V       14.48 dB    2.10 V       13.87 dB
--20         2.22 V       14.44 dB    2.46 V       13.90 dB
--15         2.85 V       14.37 dB    3.15 V       14.01 dB
--10         4.15 V       13.55 dB    4.60 V       13.79 dB
+-30         1.51 V       13.61 dB    1.78 V       13.88 dB
+-25         1.67 V       13.59 dB    1.95 V       13.88 dB
+-20         1.92 V       13.53 dB    2.25 V       13.89 dB
+-15         2.30 V       13.26 dB    2.76 V       13.86 dB
+-10         3.26 V       12.03 dB    3.87 V       12.89 dB
 ==========  ===========  ==========  ===========  ==========
 
-The gain holds within 0.2 dB up to -15 dBm per tone, so the amplifier itself
-does not limit a strong pair. The cascode does: VCE2 stays under 2 V up to
--23.1 dBm per tone at tt and -27.5 dBm per tone at fast_hot (linear
+The gain holds within 0.4 dB up to -15 dBm per tone. VCE2 stays under 2 V up
+to -19.0 dBm per tone at tt and -24.2 dBm per tone at fast_hot (linear
 interpolation between the recorded points). Above that the specification's
 2 V level for Q2 is exceeded, so a receiver that expects in-band pairs
-stronger than about -27 dBm per tone should limit them ahead of Rolna. The
-model, which carries VCE2 as an output, reads 1.68, 1.88 and 2.24 V at -30,
--25 and -20 dBm at tt, within 0.03 V of the transistors.
+stronger than about -24 dBm per tone should limit them ahead of Rolna.
+
+Compression
+~~~~~~~~~~~
+
+Single-tone compression at 2.44 GHz on the extracted core, from
+``make compression`` on commit 287dcda (doc/records/compression.csv). The
+last column is the input level at which the VCE peak of Q2 reaches 2 V.
+
+==========  ==========  ============  ============  ================
+Corner      Gain (dB)   Input P1dB    Output P1dB   VCE2 at 2 V from
+                        (dBm)         (dBm)         (dBm)
+==========  ==========  ============  ============  ================
+tt          13.62       -8.1          +4.5          -12.7
+fast_hot    13.88       -6.0          +6.9          -18.1
+==========  ==========  ============  ============  ================
+
+The record has no slow_cold row, because the post script refused that run
+(the output moved by 0.213 dB between its windows at -6 dBm). At both corners
+Q2 passes 2 V well before the amplifier compresses.
+
+Stability
+~~~~~~~~~
+
+Two records give mu from 0.1 to 60 GHz on the extracted core at each corner's
+own supply and temperature. ``make stability`` runs the lumped coils of
+ip/rolna.sp (on commit 2025963, doc/records/stability.csv).
+``make stability_wideband`` (on commit 2025963 with uncommitted changes,
+doc/records/stability_wideband.csv) runs each coil with a loss that rises
+about as the root of frequency above 2.44 GHz and a self-resonance (Lg at
+25 GHz, Le at 40 GHz, Ld at 12 GHz), and adds the inductance of the drawn
+straps (40 pH in e1, 150 pH in the ground strap and 100 pH in the supply
+strap).
+
+==========  ===============  ===========  ===============  ===========
+Corner      Lumped coils                  Wideband coils and straps
+----------  ----------------------------  ----------------------------
+\           Least mu         Least K      Least mu         Least K
+==========  ===============  ===========  ===============  ===========
+tt          1.0018           1.98         1.0017           3.46
+                             (14.1 GHz)                    (9.4 GHz)
+slow_cold   1.0020           2.12         1.0018           3.51
+                             (13.3 GHz)                    (8.9 GHz)
+fast_hot    1.0017           1.87         1.0016           3.26
+                             (14.1 GHz)                    (10.0 GHz)
+==========  ===============  ===========  ===============  ===========
+
+mu stays above 1 at every frequency, so Rolna is unconditionally stable in
+both records. The least mu, and the least mu of the source side (1.0006 with
+the lumped coils, 1.0023 to 1.0026 with the wideband ones), lies at the last
+point of each sweep, 63.1 GHz, where |delta| is also greatest (0.9977 and
+0.9957 at most). The wideband coils and straps raise the least K, because
+their loss grows with frequency.
 
 Layout
 ~~~~~~
@@ -304,20 +376,22 @@ decoupling and the series losses of the MIM capacitors.
 
 .. include:: datasheet_noise.rst
 
-Q1 makes about 62 % of F - 1 at tt, and the coil losses together 19 % (Lg
-alone 10.5 %). The bias network reaches the input through vb1 and Rb. Rb
-itself takes 8.7 % and the mirror and the generator together 3.6 %, so the
-bias adds less than 0.1 dB at tt and about 0.15 dB at slow_cold. The mixer
-input is far behind the gain of the amplifier and takes under 0.1 %. Note
+The table is the run of ``make noise_split`` on commit 2025963, on the
+extracted core (doc/records/noise_split.csv). Q1 makes about 63 % of F - 1 at
+tt, and the coil losses together 19.5 % (Lg alone 10.6 %, Ld 5.0 %). The bias
+network reaches the input through vb1 and Rb. Rb itself takes 8.6 % and the
+mirror and the generator together 2.4 % (4.5 % at slow_cold). Without the
+mirror and the generator the NF would be 0.04 dB lower at tt and 0.07 dB lower
+at slow_cold, and without Rb as well about 0.17 dB lower at tt and 0.18 dB at
+the other corners. Rld sits in the rest of the amp, which takes 1.9 %. The
+mixer input is far behind the gain of the amplifier and takes 0.2 %. Note
 that the rppd resistors make thermal noise in .noise with this kit, which the
 share of Rb shows.
 
-The same split on the schematic at tt (``signoff sim tools/datasheet.toml
-noise noise_split --corner tt --at vdd=2.5 --at temp=27 --samples 0
---schematic`` on commit 34d9fe7 with uncommitted changes) gives 1.71 dB. Of
-the 0.17 dB that extraction adds, nearly all is in Q1, whose NF alone rises
-from 1.05 to 1.26 dB, while that of the mirror falls from 0.12 to 0.07 dB.
-This is consistent with the wiring capacitance that extraction adds on b1.
+The same split on the schematic was made only on the circuit before the bias
+repair (commit 34d9fe7 with uncommitted changes, 1.71 dB at tt) and has not
+been run again. There, nearly all of what extraction added was in Q1, which
+fits the wiring capacitance that extraction adds on b1.
 
 IIP3 split between the core and its bias
 ----------------------------------------
@@ -327,7 +401,7 @@ frequency of the two tones (8 MHz for the tones of the iip3 row) and at their
 second harmonic (near 4.9 GHz). Both terminations feed second-order products
 back into the IM3 of the core (Kim et al., Analysis of Nonlinear Behavior of
 Power HBTs, section V). In Rolna the base sees Rb (1.5 kohm) into vb1, where
-the mirror shows about 1 kohm in parallel with its 2.8 pF filter capacitor, and
+the mirror shows about 1 kohm in parallel with its 3.0 pF filter capacitor, and
 Cin into the source. At 8 MHz that is close to 1 kohm, far from the short
 that the core would like. At 4.9 GHz Rb isolates the mirror, so the second
 harmonic is terminated by the input network of the core itself (Lg, Cin, Cex
@@ -347,28 +421,28 @@ them open at the tones; and the exponential alone with those chokes.
 Corner      Transistors  Model         Exponential only  Ideal bias    Ideal bias,
                                                                        exponential only
 ==========  ===========  ============  ================  ============  ================
-tt          2.10 dBm     2.14 dBm      3.00 dBm          3.59 dBm      4.00 dBm
-slow_cold   1.28 dBm     1.18 dBm      2.25 dBm          4.01 dBm      5.33 dBm
-fast_hot    2.03 dBm     2.22 dBm      2.86 dBm          2.04 dBm      2.41 dBm
+tt          1.90 dBm     1.95 dBm      2.70 dBm          3.73 dBm      3.85 dBm
+slow_cold   1.01 dBm     1.01 dBm      1.93 dBm          3.92 dBm      4.72 dBm
+fast_hot    1.98 dBm     2.12 dBm      2.79 dBm          2.42 dBm      2.69 dBm
 ==========  ===========  ============  ================  ============  ================
 
-The model columns are the run of ``make model_split`` on commit 38810d9 with
-uncommitted changes in the docs and the record runner
-(doc/records/model_split.csv). The
-transistor column is the extracted core in the run of the specification table.
-The model's figure at each corner agrees with the transistors within 0.2 dB.
+The model columns are the run of ``make model_split`` on commit e2c1d25
+(doc/records/model_split.csv, reltol 1e-5 with a 5 ps step). The transistor
+column is the extracted core in ``make test`` (.ci/run) on a clean clone of
+commit 8371a34. The model's figure at each corner agrees with the transistors
+within 0.15 dB.
 
 At tt and slow_cold the bias terminations cost more than the charges do. With
-ideal chokes IIP3 rises by 1.5 dB at tt and 2.8 dB at slow_cold, and the two
-IM3 sides come within 0.6 to 1.3 dB of each other, while the lumped
-termination leaves the lower side 5.9 dB and 6.5 dB worse than the upper
+ideal chokes IIP3 rises by 1.8 dB at tt and 2.9 dB at slow_cold, and the two
+IM3 sides come within 0.8 and 1.6 dB of each other, while the lumped
+termination leaves the lower side 10.0 dB and 5.7 dB worse than the upper
 side. That asymmetry is the mark of a reactive termination at the difference
 frequency, whose second-order product adds to the third-order one at one IM3
-frequency and subtracts at the other. At fast_hot the terminations and the
-charge terms of the hotter, faster devices come out nearly in balance, and the
-ideal chokes read 0.2 dB lower. The charges (avalanche and the collector-base
-charge of Q1 and Q2 together) cost 0.6 to 1.1 dB. The exponential of Q1 with
-ideal terminations, 4.0 dBm at tt, is the core's own limit in this build.
+frequency and subtracts at the other. At fast_hot the terminations cost less,
+and the ideal chokes raise IIP3 by only 0.3 dB. The charges (avalanche and the
+collector-base charge of Q1 and Q2 together) cost 0.7 to 0.9 dB. The
+exponential of Q1 with ideal terminations, 3.85 dBm at tt, is the core's own
+limit in this build.
 
 The ideal-choke and term-off cases are not run on transistors. The kit's HBT
 has no switch for its avalanche or charge terms, and the project keeps ideal
@@ -388,27 +462,31 @@ On the transistors (``make vcb_sweep``, schematic, process tt, the supply
 raised from the 0.30 V point up so that the headroom vcc - vcas stays at its
 value there), IIP3 stays within 0.1 dB from 0 to 0.5 V at every temperature
 (3.15 to 3.22 dBm at 27 C), then rises to 3.65 dBm at 0.67 V and 27 C and
-5.26 dBm at 0.75 V and 0 C. At 0.76 V and 27 C the cascode collapses, and from
-about 0.9 V the bias runs away (Ic1 above 200 mA in the op bench). The rise
-comes with Ic1 creeping up with the avalanche current of Q1 (3.52 mA at
-0.67 V, 27 C), so the transistors cannot show the balance itself.
+5.26 dBm at 0.75 V and 0 C. From about 0.76 V the cascode collapses and the
+bias runs away (Ic1 above 200 mA in the op bench). That sweep was made on the
+circuit before the bias repair (commit 34d9fe7) and has not been run again.
+Its runaway is the second bias state that the repair removed
+(doc/failures.rst), so the repaired circuit may hold its bias further up.
 
-The model holds the bias and the headroom by construction, and with its terms
-switched off in turn (``make model_vcb``, card from the extracted core) it
-shows that avalanche costs only 0.04 dB at 0.30 V and that the collector-base
-charge alone lifts IIP3 by 0.1 dB from 0 to 1.5 V. From about 0.6 V avalanche
-starts to cancel the other terms, and IIP3 peaks near 1.0 V at 0 C and 1.1 V
-at 27 and 70 C, 1.3 to 1.8 dB above the set point, before it collapses past
-1.2 V. With its card from the schematic (``make model_vcb_schematic``) the
-model reads within 0.03 dB of the transistors near 0.30 V at all three
-temperatures, and rises later than they do, because it holds Ic1.
+The model holds the bias and the headroom by construction. With its card from
+the schematic of the repaired circuit (``make model_vcb_schematic`` on commit
+1357848), IIP3 moves by less than 0.1 dB from 0.2 to 0.4 V at every
+temperature (3.01 dBm at 0.3 V and 27 C) and peaks at 1.0 V, 0.89, 0.46 and
+0.11 dB above its 0.3 V figure at 0, 27 and 70 C. From 1.2 V the two-tone
+reading refuses every point. With its card from the extracted
+core (``make model_vcb`` on commit 30a4d29) and its terms switched off in
+turn, avalanche moves IIP3 by less than 0.05 dB at 0.30 V, and the
+collector-base charge alone moves it by at most 0.14 dB from 0 to 1.5 V. From
+about 0.7 V avalanche starts to cancel the other terms, and IIP3 peaks at
+1.1 V at every temperature, 1.7, 2.3 and 1.4 dB above the set point at 0, 27
+and 70 C, before the reading fails from 1.2 V.
 
 So in this kit the balance lies near 1.0 to 1.1 V, outside the 0.15 to
-0.45 V window of the specification and beyond the 0.75 V at which the
-transistors' bias is lost. Between 0.15 and 0.45 V IIP3 is flat to within
-0.1 dB, so the generator holds 0.30 V, the middle of the window, which keeps
-the corners (0.268 to 0.358 V) and 30 mismatch samples (0.275 to 0.354 V)
-inside it with the most margin.
+0.45 V window of the specification. Between 0.15 and 0.45 V IIP3 is flat to
+within 0.1 dB, so the generator holds 0.30 V, the middle of the window, which
+keeps the corners (0.251 to 0.352 V over the box) and 30 mismatch samples
+(0.245 to 0.329 V) inside it with the most margin (``make test`` (.ci/run) on
+a clean clone of commit 8371a34, extracted).
 
 Verilog-A model
 ---------------
@@ -465,10 +543,13 @@ step of Q1's collector voltage. A switch
 at 0 holds its term linear at the operating point, and bias_network = 0
 replaces Rb, the mirror and the generator by ideal chokes.
 
-The model's IIP3 on the lower IM3 side agrees with the extracted transistors
-within 0.15 dB at every corner, its upper side within 0.5 dB at tt and
-fast_hot but 0.85 dB low at slow_cold (doc/failures.rst), and its gain reads
-0.09 to 0.17 dB high. It makes no noise, holds the
+In the model bench of ``make test`` (.ci/run) on a clean clone of commit
+8371a34 the model's IIP3 on the lower IM3 side reads +0.054, +0.001 and
++0.142 dB from the extracted transistors at tt, slow_cold and fast_hot. Its
+upper side reads -0.48, -0.85 and +0.18 dB, so it misses its 0.5 dB row at
+slow_cold, which stays open (doc/failures.rst). The model's gain reads 13.74,
+13.02 and 14.05 dB against 13.61, 12.93 and 13.88 dB, 0.09 to 0.17 dB high.
+It makes no noise, holds the
 operating point fixed (so it cannot show the runaway of the bias at high VCB),
 and sees the bias blocks only through their admittances.
 

@@ -8,10 +8,12 @@ capacitance Ct = Cpi + Cex sets how IIP3 trades against NF, and Cex (xcex in
 ip/rolna_amp.sp) is a 30 um square MIM of about 1.35 pF. We sweep both on the
 whole LNA, because the set point of each was chosen from hand estimates. The
 two sweeps and the two-tone convergence record come from the schematic, the
-sweeps at process tt, and the blocker record and the crossings from the
-extracted core. The full records, one row per point, are
-doc/records/vcb_sweep.csv, doc/records/cex_sweep.csv,
-doc/records/convergence_sweep.csv and doc/records/blocker_sweep.csv.
+sweeps at process tt, and the blocker, compression and stability records and
+the crossings from the extracted core. The full records, one row per point,
+are in doc/records/, each with its command, commit and netlist in its first
+line. The VCB, Cex and convergence sweeps were made on the circuit before the
+bias repair (doc/failures.rst) and have not been run again. Every other
+record below is from the repaired circuit.
 
 IIP3 against VCB
 ----------------
@@ -22,7 +24,13 @@ about 260 ohm per um plus 67 ohm). The point near 0 V uses a short wide rppd
 0.05 V steps from 0.1 to 0.5 V, at 0, 27 and 70 C. The VCB in the table is the
 one the op bench measures at that point, not the target. Every figure is from
 the schematic (``make vcb_sweep``, which runs with --schematic because it
-changes Rset).
+changes Rset). This record was made on the circuit before the bias repair
+(commit 34d9fe7) and has not been run again.
+
+Since commit 12dc0da the sweep also moves the VCB window of the two-tone run
+with its target, to 0.15 V either side, because the two-tone post script
+refuses a run whose VCB lies outside its window. The record below predates
+that change.
 
 The cascode base sits at vcas = VBE1 + VCB + VBE2, so at a fixed supply the
 headroom vcc - vcas, and with it the VCE of the cascode Q2, falls one for one
@@ -77,7 +85,7 @@ Up to 0.7 V the measured VCB is within 32 mV of its target. Ic1 stays between
   and 0.75 V, 0 C) as avalanche sets in. The VCE2 peak stays within 10 mV, so
   the rise belongs to Q1. This agrees with the model record (IIP3 against VCB
   with the terms apart), in which avalanche starts to cancel the other terms
-  from about 0.6 V.
+  from about 0.7 V.
 
 The record at a fixed 2.5 V that this one replaces (commit ef99ead, on the
 two-tone bench of that time) had IIP3 falling by 0.48 dB at 0 C and 0.40 dB
@@ -85,7 +93,8 @@ at 27 C from 0.30 to 0.58 V. With the headroom held it rises by 0.21 and
 0.10 dB over the same span, so that fall came from the shrinking VCE of Q2
 and not from Q1.
 
-Above about 0.75 V the bias is lost. At 27 C and 0.762 V the op bench still
+Above about 0.75 V the bias is lost. This is the second bias state that the
+repair removed, so this paragraph describes the earlier circuit only. At 27 C and 0.762 V the op bench still
 settles (Ic1 3.69 mA), but in the two-tone run the VCE of Q2 collapses to a
 peak of 0.29 V, and the IIP3 of -17.17 dBm with a gain of 6.6 dB describes
 that collapsed state, not the amplifier. At 70 C the op run at the 0.8 V
@@ -98,7 +107,8 @@ The paper behind the technique (Niu et al., RF Linearity Characteristics of
 SiGe HBTs, section V.C) finds an IIP3 peak where avalanche and CB capacitance
 nonlinearity balance. With the headroom held, the transistors show the start
 of that balance as the rise above 0.45 V, but their bias runs away before it
-can peak, and the model places the peak near 1.0 to 1.1 V. Inside the 0.15 to
+can peak, and the model places the peak near 1.0 to 1.1 V (1.1 V with its card
+from the extracted core of the repaired circuit). Inside the 0.15 to
 0.45 V window the curve is flat within the accuracy of the bench, so the sweep
 gives no reason to move VCB from 0.30 V. ``make model_plots``
 (tools/plot_model_records.py) draws these curves in doc/iip3_vcb.png, with the
@@ -109,6 +119,9 @@ ran, only the collapsed one at 27 C and 0.762 V).
 
 IIP3 and NF against Cex
 -----------------------
+
+This record was made on the circuit before the bias repair (commit 07081d4)
+and has not been run again.
 
 Cex is a square cap_cmim. Its value in the table is the kit's typical
 capacitance for the drawn side (1.5 fF/um2 of area and 40 aF/um of perimeter).
@@ -153,7 +166,8 @@ The two-tone bench integrates with the trapezoidal rule at reltol 1e-5 and a
 then refuses the run if the window of 520 to 770 ns gives an IIP3 more than
 0.2 dB away. ``make convergence_sweep`` varies one or two of these settings at
 a time at tt (27 C, 2.5 V) and fast_hot (70 C, 2.65 V), on the schematic. The
-full record is doc/records/convergence_sweep.csv.
+full record is doc/records/convergence_sweep.csv. It was made on the circuit
+before the bias repair (commit be31bfa) and has not been run again.
 
 =====================================  ==========  ==========
 Setting                                tt (dBm)    fast_hot
@@ -217,36 +231,30 @@ Tone    EMF     tt, 2.5 V, 27 C         fast_hot, 2.65 V, 70 C
 \(dBm)  \(mV)   VCE2    Gain    IIP3    VCE2    Gain    IIP3
                 \(V)    (dB)    (dBm)   \(V)    (dB)    (dBm)
 ======  ======  ======  ======  ======  ======  ======  ======
--30     20.00   1.670   14.50   2.10    1.900   13.86   2.03
--25     35.57   1.867   14.48   2.17    2.098   13.87   2.13
--20     63.25   2.217   14.44   2.45    2.462   13.90   2.46
--15     112.50  2.846   14.37   2.31    3.155   14.01   2.82
--10     200.00  4.149   13.55   0.77    4.604   13.79   0.94
+-30     20.00   1.508   13.61   1.90    1.777   13.88   1.98
+-25     35.57   1.667   13.59   1.94    1.953   13.88   2.09
+-20     63.25   1.924   13.53   2.23    2.253   13.89   2.46
+-15     112.50  2.305   13.26   1.77    2.756   13.86   2.65
+-10     200.00  3.264   12.03   1.30    3.870   12.89   1.02
 ======  ======  ======  ======  ======  ======  ======  ======
 
-The largest pair that keeps VCE2 under 2 V is found by linear interpolation
+The run is ``make blocker_sweep`` on commit e2c1d25, started at 18:34 UTC on
+the core built at 17:53 UTC, 10 points in 55.9 min, every point ok. The
+largest pair that keeps VCE2 under 2 V is found by linear interpolation
 between the recorded points on either side of the first crossing. It is
--23.1 dBm per tone at tt (between 1.867 V at -25 dBm and 2.217 V at
--20 dBm) and -27.5 dBm per tone at fast_hot (between 1.900 V at -30 dBm and
-2.098 V at -25 dBm). So at fast_hot a pair only 2.5 dB above the test level
-takes Q2 past 2 V, and at tt 6.9 dB above it. The model record (IIP3 against
-tone power) puts the crossing near -23 dBm at tt as well.
+-19.0 dBm per tone at tt (between 1.924 V at -20 dBm and 2.305 V at
+-15 dBm) and -24.2 dBm per tone at fast_hot (between 1.953 V at -25 dBm and
+2.253 V at -20 dBm). The repaired circuit has about 0.9 dB less gain at tt
+than the circuit before it and feeds Ld 0.1 V below the supply, so these are
+4.1 dB and 3.3 dB higher than before (-23.1 and -27.5 dBm on commit 342b878).
 
-The VCE2 peak reaches 2.85 V at tt and 3.15 V at fast_hot at -15 dBm, and
-4.15 and 4.60 V at -10 dBm. The tone gain stays within 0.15 dB of its -30 dBm
-value up to -15 dBm at both corners (it falls slightly at tt and rises
-slightly at fast_hot). At -10 dBm it is 0.95 dB lower at tt and 0.08 dB lower
-at fast_hot, and the tone-gain row (at least 11 dB) holds at every point.
-The IIP3 rises by 0.35 dB up to -20 dBm at tt and by 0.79 dB up to -15 dBm at
-fast_hot, and at -10 dBm it falls to 0.77 and 0.94 dBm with the upper IM3
-side now the worse one. At those levels the IM3 no longer
-follows its 3:1 slope, so the IIP3 there describes the point rather than a
-third-order intercept. The next window agreed within 0.003 dB at every
-point.
-
-At -30 dBm the figures are those of ``make sim`` at tt (IIP3 2.10 dBm, gain
-14.50 dB, VCE2 1.670 V) and the fast_hot VCE2 of 1.90 V that the Results
-table of README.md gives as the worst case.
+The tone gain stays within 0.4 dB of its -30 dBm value up to -15 dBm at both
+corners and falls by 1.6 dB at tt and 1.0 dB at fast_hot at -10 dBm, where
+the tone-gain row (at least 11 dB) still holds. At -15 and -10 dBm the IM3 no
+longer follows its 3:1 slope, so the IIP3 there describes the point rather
+than a third-order intercept. At -30 dBm the figures are those of the
+specification rows in the CI run on 8371a34 (IIP3 1.90 dBm and gain 13.61 dB
+at tt, VCE2 1.777 V at fast_hot).
 
 Crossings
 ---------
@@ -255,28 +263,68 @@ The corner box ties the passives to the transistors (slow_cold has slow HBTs,
 MOS devices, resistors and capacitors together). ``make crossings`` runs every
 short bench (op, sp, noise, twotone and both loops) at three corners of
 tools/crossings.toml that the box does not hold. The box rows still run over
-2.35 and 2.65 V and 0 and 70 C at each of them. Every row was met. The
-figures below are the worst of each run, on the extracted core with
-``--samples 0``.
+2.35 and 2.65 V and 0 and 70 C at each of them. It ran on commit e25cd82, on
+the extracted core with ``--samples 0``, from 17:54 to 18:19 UTC by its run
+folders (build/crossings/CORNER). Every row was met. The figures below are the
+worst of each row at each corner, from build/crossings/CORNER.log.
 
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
 Corner                      S21      NF       IIP3    S11     VCB    VCE2    PM vcb  PM mir
                             (dB)     (dB)     (dBm)   (dB)    (V)    (V)     (deg)   (deg)
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
-slow_devices_fast_passives  13.7     2.33     0.6     -12.1   0.28   1.53    60.9    63.8
-fast_devices_slow_passives  13.9     2.21     2.2     -13.6   0.34   1.52    67.5    66.7
-fast_hot_low_supply                           2.0                    1.60
+slow_devices_fast_passives  12.6     2.33     0.26    -12.9   0.27   1.37    76.7    79.6
+fast_devices_slow_passives  12.5     2.21     2.37    -14.1   0.32   1.35    82.0    82.9
+fast_hot_low_supply         13.9     1.99     1.97    -13.7   0.25   1.48    82.4    82.4
 ==========================  =======  =======  ======  ======  =====  ======  ======  ======
 
 slow_devices_fast_passives is ss with wcs HBTs and bcs resistors and
 capacitors at 2.35 V and 0 C. fast_devices_slow_passives is ff with bcs HBTs
 and wcs passives at 2.35 V and 70 C. fast_hot_low_supply is fast_hot at
-2.35 V, which only the two-tone rows need, because the box already holds that
-point for the other benches. The VCB column is the extreme of its range
-(0.280 to 0.299 V, and 0.324 to 0.337 V). Ic1 stays between 3.34 and 3.41 mA,
-power between 8.9 and 9.1 mW, K above 2.02 and abs(delta) below 0.991 at these
-corners. The lowest IIP3, 0.6 dBm at slow_devices_fast_passives, is 10.6 dB
-above its row.
+2.35 V, which the two-tone rows need, because they run at the corner's own
+supply. Its box rows repeat those of fast_hot. The VCB column is the extreme
+of its range (0.269 to 0.289 V, 0.306 to 0.319 V and 0.251 to 0.262 V). Ic1
+stays between 3.32 and 3.40 mA, power between 9.32 and 9.56 mW at 2.35 V, K
+above 1.87, abs(delta) below 0.992 and the largest DC VCE below 1.54 V at
+these corners. The lowest IIP3, 0.26 dBm at slow_devices_fast_passives, is
+10.3 dB above its row.
+
+Compression
+-----------
+
+``make compression`` (benches/control/compression.sp) drives one tone at
+2.44 GHz at 15 levels from -30 to 0 dBm into the extracted core and reads
+the output over 100 to 150 ns of each transient. It ran on commit 287dcda
+(doc/records/compression.csv).
+
+==========  ==========  ===========  ===========  ==================
+Corner      Gain (dB)   Input P1dB   Output P1dB  VCE2 reaches 2 V
+                        (dBm)        (dBm)        from (dBm)
+==========  ==========  ===========  ===========  ==================
+tt          13.62       -8.1         +4.5         -12.7
+fast_hot    13.88       -6.0         +6.9         -18.1
+==========  ==========  ===========  ===========  ==================
+
+The slow_cold run was refused by the post script, because the output at
+-6 dBm moved by 0.213 dB between its two windows, so that corner has no
+figure and stays in signoff/pending. The cascode passes 2 V well before the
+amplifier compresses, so a single tone limits Rolna through the VCE2 of Q2
+and not through its gain.
+
+Stability to 60 GHz
+-------------------
+
+``make stability`` runs two benches at the three corners on commit 2025963.
+The stability bench takes the core as in the specification rows, and the
+stability_wideband bench gives the coils a loss that grows with frequency and
+a self-resonance (Ld at 12 GHz, Lg and Le at 20 GHz) and the ground, supply
+and e1 straps an inductance estimated from their drawn size
+(doc/records/stability.csv and stability_wideband.csv). Over 0.1 to 63 GHz
+mu stays above 1 at every corner. Its least value is 1.0017 to 1.0020 with
+the lumped coils and 1.0016 to 1.0018 with the wideband ones, both at the top
+of the sweep, where the largest abs(delta) is 0.9974 to 0.9977 and 0.9953 to
+0.9957. K is least at 13 to 14 GHz with the lumped coils (1.87 at fast_hot)
+and at 9 to 10 GHz with the wideband ones (3.26 at fast_hot). Both ports are nearly lossless at the top of the sweep, which is why mu
+approaches 1 there, and the sweep ends at the first decade point past 60 GHz.
 
 Runs
 ----
@@ -305,9 +353,27 @@ Sweep        Started                   Tree                                     
 vcb          2026-12-24 03:08 UTC      commit 34d9fe7, uncommitted changes in tools        60      111.7 min
 cex          2026-12-23 22:21 UTC      commit 07081d4                                      8       1.4 min
 convergence  2026-12-24 00:45 UTC      commit be31bfa                                      26      29.3 min
-blocker      2026-12-24 05:01 UTC      commit 342b878, uncommitted changes in benches,     10      35.7 min
-                                       tools
+blocker      2026-12-24 18:34 UTC      commit e2c1d25                                      10      55.9 min
 ===========  ========================  ==================================================  ======  ========
+
+The model records run ``tclsh tools/model_records.tcl`` and note their run the
+same way.
+
+=============  ========================  ==================================================  ======  ========
+Record         Started                   Tree                                                Points  Wall time
+=============  ========================  ==================================================  ======  ========
+split          2026-12-24 18:34 UTC      commit e2c1d25                                      12      2.0 min
+power          2026-12-24 18:36 UTC      commit e2c1d25                                      13      5.9 min
+ct             2026-12-24 18:42 UTC      commit 1357848                                      9       1.9 min
+vcb_schematic  2026-12-24 18:44 UTC      commit 1357848                                      48      9.0 min
+vcb            2026-12-24 18:57 UTC      commit 30a4d29                                      192     24.7 min
+=============  ========================  ==================================================  ======  ========
+
+The records of tools/datasheet_records.tcl name their command and tree but no
+start or wall time. ``make datasheet_plots`` and ``make noise_split`` ran on
+commit 2025963 with uncommitted changes, ``make stability`` on commit 2025963,
+``make stability_wideband`` on commit 2025963 with uncommitted changes, and
+``make compression`` on commit 287dcda, all on the extracted core.
 
 The Cex sweep ran before the core was drawn, on the schematic with its
 estimated wire loads inside the leaves and on the two-tone bench of that time,
@@ -333,8 +399,21 @@ had not finished when signoff stopped them after 30 minutes, which is most of
 the sweep's wall time. The blocker, Cex and convergence sweeps had no failed
 point.
 
-``make crossings`` ran on commit a16170e (with uncommitted changes in README.md
-only), with the core extracted, at 2026-12-24 02:16 UTC, in 20 minutes.
+In the model records, 4 of the 13 points of model_power failed, every tone
+power from -17.5 dBm up, each with "timestep too small" at the mixer supply
+(vlv). In model_vcb, 24 of the 192 points failed, those from 1.2 V up of the
+whole model and of the model without the collector-base charge, at every
+temperature. At 1.2 V the two-tone reading refused them because IIP3 moved by
+0.35 to 0.71 dB from one window to the next, at 1.3 V the transient stopped
+before the end of the window, and at 1.4 and 1.5 V ngspice stopped with
+"timestep too small". model_vcb_schematic failed in the same way at its 12
+points from 1.2 V up. model_split and model_ct had no failed point. The
+compression record has no slow_cold row, because the post script refused
+that run when the output moved by 0.213 dB between its windows at the
+eleventh input level (-6 dBm).
+
+``make crossings`` ran on commit e25cd82, with the core extracted, from 17:54
+to 18:19 UTC by its run folders, in about 25 minutes.
 
 What was not run: the slow and fast process corners in the VCB and Cex
 sweeps, the supply box, mismatch (every run had --samples 0), an extracted
@@ -346,6 +425,16 @@ and reach 4.0 V at the runaway points.
 
 Cex fault
 ---------
+
+On the repaired circuit the fault is no longer caught. With Cex drawn at a
+quarter the worst S11 over the box is -9.40 dB (fast_hot, 0 C, 2.65 V),
+inside the -9 dB row, and the two-tone bench at fast_hot reads a tone gain of
+15.9 dB, IIP3 -0.10 dBm and a VCE2 peak of 1.84 V, inside their rows too
+(``signoff run signoff/rolna.toml`` in ``make test`` on a clean clone of
+commit 8371a34, faults, and ``signoff sim signoff/rolna.toml twotone
+--corner fast_hot`` on a patched copy, extracted). The fault stays in
+signoff/pending as a listed miss. The rest of this section is the record
+of the circuit before the bias repair, on commit 34d9fe7.
 
 The planted fault cex_quarter (tests/faults/cex_quarter.patch) draws Cex 15 um
 square instead of 30 um, in ip/rolna_amp.sp and in layout/rolna_amp.tcl. At
@@ -417,13 +506,19 @@ and generator admittances. The bench then runs the model and the transistors
 in the two-tone deck of benches/twotone.sp and prints the difference, which
 the model_iip3 row holds within 1 dB.
 
-==========  ===========  ===========  ==========  =============  =================
-Corner      Transistors  Model        Difference  Gain, model    Gain, transistors
-==========  ===========  ===========  ==========  =============  =================
-tt          2.096 dBm    2.139 dBm    +0.04 dB    14.79 dB       14.50 dB
-slow_cold   1.283 dBm    1.181 dBm    -0.10 dB    14.81 dB       14.51 dB
-fast_hot    2.029 dBm    2.221 dBm    +0.19 dB    14.12 dB       13.86 dB
-==========  ===========  ===========  ==========  =============  =================
+==========  ===========  ===========  ==========  ==========  =============  =================
+Corner      Transistors  Model        Lower side  Upper side  Gain, model    Gain, transistors
+==========  ===========  ===========  ==========  ==========  =============  =================
+tt          1.898 dBm    1.951 dBm    +0.05 dB    -0.48 dB    13.74 dB       13.61 dB
+slow_cold   1.010 dBm    1.011 dBm    +0.00 dB    -0.85 dB    13.02 dB       12.93 dB
+fast_hot    1.978 dBm    2.120 dBm    +0.14 dB    +0.18 dB    14.05 dB       13.88 dB
+==========  ===========  ===========  ==========  ==========  =============  =================
+
+These are the model bench of ``signoff run signoff/rolna.toml`` in ``make
+test`` (.ci/run) on a clean clone of commit 8371a34, extracted, on the
+repaired circuit. The upper side misses its 0.5 dB row at slow_cold
+(doc/failures.rst, "Upper IM3 side of the model"). The rest of this section
+gives the records of the model before the repair, as made then.
 
 These are the model bench of ``signoff run signoff/rolna.toml`` in
 ``make test`` (.ci/run) on a clean clone of commit 483ea2e, extracted. On the

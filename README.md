@@ -61,9 +61,10 @@ signoff/rolna.toml op sp noise twotone vcb_loop mirror_loop --corner tt --at
 vdd=2.5 --at temp=27 --samples 0`) on commit 1918925, and the model rows at
 tt from the run of the worst column. The worst column is
 `signoff run signoff/rolna.toml` in `make test` (.ci/run) on a clean clone of
-commit 121403e, which covers tt, slow_cold and fast_hot on the extracted core,
+commit 8371a34, which covers tt, slow_cold and fast_hot on the extracted core,
 each over 2.35 and 2.65 V and 0 and 70 C where the row asks for it, and 30
-mismatch samples for the mismatch rows.
+mismatch samples for the mismatch rows. That CI run, with HOME an empty
+folder, took 12 min 50 s on 8 cores.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
@@ -112,7 +113,7 @@ build/layout/CELL.gds from source and fails on any size that a generator
 clamps. signoff/rolna_core.toml holds the drawn core to the kit's DRC, to
 LVS against the schematic, and to the S21 row on its extraction. The sizes
 are those of the built GDS, and the wiring is the extracted capacitance in
-the rolna_core run of `make test` (.ci/run) on a clean clone of commit 121403e.
+the rolna_core run of `make test` (.ci/run) on a clean clone of commit 8371a34.
 
 | Cell | Size | Area | Wiring | Matching |
 |---|---|---|---|---|
