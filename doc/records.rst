@@ -120,8 +120,9 @@ ran, only the collapsed one at 27 C and 0.762 V).
 IIP3 and NF against Cex
 -----------------------
 
-This record was made on the circuit before the bias repair (commit 07081d4)
-and has not been run again.
+The run is ``make cex_sweep`` on commit 2fa86ff, the repaired circuit, on
+the schematic, with the present two-tone bench (8 points in 6.0 min, none
+failed, doc/records/cex_sweep.csv).
 
 Cex is a square cap_cmim. Its value in the table is the kit's typical
 capacitance for the drawn side (1.5 fF/um2 of area and 40 aF/um of perimeter).
@@ -134,29 +135,25 @@ side.
 Cex       Side       NF       IIP3        IIP3, upper     S21       S11
 (pF)      (um)       (dB)     (dBm)       side (dBm)      (dB)      (dB)
 ========  =========  =======  ==========  ==============  ========  ========
-0.50      18.20      1.20     2.25        9.49            16.3      -10.9
-0.75      22.31      1.31     3.13        9.66            15.8      -13.5
-1.00      25.77      1.46     3.42        6.28            15.2      -16.0
-1.35      30.00      1.73     3.28        4.29            14.5      -18.1
-1.75      34.10      2.10     2.89        3.29            13.7      -16.6
-2.00      36.46      2.36     2.70        2.95            13.2      -14.8
-2.50      40.77      2.94     2.51        2.61            12.3      -12.1
-3.00      44.67      3.54     2.49        2.55            11.5      -10.3
+0.50      18.20      1.16     0.78        7.89            16.4      -11.5
+0.75      22.31      1.27     1.77        8.66            15.8      -14.3
+1.00      25.77      1.42     2.43        6.23            15.2      -17.0
+1.35      30.00      1.70     2.80        4.42            14.5      -19.0
+1.75      34.10      2.07     2.83        3.50            13.7      -16.7
+2.00      36.46      2.34     2.79        3.19            13.3      -14.8
+2.50      40.77      2.91     2.76        2.95            12.4      -12.0
+3.00      44.67      3.53     2.84        2.94            11.6      -10.1
 ========  =========  =======  ==========  ==============  ========  ========
 
-NF rises steadily with Cex, from 1.20 dB at 0.5 pF to 3.54 dB at 3 pF, as
-expected from the collector shot noise term, which grows with Ct. IIP3 does not keep rising with Ct, as
-the hand estimate expects for a matched input. It peaks at 3.42 dBm near 1 pF
-and falls on both sides, to 2.25 dBm at 0.5 pF and 2.49 dBm at 3 pF. S21 falls
-from 16.3 to 11.5 dB, and S11 is best at the drawn value (-18.1 dB) and near
--10 dB at both ends, which shows the detuning. The two-tone gain agrees with
-S21 within 0.01 dB at every point. Below 1 pF the two IM3 sides split by up to
-7.2 dB.
-
-For example, going from the drawn 1.35 pF to 1.0 pF would lower NF by 0.27 dB
-and raise IIP3 by 0.14 dB and gain by 0.7 dB at typical, while S11 moves from
--18.1 to -16.0 dB. That is with the coils left as they are and at typical
-only, so it is a pointer for a retuned design, not a result.
+NF rises steadily with Cex, from 1.16 dB at 0.5 pF to 3.53 dB at 3 pF, as
+expected from the collector shot noise term, which grows with Ct. IIP3 rises
+from 0.78 dBm at 0.5 pF to about 2.8 dBm at the drawn 1.35 pF and then stays
+within 0.1 dB up to 3 pF. S21 falls from 16.4 to 11.6 dB, and S11 is best at
+the drawn value (-19.0 dB) and near -10 dB at both ends, which shows the
+detuning. Below 1 pF the two IM3 sides split by up to 7.1 dB. The drawn
+1.35 pF sits where IIP3 has reached its plateau and NF is still 1.8 dB below
+that of 3 pF. These are schematic figures at tt, 27 C and 2.5 V with the
+coils left as they are.
 
 Two-tone convergence
 --------------------
@@ -351,7 +348,7 @@ reason from signoff. The first line of each CSV names the run.
 Sweep        Started                   Tree                                                Points  Wall time
 ===========  ========================  ==================================================  ======  ========
 vcb          2026-12-24 03:08 UTC      commit 34d9fe7, uncommitted changes in tools        60      111.7 min
-cex          2026-12-23 22:21 UTC      commit 07081d4                                      8       1.4 min
+cex          2026-12-24 19:53 UTC      commit 2fa86ff                                      8       6.0 min
 convergence  2026-12-24 00:45 UTC      commit be31bfa                                      26      29.3 min
 blocker      2026-12-24 18:34 UTC      commit e2c1d25                                      10      55.9 min
 ===========  ========================  ==================================================  ======  ========
@@ -375,12 +372,8 @@ commit 2025963 with uncommitted changes, ``make stability`` on commit 2025963,
 ``make stability_wideband`` on commit 2025963 with uncommitted changes, and
 ``make compression`` on commit 287dcda, all on the extracted core.
 
-The Cex sweep ran before the core was drawn, on the schematic with its
-estimated wire loads inside the leaves and on the two-tone bench of that time,
-which read its window from 20 to 270 ns at the default reltol. Its IIP3
-figures therefore sit about 0.9 dB above the steady state at tt (see the
-convergence record), and it has not been run again on the present bench. The
-VCB sweep ran again on the present bench and schematic with the headroom held
+The Cex sweep ran on the repaired circuit with the present two-tone bench.
+The VCB sweep ran again on the present bench and schematic with the headroom held
 from 0.30 V up. Its uncommitted change was that hold in tools/sweep.tcl. The
 blocker sweep's uncommitted changes were benches/post/tone_gain.tcl, which no
 point needed, and tools/sweep.tcl.
