@@ -13,16 +13,12 @@ xmix rfout vdd_lv 0 rolna_mixer_input
 
 xdut rfin rfout vcc 0 iref rolna
 
-* gear for the transient that ngspice falls back on to find the operating
-* point; trap stalled in it at a crossing corner (ff, 70 C, 2.65 V)
-.option method=gear
+.include benches/fallback.sp
 
 .control
 set wr_singlescale
 set wr_vecnames
-* When Newton, gmin and source stepping all miss the operating point (the
-* HBTs' self-heating stalls from an all-zero start at some box points), a
-* transient from a 2 us supply ramp finds it.
+* operating point by optran where stepping misses it (benches/fallback.sp)
 optran 1 1 1 10n 10u 2u
 
 * operating point that both sweeps start from, as the op bench reads it

@@ -26,9 +26,7 @@ xdut rfin rfout vcc 0 iref rolna
 .control
 set wr_singlescale
 set wr_vecnames
-* When Newton, gmin and source stepping all miss the operating point (the
-* HBTs' self-heating stalls from an all-zero start at some box points), a
-* transient from a 2 us supply ramp finds it.
+* operating point by optran where stepping misses it, as in benches/fallback.sp
 optran 1 1 1 10n 10u 2u
 * 20 ns and one common period of both tones to settle, then two more periods
 tran 5p 770n 0 5p

@@ -19,9 +19,7 @@ xdut rfin rfout vcc 0 iref rolna
 .control
 set wr_singlescale
 set wr_vecnames
-* When Newton, gmin and source stepping all miss the operating point (the
-* HBTs' self-heating stalls from an all-zero start at some box points), a
-* transient from a 2 us supply ramp finds it.
+* operating point by optran where stepping misses it, as in benches/fallback.sp
 optran 1 1 1 10n 10u 2u
 
 * one transient a level from the operating point, read over 100 to 150 ns

@@ -15,14 +15,10 @@ xmix rfout vdd_lv 0 rolna_mixer_input
 
 xdut rfin rfout vcc 0 iref rolna
 
-* gear for the transient that ngspice falls back on to find the operating
-* point; trap stalled in it at a crossing corner (ff, 70 C, 2.65 V)
-.option method=gear
+.include benches/fallback.sp
 
 .control
-* When Newton, gmin and source stepping all miss the operating point (the
-* HBTs' self-heating stalls from an all-zero start at some box points), a
-* transient from a 2 us supply ramp finds it.
+* operating point by optran where stepping misses it (benches/fallback.sp)
 optran 1 1 1 10n 10u 2u
 * One point with a summary, so that the plot holds the output density of
 * every noise generator next to the total.

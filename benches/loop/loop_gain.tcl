@@ -171,9 +171,7 @@ measure::write_text $deck [string map [list \
 file delete -force [file join $work loop.dat]
 
 cd $work
-# Line-buffered, so that the notes on stderr stay in order with the analyses
-# on stdout, which the log reader needs.
-set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1}]
+set status [measure::run_ngspice $deck $log]
 
 # ngspice goes on after a failed analysis, and later lines can then read the
 # vectors of an older plot. Every error line and every plot name are checked.

@@ -53,9 +53,7 @@ proc simulate {name text} {
     set log [file join $work $name.log]
     measure::write_text $deck $text
     cd $work
-    # line-buffered, so that the notes on stderr stay in order with the
-    # analyses on stdout, which the log reader needs
-    set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1}]
+    set status [measure::run_ngspice $deck $log]
     cd $::root
     set output [measure::read_text $log]
     set errors [measure::ngspice_errors $output]

@@ -671,6 +671,13 @@ proc measure::phase_margin {frequencies real imag} {
 
 # ngspice logs
 
+# Runs ngspice in batch mode on deck into log and returns its exit status.
+# stdout is line-buffered, so that the notes on stderr stay in order with the
+# analyses, which measure::ngspice_errors needs.
+proc measure::run_ngspice {deck log} {
+    catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1}
+}
+
 # Lines of an ngspice log that void a run. ngspice only warns of a singular
 # matrix or a failed stepping and then tries the next way to the operating
 # point (gmin stepping, source stepping, its transient fallback). A warning
