@@ -311,8 +311,8 @@ Stability
 
 Two records give mu from 0.1 to 60 GHz on the extracted core at each corner's
 own supply and temperature. ``make stability`` runs the lumped coils of
-ip/rolna.sp (on commit 2025963, doc/records/stability.csv).
-``make stability_wideband`` (on commit 2025963 with uncommitted changes,
+ip/rolna.sp (on commit 0467d40, doc/records/stability.csv).
+``make stability_wideband`` (on commit 0467d40,
 doc/records/stability_wideband.csv) runs each coil with a loss that rises
 about as the root of frequency above 2.44 GHz and a self-resonance (Lg at
 25 GHz, Le at 40 GHz, Ld at 12 GHz), and adds the inductance of the drawn
@@ -388,10 +388,11 @@ mixer input is far behind the gain of the amplifier and takes 0.2 %. Note
 that the rppd resistors make thermal noise in .noise with this kit, which the
 share of Rb shows.
 
-The same split on the schematic was made only on the circuit before the bias
-repair (commit 34d9fe7 with uncommitted changes, 1.71 dB at tt) and has not
-been run again. There, nearly all of what extraction added was in Q1, which
-fits the wiring capacitance that extraction adds on b1.
+The same split on the schematic at tt (``signoff sim tools/datasheet.toml
+noise noise_split --corner tt --at vdd=2.5 --at temp=27 --samples 0
+--schematic`` on commit 74c018d) gives 1.70 dB. Of the 0.18 dB that
+extraction adds, nearly all is in Q1, whose NF alone rises from 1.05 to
+1.27 dB, which fits the wiring capacitance that extraction adds on b1.
 
 IIP3 split between the core and its bias
 ----------------------------------------
