@@ -11,7 +11,7 @@ middle of the 0.15 to 0.45 V window of the specification.
 On the extracted core at the typical corner (tt, 2.5 V, 27 C) Rolna gives
 13.6 dB of S21 and an S11 of -15.5 dB at 2.44 GHz, an NF of 1.88 dB, an IIP3
 of 1.90 dBm and draws 10.06 mW with the reference included. The S-parameters
-come from ``make datasheet_plots`` on commit 2025963, and the other three
+come from ``make datasheet_plots`` on commit c24ecb9, and the other three
 figures from ``make test`` (.ci/run) on a clean clone of commit 8371a34. Both
 runs are described with their figures below.
 
@@ -181,7 +181,7 @@ S-parameters
 
 S21, S11 and S22 from 1 to 4 GHz at the three corners, on the extracted core,
 from ``make datasheet_plots`` (the sparams_curve bench of tools/datasheet.toml)
-on commit 2025963. Each corner runs at its own supply and temperature (tt at
+on commit c24ecb9. Each corner runs at its own supply and temperature (tt at
 2.5 V and 27 C, slow_cold at 2.35 V and 0 C, fast_hot at 2.65 V and 70 C). The
 data are in doc/records/sparams.csv. The grey band is 2.40 to 2.48 GHz.
 
@@ -311,8 +311,8 @@ Stability
 
 Two records give mu from 0.1 to 60 GHz on the extracted core at each corner's
 own supply and temperature. ``make stability`` runs the lumped coils of
-ip/rolna.sp (on commit 0467d40, doc/records/stability.csv).
-``make stability_wideband`` (on commit 0467d40,
+ip/rolna.sp (on commit c24ecb9, doc/records/stability.csv).
+``make stability_wideband`` (on commit c24ecb9,
 doc/records/stability_wideband.csv) runs each coil with a loss that rises
 about as the root of frequency above 2.44 GHz and a self-resonance (Lg at
 25 GHz, Le at 40 GHz, Ld at 12 GHz), and adds the inductance of the drawn
@@ -376,7 +376,7 @@ decoupling and the series losses of the MIM capacitors.
 
 .. include:: datasheet_noise.rst
 
-The table is the run of ``make noise_split`` on commit 2025963, on the
+The table is the run of ``make noise_split`` on commit c24ecb9, on the
 extracted core (doc/records/noise_split.csv). Q1 makes about 63 % of F - 1 at
 tt, and the coil losses together 19.5 % (Lg alone 10.6 %, Ld 5.0 %). The bias
 network reaches the input through vb1 and Rb. Rb itself takes 8.6 % and the

@@ -338,3 +338,20 @@ The remaining upper-side error is a nearly constant complex offset at tt and
 slow_cold that no single term produces, so at least two terms of the model
 are wrong together. The row stays in signoff/pending with its best figure,
 -0.66 dB at slow_cold.
+
+Records refused by the repaired benches
+---------------------------------------
+
+The first ``make vcb_sweep`` on the repaired circuit marked every point as
+failed, because the op bench now prints so many figures that signoff cuts its
+summary line with "and N more", which the sweep's reader took for a garbled
+figure. The reader now drops that tail and keeps the figures before it
+(tests sweep-3.1 to 3.5). Its two-tone runs were then refused, because the
+two-tone post script refuses a VCB outside 0.15 to 0.45 V and the sweep moves
+VCB from 0 to 1.5 V on purpose, so each point's copy now moves that window
+with its target, 0.15 V either side. ``make noise_split`` stopped on a
+generator that no group claimed, the new Rld, which now belongs to the rest
+of the amp. ``make compression`` at slow_cold was refused by its post script,
+because the output at -6 dBm moved by 0.213 dB between its two windows; the
+record holds tt and fast_hot, and slow_cold stays open until the transient
+is lengthened.

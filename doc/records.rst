@@ -310,7 +310,7 @@ and not through its gain.
 Stability to 60 GHz
 -------------------
 
-``make stability`` runs two benches at the three corners on commit 2025963.
+``make stability`` runs two benches at the three corners on commit c24ecb9.
 The stability bench takes the core as in the specification rows, and the
 stability_wideband bench gives the coils a loss that grows with frequency and
 a self-resonance (Ld at 12 GHz, Lg and Le at 20 GHz) and the ground, supply
@@ -368,8 +368,8 @@ vcb            2026-12-24 18:57 UTC      commit 30a4d29                         
 
 The records of tools/datasheet_records.tcl name their command and tree but no
 start or wall time. ``make datasheet_plots`` and ``make noise_split`` ran on
-commit 2025963 with uncommitted changes, ``make stability`` on commit 2025963,
-``make stability_wideband`` on commit 2025963 with uncommitted changes, and
+commit c24ecb9, ``make stability`` on commit c24ecb9,
+``make stability_wideband`` on commit c24ecb9, and
 ``make compression`` on commit 287dcda, all on the extracted core.
 
 The Cex sweep ran on the repaired circuit with the present two-tone bench.
