@@ -116,13 +116,15 @@ crossings: layout
 DATASHEET_POINTS := tt:2.5:27 slow_cold:2.35:0 fast_hot:2.65:70
 DATASHEET_CORNERS := tt slow_cold fast_hot
 DATASHEET_JOBS := 2
+# read once before a record writes anything, so that its own output does not
+# count as an uncommitted change
 DATASHEET_TREE = commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo " with uncommitted changes in $$(git status --porcelain | cut -c4- | cut -d/ -f1 | sort -u | paste -sd, - | sed 's/,/, /g')")
 DATASHEET_LAYOUT = @for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds \
 	|| { echo "no build/layout/$$cell.gds, run make layout first" >&2; exit 1; }; done
 
 noise_split:
 	$(DATASHEET_LAYOUT)
-	@set -e; mkdir -p build/datasheet/noise_split; runs=; for point in $(DATASHEET_POINTS); do \
+	@set -e; tree="$(DATASHEET_TREE)"; mkdir -p build/datasheet/noise_split; runs=; for point in $(DATASHEET_POINTS); do \
 		set -- $$(echo $$point | tr : ' '); \
 		echo "noise_split: $$1 at $$2 V and $$3 C"; \
 		$(SIGNOFF) sim tools/datasheet.toml noise noise_split --corner $$1 --at vdd=$$2 --at temp=$$3 \
@@ -131,13 +133,13 @@ noise_split:
 		runs="$$runs build/datasheet/noise_split/$$1"; \
 	done; \
 	$(TCLSH) tools/datasheet_records.tcl noise_split doc/records/noise_split.csv \
-		"$(DATASHEET_TREE), signoff sim tools/datasheet.toml noise noise_split --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0" \
+		"$$tree, signoff sim tools/datasheet.toml noise noise_split --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0" \
 		$$runs
 	$(TCLSH) tools/datasheet_records.tcl noise_table doc/records/noise_split.csv doc/datasheet_noise.rst
 
 datasheet_plots:
 	$(DATASHEET_LAYOUT)
-	@set -e; mkdir -p build/datasheet/curves; runs=; for corner in $(DATASHEET_CORNERS); do \
+	@set -e; tree="$(DATASHEET_TREE)"; mkdir -p build/datasheet/curves; runs=; for corner in $(DATASHEET_CORNERS); do \
 		echo "datasheet_plots: $$corner"; \
 		$(SIGNOFF) sim tools/datasheet.toml sparams_curve nf_curve --corner $$corner --samples 0 \
 			-j $(DATASHEET_JOBS) --out build/datasheet/curves/$$corner \
@@ -145,7 +147,7 @@ datasheet_plots:
 		runs="$$runs build/datasheet/curves/$$corner"; \
 	done; \
 	$(TCLSH) tools/datasheet_records.tcl curves doc/records/sparams.csv doc/records/nf.csv \
-		"$(DATASHEET_TREE), signoff sim tools/datasheet.toml sparams_curve nf_curve --corner CORNER --samples 0" \
+		"$$tree, signoff sim tools/datasheet.toml sparams_curve nf_curve --corner CORNER --samples 0" \
 		$$runs
 	$(PYTHON) tools/plot_datasheet.py doc/records/sparams.csv doc/records/nf.csv doc
 
@@ -153,7 +155,7 @@ datasheet_plots:
 .PHONY: compression stability
 compression stability:
 	$(DATASHEET_LAYOUT)
-	@set -e; mkdir -p build/datasheet/$@; runs=; pids=; for point in $(DATASHEET_POINTS); do \
+	@set -e; tree="$(DATASHEET_TREE)"; mkdir -p build/datasheet/$@; runs=; pids=; for point in $(DATASHEET_POINTS); do \
 		set -- $$(echo $$point | tr : ' '); \
 		echo "$@: $$1 at $$2 V and $$3 C"; \
 		$(SIGNOFF) sim tools/datasheet.toml $(if $(filter stability,$@),stability stability_wideband,$@) \
@@ -166,7 +168,7 @@ compression stability:
 	if [ -n "$$failed" ]; then for run in $$runs; do cat $$run.log; done; exit 1; fi; \
 	for bench in $(if $(filter stability,$@),stability stability_wideband,$@); do \
 		$(TCLSH) tools/datasheet_records.tcl figures $$bench doc/records/$$bench.csv \
-			"$(DATASHEET_TREE), signoff sim tools/datasheet.toml $$bench --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0" \
+			"$$tree, signoff sim tools/datasheet.toml $$bench --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0" \
 			$$runs; \
 	done
 
