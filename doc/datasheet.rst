@@ -311,8 +311,8 @@ Stability
 
 Two records give mu from 0.1 to 60 GHz on the extracted core at each corner's
 own supply and temperature. ``make stability`` runs the lumped coils of
-ip/rolna.sp (on commit c24ecb9, doc/records/stability.csv).
-``make stability_wideband`` (on commit c24ecb9,
+ip/rolna.sp (on commit d8da1c0, doc/records/stability.csv).
+``make stability_wideband`` (on commit d8da1c0,
 doc/records/stability_wideband.csv) runs each coil with a loss that rises
 about as the root of frequency above 2.44 GHz and a self-resonance (Lg at
 25 GHz, Le at 40 GHz, Ld at 12 GHz), and adds the inductance of the drawn
@@ -376,7 +376,7 @@ decoupling and the series losses of the MIM capacitors.
 
 .. include:: datasheet_noise.rst
 
-The table is the run of ``make noise_split`` on commit c24ecb9, on the
+The table is the run of ``make noise_split`` on commit 328473a, on the
 extracted core (doc/records/noise_split.csv). Q1 makes about 63 % of F - 1 at
 tt, and the coil losses together 19.5 % (Lg alone 10.6 %, Ld 5.0 %). The bias
 network reaches the input through vb1 and Rb. Rb itself takes 8.6 % and the

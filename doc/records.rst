@@ -310,7 +310,7 @@ and not through its gain.
 Stability to 60 GHz
 -------------------
 
-``make stability`` runs two benches at the three corners on commit c24ecb9.
+``make stability`` runs two benches at the three corners on commit d8da1c0.
 The stability bench takes the core as in the specification rows, and the
 stability_wideband bench gives the coils a loss that grows with frequency and
 a self-resonance (Ld at 12 GHz, Lg and Le at 20 GHz) and the ground, supply
@@ -367,16 +367,16 @@ vcb            2026-12-24 18:57 UTC      commit 30a4d29                         
 =============  ========================  ==================================================  ======  ========
 
 The records of tools/datasheet_records.tcl name their command and tree but no
-start or wall time. ``make datasheet_plots`` and ``make noise_split`` ran on
-commit c24ecb9, ``make stability`` on commit c24ecb9,
-``make stability_wideband`` on commit c24ecb9, and
+start or wall time. ``make datasheet_plots`` ran on commit c24ecb9, ``make noise_split``
+on commit 328473a, ``make stability`` and ``make stability_wideband`` on
+commit d8da1c0, and
 ``make compression`` on commit 287dcda, all on the extracted core.
 
 The Cex sweep ran on the repaired circuit with the present two-tone bench.
-The VCB sweep ran again on the present bench and schematic with the headroom held
-from 0.30 V up. Its uncommitted change was that hold in tools/sweep.tcl. The
-blocker sweep's uncommitted changes were benches/post/tone_gain.tcl, which no
-point needed, and tools/sweep.tcl.
+The blocker sweep ran on a committed tree. The VCB sweep is the run before
+the bias repair, with the headroom held from 0.30 V up; its uncommitted
+change was that hold in tools/sweep.tcl, and it is listed in signoff/pending
+to be run again on a committed tree.
 
 In the VCB sweep, 23 of the 60 points failed. One is at 0 C and 0.50 V, in the
 healthy range (Ic1 3.40 mA, headroom held). Its two-tone run started from an
