@@ -510,130 +510,124 @@ fast_hot    1.978 dBm    2.120 dBm    +0.14 dB    +0.18 dB    14.05 dB       13.
 These are the model bench of ``signoff run signoff/rolna.toml`` in ``make
 test`` (.ci/run) on a clean clone of commit 8371a34, extracted, on the
 repaired circuit. The upper side misses its 0.5 dB row at slow_cold
-(doc/failures.rst, "Upper IM3 side of the model"). The rest of this section
-gives the records of the model before the repair, as made then.
-
-These are the model bench of ``signoff run signoff/rolna.toml`` in
-``make test`` (.ci/run) on a clean clone of commit 483ea2e, extracted. On the
-schematic leaves at tt (``signoff sim signoff/rolna.toml model --corner tt
---at vdd=2.5 --at temp=27 --samples 0 --schematic`` on the same commit) the
-model gives 3.199 dBm against 3.222 dBm, -0.02 dB. The gain of the
-model reads 0.3 dB high at every corner, and doc/failures.rst keeps that as
-open. At tt the card of that run holds n = 1.024, re = 0.29 ohm, cje = 371 fF with a slope
-of 0.61 per volt, tf = 0.21 ps, Cbc = 108 fF + 146 fF / (1 + VCB / 0.58 V)^0.15,
-M - 1 = 1.0e-5 at the set point, Cex 1.42 pF and Cin 20.3 pF with their wiring,
-and the generator as 132 ohm at 8 MHz falling to 830 ohm and 0.10 pF at the
-tones.
+(doc/failures.rst, "Upper IM3 side of the model"). The model's gain reads
+0.09 to 0.17 dB above the transistors'.
 
 The records below are control files in benches/control, run on the model by
 ``make model_power``, ``make model_vcb``, ``make model_ct`` and
 ``make model_split`` (tools/model_records.tcl), each with a card made at its
-corner and temperature on the extracted core. Each writes
-doc/records/model_RECORD.csv with the run in its first line, and
-``make model_plots`` draws doc/iip3_power.png and doc/iip3_ct.png.
+corner and temperature on the extracted core of the repaired circuit. Each
+writes doc/records/model_RECORD.csv with the run in its first line, and
+``make model_plots`` draws doc/iip3_power.png, doc/iip3_vcb.png and
+doc/iip3_ct.png. The cards of these records hold Ic1 of 3.354 mA and VCB of
+Q1 of 0.293 V at tt and 27 C.
 
 IIP3 against tone power
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt and 27 C, from -40 to -10 dBm per tone, at reltol 1e-7 with a 1 ps
-step. At the bench's reltol 1e-5 and 5 ps the model reads 2.78 dBm at
--40 dBm and 2.14 dBm at -30 dBm, because its IM3 is then close to the
-numerical floor, while at 1 ps the two points agree within 0.03 dB.
+At tt and 27 C, from -40 to -10 dBm per tone in 2.5 dB steps, at reltol 1e-7
+with a 1 ps step, so that the IM3 at -40 dBm stays well above the numerical
+floor (``make model_power`` on commit e2c1d25, 13 points in 5.9 min).
 
 ============  ==========  ===========  ==========  ==========
 Tone (dBm)    IIP3 (dBm)  Upper side   IM3 below   VCE2 peak
                           (dBm)        (dBm)       (V)
 ============  ==========  ===========  ==========  ==========
--40           2.07        8.28         -109.3      1.50
--35           2.03        8.36         -94.3       1.56
--30           2.05        8.29         -79.3       1.68
--25           2.14        7.91         -64.5       1.88
--22.5         2.25        7.52         -57.2       2.04
--20           2.41        6.94         -50.1       2.24
--17.5         2.57        6.27         -43.0       2.52
--15 to -10    failed      failed       failed      failed
+-40           1.90        12.09        -110.0      1.36
+-35           1.85        12.63        -95.0       1.42
+-30           1.87        12.71        -80.0       1.51
+-25           1.96        12.56        -65.2       1.67
+-22.5         2.06        12.35        -57.9       1.79
+-20           2.25        12.06        -50.8       1.93
+-17.5 to -10  failed      failed       failed      failed
 ============  ==========  ===========  ==========  ==========
 
 The IM3 below the tones rises by 3.0 dB per dB from -40 to -30 dBm, and IIP3
-stays within 0.05 dB of 2.05 dBm there. From -27.5 dBm upward the lower IIP3
-rises and the upper one falls, so the fifth-order terms set in near -27 dBm,
-3 dB above the test level. The three top points stopped with "timestep too
-small" in the mixer input's tail resistor, where rfout swings past 1 V, so
-they are recorded as failed. The VCE peak of the model passes 2 V near
--23 dBm per tone.
+stays between 1.85 and 1.90 dBm there. From -25 dBm up the lower IIP3 rises
+and the upper one falls, so the fifth-order terms set in about 5 dB above the
+test level. The four top points stopped with "timestep too small" at the
+mixer supply (vlv), where rfout swings past 1 V, so they are recorded as
+failed. The VCE peak of the model is 1.93 V at -20 dBm, the strongest pair
+that ran.
 
 IIP3 against VCB with the terms apart
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The card's VCB of Q1 is set from 0 to 1.5 V at 0, 27 and 70 C, with the
-operating current and Q2 held. The model therefore holds the bias and the
-headroom at every point, which the transistors cannot do above about 0.75 V.
-Each temperature runs four variants: the whole model, without avalanche,
-without the collector-base charge's nonlinearity (held linear at its
-operating point), and the exponential alone. The switches act on Q1 and Q2
-together, and Q2's terms do not move with VCB of Q1.
+operating current and Q2 held (``make model_vcb`` on commit 30a4d29, 192
+points in 24.7 min). The model therefore holds the bias and the headroom at
+every point, which the transistors cannot do above about 0.75 V. Each
+temperature runs four variants: the whole model, without avalanche, without
+the collector-base charge's nonlinearity (held linear at its operating
+point), and the exponential alone. The switches act on Q1 and Q2 together,
+and Q2's terms do not move with VCB of Q1.
 
 =======  =======  ============  ==========  ========  ========  =============  ===========  =========  ========  =============  ===========  =========
 VCB (V)  0 C all  0 C no aval.  0 C no Cbc  0 C exp.  27 C all  27 C no aval.  27 C no Cbc  27 C exp.  70 C all  70 C no aval.  70 C no Cbc  70 C exp.
 =======  =======  ============  ==========  ========  ========  =============  ===========  =========  ========  =============  ===========  =========
-0.0      2.15     2.19          3.19        3.23      2.08      2.13           2.95         2.99       1.99      2.06           2.64         2.73
-0.3      2.22     2.26          3.24        3.27      2.14      2.18           2.97         3.00       2.02      2.10           2.64         2.74
-0.6      2.32     2.30          3.33        3.30      2.19      2.20           3.01         3.01       2.04      2.12           2.64         2.73
-0.8      2.65     2.32          3.71        3.31      2.41      2.21           3.22         3.02       2.14      2.13           2.72         2.73
-1.0      4.02     2.33          5.13        3.33      3.36      2.21           4.10         3.02       2.70      2.13           3.17         2.72
-1.1      3.51     2.34          4.38        3.33      3.83      2.22           4.26         3.02       3.35      2.13           3.55         2.72
-1.2      failed   2.34          failed      3.34      failed    2.22           failed       3.03       failed    2.12           failed       2.72
-1.4      -3.27    2.36          failed      3.35      -2.37     2.23           failed       3.03       failed    2.12           -2.66        2.71
-1.5      failed   2.36          failed      3.35      failed    2.23           failed       3.03       -3.97     2.12           3.34         2.71
+0.0      1.85     1.82          2.94        2.89      1.89      1.85           2.74         2.70       1.97      1.94           2.56         2.53
+0.3      1.94     1.90          2.99        2.94      1.96      1.91           2.75         2.70       1.97      1.94           2.52         2.49
+0.6      1.94     1.89          2.95        2.88      1.94      1.88           2.69         2.64       1.93      1.91           2.45         2.43
+0.8      2.20     1.91          3.20        2.88      2.09      1.89           2.81         2.62       1.98      1.89           2.46         2.40
+1.0      3.52     1.93          4.37        2.88      3.05      1.89           3.57         2.60       2.54      1.88           2.86         2.37
+1.1      3.63     1.94          4.11        2.87      4.21      1.90           4.09         2.59       3.36      1.88           3.31         2.36
+1.2      failed   1.94          failed      2.88      failed    1.89           failed       2.58       failed    1.87           failed       2.34
+1.4      failed   1.96          failed      2.87      failed    1.90           failed       2.57       failed    1.86           failed       2.32
+1.5      failed   1.96          failed      2.86      failed    1.89           failed       2.56       failed    1.85           failed       2.30
 =======  =======  ============  ==========  ========  ========  =============  ===========  =========  ========  =============  ===========  =========
 
 All figures are IIP3 in dBm. The whole CSV (doc/records/model_vcb.csv) holds
-every 0.1 V step. The failed points are refused by the two-tone reading
-because IIP3 moved by 0.24 to 16 dB from one window to the next, or because
-the run stopped with "timestep too small" at 1.5 V.
+every 0.1 V step. The 24 failed points are those from 1.2 V up of the whole
+model and of the model without the collector-base charge, at every
+temperature. At 1.2 V the two-tone reading refused them because IIP3 moved by
+0.35 to 0.71 dB from one window to the next, at 1.3 V the transient stopped
+before the end of the window, and at 1.4 and 1.5 V ngspice stopped with
+"timestep too small".
 
-Without avalanche, the collector-base charge alone lifts IIP3 by only 0.1 dB
-from 0 to 1.5 V, as its capacitance flattens with reverse bias. Avalanche costs
-0.04 dB at the 0.30 V set point (0.09 dB at 70 C), and from about 0.6 V it
-starts to cancel the other terms. The cancellation peaks near 1.0 V at 0 C
-and 1.1 V at 27 and 70 C, 1.8 dB, 1.7 dB and 1.3 dB above the set point, and
-past 1.2 V avalanche dominates and IIP3 collapses. The collector-base charge
-costs 1.0, 0.8 and 0.6 dB at the set point at 0, 27 and 70 C. Most of that is not
-Q1's own term, which the no-avalanche column shows to be nearly flat, and we
-take it to come from the cascode Q2, whose collector carries the whole output
-swing.
+Without avalanche, the collector-base charge alone moves IIP3 by less than
+0.15 dB from 0 to 1.5 V, as its capacitance flattens with reverse bias.
+Avalanche adds 0.04 dB at the 0.30 V set point, and from about 0.7 V it
+starts to cancel the other terms. IIP3 is still rising at 1.1 V, the last
+point before the runs fail, where it lies 1.7, 2.3 and 1.4 dB above the set
+point at 0, 27 and 70 C. The collector-base charge costs 1.0, 0.8 and 0.5 dB
+at the set point at 0, 27 and 70 C. Most of that is not Q1's own term, which
+the no-avalanche column shows to be nearly flat, and we take it to come from
+the cascode Q2, whose collector carries the whole output swing.
 
-So in this kit the balance of avalanche and Cbc lies near 1.0 to 1.1 V,
+So in this kit the balance of avalanche and Cbc lies at 1.1 V or above,
 outside the 0.15 to 0.45 V window of the specification and beyond the 0.75 V
-where the transistors' bias runs away through the avalanche current in Rb and
-the mirror. The generator holds 0.30 V, where the model sits 1.3 to 1.8 dB
-below that peak and within 0.1 dB of its figure at VCB = 0.
+where the transistors' bias runs away through the avalanche current of Q1.
+The generator holds 0.30 V, where the model sits 1.4 to 2.3 dB below the
+best figure it reached and within 0.1 dB of its figure at VCB = 0.
 
 IIP3 against Cex
 ~~~~~~~~~~~~~~~~
 
 At tt and 27 C the card's b1 to e1 capacitance (Cex with its wiring, 1.42 pF
-as drawn) is set from 0.5 to 3 pF, with Lg and Le as they are. Ct is that
-plus about 0.40 pF of Q1's own base-emitter capacitance at its operating
-point.
+as drawn) is set from 0.5 to 3 pF, with Lg and Le as they are (``make
+model_ct`` on commit 1357848, 9 points in 1.9 min). Ct is that plus about
+0.40 pF of Q1's own base-emitter capacitance at its operating point.
 
 =========  ==========  ==========  ========
 Cex (pF)   IIP3 (dBm)  Upper side  Gain
                        (dBm)       (dB)
 =========  ==========  ==========  ========
-0.50       -0.01       4.99        16.71
-0.75       0.76        8.49        16.16
-1.00       1.38        15.49       15.64
-1.25       1.87        9.92        15.13
-1.50       2.23        7.50        14.65
-2.00       2.68        5.59        13.75
-3.00       3.20        4.58        12.16
+0.50       -0.47       3.20        15.60
+0.75       0.37        5.54        15.07
+1.00       1.08        9.01        14.56
+1.25       1.65        17.07       14.07
+1.50       2.05        10.60       13.60
+1.75       2.38        7.90        13.15
+2.00       2.64        6.73        12.72
+2.50       3.03        5.63        11.91
+3.00       3.32        5.15        11.16
 =========  ==========  ==========  ========
 
 IIP3 rises with Ct and the gain falls, as the voltage across the base-emitter
 junction falls for a given source power. The transistor sweep of Cex earlier
-in this file peaked near 1 pF, but it ran the two-tone bench of that time,
-which read IIP3 about 0.9 dB high before the steady state, on the schematic.
+in this file rises to about 2.8 dBm at the drawn value and then stays flat
+within 0.1 dB up to 3 pF, so above the drawn value the model rises about
+1.3 dB more than the transistors.
 
 The model bench tracks the slip, because it characterises the patched
 extraction. With the patch applied in a clone of commit 38810d9 and
