@@ -225,13 +225,13 @@ IIP3 against VCB
 
 Left: IIP3 against VCB of Q1 at 0, 27 and 70 C on the schematic, for the
 transistors (``make vcb_sweep``, doc/records/vcb_sweep.csv, the headroom held
-from 0.30 V up, runaway points left out) and for the model with its card from
+from 0.30 V up, points that the vcas clamp held below their target left out)
+and for the model with its card from
 the schematic (``make model_vcb_schematic``). Right: the model with its card
 from the extracted core, whole and with avalanche, the collector-base charge or
 both switched off (``make model_vcb``). The grey band is the 0.15 to 0.45 V
 window. Drawn by ``make model_plots``. The section on the optimum VCB below
-reads these curves and names the commit of each record. Note that the
-transistor sweep was made on the circuit before the bias repair.
+reads these curves and names the commit of each record.
 
 IIP3 and IM3 against tone power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,15 +459,15 @@ et al., RF Linearity Characteristics of SiGe HBTs, section V.C). Two records
 of doc/records.rst place that balance for this kit's npn13G2, and both are in
 the IIP3 against VCB curve above.
 
-On the transistors (``make vcb_sweep``, schematic, process tt, the supply
-raised from the 0.30 V point up so that the headroom vcc - vcas stays at its
-value there), IIP3 stays within 0.1 dB from 0 to 0.5 V at every temperature
-(3.15 to 3.22 dBm at 27 C), then rises to 3.65 dBm at 0.67 V and 27 C and
-5.26 dBm at 0.75 V and 0 C. From about 0.76 V the cascode collapses and the
-bias runs away (Ic1 above 200 mA in the op bench). That sweep was made on the
-circuit before the bias repair (commit 34d9fe7) and has not been run again.
-Its runaway is the second bias state that the repair removed
-(doc/failures.rst), so the repaired circuit may hold its bias further up.
+On the transistors (``make vcb_sweep`` on commit ed963f3, schematic, process
+tt, the supply raised from the 0.30 V point up so that the headroom
+vcc - vcas stays at its value there), IIP3 moves by at most 0.015 dB from
+0.30 to 0.45 V at every temperature (2.80 to 2.81 dBm at 27 C), and by at
+most 0.11 dB up to about 0.68 V (3.34 dBm at 0 C, against 3.23 dBm at the set
+point). From a target of 0.9 V the vcas clamp holds VCB at 0.69 to 0.77 V and
+Ic1 at its value, so the transistors cannot be taken further. Below 0.30 V,
+where the sweep keeps the 2.5 V supply and the cascode gains headroom, IIP3
+rises by up to 0.72 dB at 0 C, which belongs to Q2.
 
 The model holds the bias and the headroom by construction. With its card from
 the schematic of the repaired circuit (``make model_vcb_schematic`` on commit

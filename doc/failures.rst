@@ -171,20 +171,19 @@ referred to the input, by much less.
 Bias lost above a VCB of 0.75 V in the VCB sweep
 ------------------------------------------------
 
-``make vcb_sweep`` (doc/records/vcb_sweep.csv, schematic, tt) sets VCB of Q1
-through the length of Rset and raises the supply with it to hold the headroom.
-Above about 0.75 V the bias is lost. At 27 C and 0.762 V the cascode's VCE
-collapses in the two-tone run (gain 6.6 dB), and from a target of 0.9 V Ic1
-runs away to 210 to 250 mA while VCB sticks near 1.04 to 1.15 V. That fits
-the avalanche current of Q1 flowing into its own base, which is fed through
-Rb from the mirror (VCE of Q1 is then near 1.8 V), but it was not traced
-further. Those points are kept as failed or left out of the plots. The product needs no fix: the generator holds
-0.30 V, and the supply that these points need (2.95 V and up) lies above the
-2.65 V of the box. One point inside the healthy range also failed, at 0 C and
-0.50 V on a 2.70 V supply: its two-tone run started from an operating point
-with vcas at 2.59 V and 22 mA drawn from vcc, and ngspice stopped there. Its
-cause is not traced. That supply is also above the box, and no corner,
-crossing or mismatch run in the box has shown such a state.
+``make vcb_sweep`` (schematic, tt) sets VCB of Q1 through the length of Rset
+and raises the supply with it to hold the headroom. On the circuit before the
+bias repair (commit 34d9fe7) the bias was lost above about 0.75 V. At 27 C and
+0.762 V the cascode's VCE collapsed in the two-tone run (gain 6.6 dB), and
+from a target of 0.9 V Ic1 ran away to 210 to 250 mA while VCB stuck near
+1.04 to 1.15 V. One point inside the healthy range also failed, at 0 C and
+0.50 V on a 2.70 V supply, whose two-tone run started from an operating point
+with vcas at 2.59 V and 22 mA drawn from vcc. Both are the second bias state
+of the next section, reached through the avalanche current of Q1. On the
+repaired circuit (commit ed963f3) the 0.50 V point runs at 3.36 mA, and from
+a target of 0.9 V the vcas clamp holds VCB at 0.69 to 0.77 V with Ic1 at 3.37
+to 3.40 mA, so no point of the sweep loses its bias (doc/records.rst, IIP3
+against VCB).
 
 Second bias state at the top of the box
 ---------------------------------------

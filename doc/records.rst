@@ -11,9 +11,8 @@ two sweeps and the two-tone convergence record come from the schematic, the
 sweeps at process tt, and the blocker, compression and stability records and
 the crossings from the extracted core. The full records, one row per point,
 are in doc/records/, each with its command, commit and netlist in its first
-line. The VCB, Cex and convergence sweeps were made on the circuit before the
-bias repair (doc/failures.rst) and have not been run again. Every other
-record below is from the repaired circuit.
+line. Every record below is from the repaired circuit (doc/failures.rst,
+"Second bias state at the top of the box").
 
 IIP3 against VCB
 ----------------
@@ -23,28 +22,23 @@ about 260 ohm per um plus 67 ohm). The point near 0 V uses a short wide rppd
 (w = 10 um, l = 0.5 um). Targets run from 0 to 1.5 V in 0.1 V steps, with
 0.05 V steps from 0.1 to 0.5 V, at 0, 27 and 70 C. The VCB in the table is the
 one the op bench measures at that point, not the target. Every figure is from
-the schematic (``make vcb_sweep``, which runs with --schematic because it
-changes Rset). This record was made on the circuit before the bias repair
-(commit 34d9fe7) and has not been run again.
-
-Since commit 12dc0da the sweep also moves the VCB window of the two-tone run
-with its target, to 0.15 V either side, because the two-tone post script
-refuses a run whose VCB lies outside its window. The record below predates
-that change.
+the schematic of the repaired circuit (``make vcb_sweep`` on commit ed963f3,
+which runs with --schematic because it changes Rset, 60 points in 81.9 min).
+The two-tone run of each point refuses a VCB more than 0.15 V away from the
+point's target.
 
 The cascode base sits at vcas = VBE1 + VCB + VBE2, so at a fixed supply the
 headroom vcc - vcas, and with it the VCE of the cascode Q2, falls one for one
 as VCB rises. To see Q1 alone, every point from the 0.30 V reference up runs
-at the supply that keeps vcc - vcas at its value at 0.30 V and 2.5 V (0.634,
-0.688 and 0.777 V at 0, 27 and 70 C). Points below 0.30 V run at 2.5 V, with
+at the supply that keeps vcc - vcas at its value at 0.30 V and 2.5 V (0.648,
+0.702 and 0.790 V at 0, 27 and 70 C). Points below 0.30 V run at 2.5 V, with
 more headroom than the reference. The supply is first estimated as 2.5 V plus
 the rise of the target above 0.30 V, then set from the vcas of an op run at
 that estimate. The op bench runs again wherever the supply moved by more than
 5 mV, and the twotone bench runs at that supply too. The supply and the
-headroom of every point are in the CSV. In the healthy range the supply goes
-from 2.55 V at 0.35 V to 2.96 V at 0.8 V, and the headroom stays within 6 mV
-of the reference, so the VCE2 peak stays at 1.653 to 1.662 V at 0 C, 1.664 to
-1.670 V at 27 C and 1.685 to 1.689 V at 70 C.
+headroom of every point are in the CSV. From the 0.30 V point up, the headroom
+stays within 5 mV of the reference and the VCE2 peak within 5 mV of its value
+there (1.525, 1.536 and 1.557 V at 0, 27 and 70 C).
 
 ============  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
 Target        0 C                                 27 C                                70 C
@@ -52,70 +46,64 @@ Target        0 C                                 27 C                          
 VCB (V)       VCB     IIP3 (dBm)          Gain    VCB     IIP3 (dBm)          Gain    VCB     IIP3 (dBm)          Gain
               \(V)                        (dB)    \(V)                        (dB)    \(V)                        (dB)
 ============  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
-0.00          0.015   4.01                14.6    0.019   3.20                14.2    0.025   2.47                13.5
-0.10          0.110   3.93                14.6    0.114   3.15                14.2    0.121   2.44                13.5
-0.15          0.158   3.94                14.6    0.162   3.16                14.2    0.170   2.46                13.5
-0.20          0.206   3.96                14.6    0.210   3.17                14.2    0.218   2.48                13.5
-0.25          0.254   3.97                14.6    0.258   3.20                14.2    0.267   2.50                13.5
-0.30          0.301   3.94                14.6    0.306   3.22                14.2    0.315   2.53                13.6
-0.35          0.348   3.96                14.6    0.353   3.19                14.2    0.362   2.50                13.6
-0.40          0.395   3.96                14.6    0.401   3.17                14.2    0.410   2.48                13.6
-0.45          0.442   3.97                14.7    0.448   3.17                14.2    0.458   2.48                13.6
-0.50          0.488   failed              failed  0.494   3.19                14.2    0.504   2.50                13.6
-0.60          0.579   4.15                14.7    0.586   3.32                14.3    0.597   2.61                13.7
-0.70          0.668   4.51                14.8    0.674   3.65                14.4    0.686   3.08                13.8
-0.80          0.755   5.26                15.0    0.762   -17.17 (collapsed)  6.6     failed  failed              failed
-0.90 to 1.50  failed  failed              failed  failed  failed              failed  failed  failed              failed
+0.00          0.012   3.95                14.9    0.015   3.21                14.5    0.021   2.44                13.8
+0.10          0.103   3.60                14.9    0.107   3.01                14.5    0.114   2.40                13.8
+0.15          0.149   3.50                14.9    0.153   2.96                14.5    0.161   2.40                13.8
+0.20          0.195   3.41                14.9    0.200   2.92                14.5    0.208   2.40                13.8
+0.25          0.241   3.33                14.9    0.246   2.87                14.5    0.255   2.39                13.8
+0.30          0.286   3.23                14.9    0.292   2.81                14.5    0.302   2.37                13.9
+0.35          0.332   3.25                14.9    0.338   2.81                14.5    0.348   2.36                13.9
+0.40          0.377   3.24                14.9    0.383   2.80                14.5    0.395   2.36                13.9
+0.45          0.421   3.24                14.9    0.428   2.80                14.5    0.440   2.35                13.9
+0.50          0.463   3.25                14.9    0.471   2.80                14.5    0.484   2.35                13.9
+0.60          0.544   3.26                14.9    0.553   2.80                14.5    0.566   2.33                13.9
+0.70          0.617   3.29                14.9    0.625   2.81                14.5    0.634   2.35                13.9
+0.80          0.679   3.34                15.0    0.685   2.86                14.5    failed  failed              failed
+0.90 to 1.50  0.730   refused             \-      0.725   refused             \-      0.687   refused             \-
+              to                                  to                                  to
+              0.766                               0.736                               0.688
 ============  ======  ==================  ======  ======  ==================  ======  ======  ==================  ======
 
-Up to 0.7 V the measured VCB is within 32 mV of its target. Ic1 stays between
-3.368 and 3.406 mA up to 0.5 V and creeps up to 3.54 mA at 0.7 V.
+Ic1 stays between 3.355 and 3.366 mA at every point that ran the two-tone
+bench, and between 3.37 and 3.40 mA at the clamped points.
 
-- Inside the 0.15 to 0.45 V window IIP3 is flat. It moves by 0.03 dB at 0 C
-  (3.94 to 3.97 dBm), 0.06 dB at 27 C (3.16 to 3.22 dBm) and 0.07 dB at 70 C
-  (2.46 to 2.53 dBm). The highest points in the window are the set point
-  itself at 27 and 70 C, but only by a few hundredths of a dB, which is less
-  than the 0.08 dB to which the bench agrees with a 1 ps step (see Two-tone
-  convergence). So there is no peak to place inside the window.
-- Above 0.45 V IIP3 rises at every temperature. Over its value at the set
-  point it is 0.21, 0.10 and 0.08 dB higher at about 0.59 V and 0.57, 0.43 and
-  0.55 dB higher at about 0.68 V (0, 27 and 70 C). At 0 C it reaches 5.26 dBm
-  at 0.755 V, 1.32 dB above the set point. Ic1 and the gain rise with it
-  (3.44, 3.52 and 3.66 mA and 0.08, 0.17 and 0.35 dB more gain at 0.58, 0.67
-  and 0.75 V, 0 C) as avalanche sets in. The VCE2 peak stays within 10 mV, so
-  the rise belongs to Q1. This agrees with the model record (IIP3 against VCB
-  with the terms apart), in which avalanche starts to cancel the other terms
-  from about 0.7 V.
+- From the 0.30 V point up, with the headroom held, IIP3 is flat. Up to the
+  0.45 V edge of the window it moves by at most 0.015 dB (3.235 to
+  3.245 dBm at 0 C), less than the 0.02 dB to which the bench agrees with a
+  1 ps step (see Two-tone convergence). So there is no
+  peak to place inside the window. Up to the last point that ran, near
+  0.68 V, IIP3 rises by 0.11 dB at 0 C and 0.05 dB at 27 C, and at 70 C it
+  stays within 0.04 dB up to 0.63 V.
+- Below 0.30 V the points run at 2.5 V, and IIP3 rises as VCB falls (0.72,
+  0.40 and 0.07 dB from 0.30 to 0 V at 0, 27 and 70 C). Those points have
+  more headroom, because vcas falls with VCB, and the VCE2 peak rises from
+  1.53 to 1.80 V at 0 C. Above 0.30 V, where the headroom is held, IIP3 does
+  not fall with VCB, so this rise belongs to the cascode Q2 and not to Q1.
+- From a target of 0.9 V the vcas clamp of the generator takes over. vcas
+  stops at 2.33, 2.24 and 2.10 V at 0, 27 and 70 C, so VCB of Q1 cannot pass
+  0.766, 0.736 and 0.688 V whatever the length of Rset, and Ic1 stays at its
+  value. The two-tone run of each such point refuses its operating point,
+  because VCB lies more than 0.15 V below the target. These points are kept
+  as refused in the CSV. The op run at 70 C and a target of 0.8 V stopped
+  with "timestep too small" in Q1 on its supply ramp to 3.0 V, so that point
+  has no figures. A supply of 3.0 V lies far above the 2.65 V of the box.
 
-The record at a fixed 2.5 V that this one replaces (commit ef99ead, on the
-two-tone bench of that time) had IIP3 falling by 0.48 dB at 0 C and 0.40 dB
-at 27 C from 0.30 to 0.58 V. With the headroom held it rises by 0.21 and
-0.10 dB over the same span, so that fall came from the shrinking VCE of Q2
-and not from Q1.
-
-Above about 0.75 V the bias is lost. This is the second bias state that the
-repair removed, so this paragraph describes the earlier circuit only. At 27 C and 0.762 V the op bench still
-settles (Ic1 3.69 mA), but in the two-tone run the VCE of Q2 collapses to a
-peak of 0.29 V, and the IIP3 of -17.17 dBm with a gain of 6.6 dB describes
-that collapsed state, not the amplifier. At 70 C the op run at the 0.8 V
-target already fails. From a target of 0.9 V Ic1 runs away to 210 to 250 mA
-in the op runs that finished, and the measured VCB sticks near 1.04 to
-1.15 V whatever the length of Rset. No two-tone run finished in that region
-(the reasons are under Runs).
+The first sweep on the circuit before the bias repair (commit 34d9fe7) lost
+its bias above about 0.75 V, where Ic1 ran away to 210 to 250 mA. That was the
+second bias state that the repair removed (doc/failures.rst). On the repaired
+circuit the clamp bounds VCB below that region, and no point lost its bias.
 
 The paper behind the technique (Niu et al., RF Linearity Characteristics of
 SiGe HBTs, section V.C) finds an IIP3 peak where avalanche and CB capacitance
-nonlinearity balance. With the headroom held, the transistors show the start
-of that balance as the rise above 0.45 V, but their bias runs away before it
-can peak, and the model places the peak near 1.0 to 1.1 V (1.1 V with its card
-from the extracted core of the repaired circuit). Inside the 0.15 to
-0.45 V window the curve is flat within the accuracy of the bench, so the sweep
-gives no reason to move VCB from 0.30 V. ``make model_plots``
-(tools/plot_model_records.py) draws these curves in doc/iip3_vcb.png, with the
-model's curves from doc/records/model_vcb_schematic.csv and
-doc/records/model_vcb.csv beside them, and leaves out the failed, collapsed
-and runaway points (Ic1 or tone gain outside their rows; of the points that
-ran, only the collapsed one at 27 C and 0.762 V).
+nonlinearity balance. With the headroom held, the transistors show only the
+start of that balance, as the small rise at 0 C toward 0.68 V, and the clamp
+stops VCB before a peak. The model places the peak at 1.1 V or above (see
+IIP3 against VCB with the terms apart). Inside the 0.15 to 0.45 V window the
+curve is flat within the accuracy of the bench, so the sweep gives no reason
+to move VCB from 0.30 V. ``make model_plots`` (tools/plot_model_records.py)
+draws these curves in doc/iip3_vcb.png, with the model's curves from
+doc/records/model_vcb_schematic.csv and doc/records/model_vcb.csv beside
+them, and leaves out failed and refused points.
 
 IIP3 and NF against Cex
 -----------------------
@@ -162,49 +150,50 @@ The two-tone bench integrates with the trapezoidal rule at reltol 1e-5 and a
 5 ps step, settles for 270 ns and reads IIP3 from the window of 270 to 520 ns,
 then refuses the run if the window of 520 to 770 ns gives an IIP3 more than
 0.2 dB away. ``make convergence_sweep`` varies one or two of these settings at
-a time at tt (27 C, 2.5 V) and fast_hot (70 C, 2.65 V), on the schematic. The
-full record is doc/records/convergence_sweep.csv. It was made on the circuit
-before the bias repair (commit be31bfa) and has not been run again.
+a time at tt (27 C, 2.5 V) and fast_hot (70 C, 2.65 V), on the schematic of
+the repaired circuit (commit ed963f3, 26 points in 77.4 min, none failed).
+The full record is doc/records/convergence_sweep.csv.
 
 =====================================  ==========  ==========
 Setting                                tt (dBm)    fast_hot
                                                    (dBm)
 =====================================  ==========  ==========
-bench (trap, 1e-5, 5 ps, 270 ns)       3.22        2.07
-reltol 1e-4                            3.19        2.10
-step 2.5 ps                            3.22        2.06
-step 1 ps                              3.15        2.06
-reltol 1e-6, step 2.5 ps               3.18        2.06
-reltol 1e-6, step 1 ps                 3.23        2.07
-reltol 1e-6, step 5 ps                 2.34        1.55
-gear, reltol 1e-5, step 5 ps           1.22        1.21
-window from 20 ns                      4.16        2.44
-window from 145 ns                     3.27        2.09
+bench (trap, 1e-5, 5 ps, 270 ns)       2.80        2.18
+reltol 1e-4                            2.78        2.18
+step 2.5 ps                            2.79        2.16
+step 1 ps                              2.79        2.18
+reltol 1e-6, step 2.5 ps               2.83        2.20
+reltol 1e-6, step 1 ps                 2.79        2.17
+reltol 1e-6, step 5 ps                 3.25        1.90
+gear, reltol 1e-5, step 5 ps           1.47        1.16
+window from 20 ns                      3.55        2.54
+window from 145 ns                     2.84        2.20
 =====================================  ==========  ==========
 
-The bench reads within 0.08 dB of the two runs at a 1 ps step, which we take
-as the reference. Two settings read far lower. With reltol 1e-6 and a 5 ps
-limit, ngspice cuts the step unevenly (1.3 to 5 ps) and the upper IM3 side
-moves by 1.8 dB, and gear integration reads about 2 dB low at tt. Neither
-moves the gain by more than 0.02 dB. The IM3 of this circuit is a sum of
-terms that partly cancel, and the two sides move apart (gear raises the lower
-side's IIP3 by 1.9 dB at tt and lowers the upper side's by 2.0 dB), so a small
-phase error of the integrator shows in IIP3 long before it shows in the gain.
-reltol 1e-5 with a 5 ps limit gives a nearly even step (4.5 to 5 ps), and we
-keep it, because the 1 ps runs take several times as long. A deck that
-tightens reltol must shorten the step with it.
+The bench reads within 0.02 dB of the two runs at a 1 ps step, which we take
+as the reference. Two settings read far off. With reltol 1e-6 and a 5 ps
+limit, ngspice cuts the step unevenly and the IM3 sides trade places, so
+IIP3 moves by +0.44 dB at tt and -0.29 dB at fast_hot, and gear integration
+reads 1.3 dB low at tt and 1.0 dB low at fast_hot. Neither moves the gain by
+more than 0.02 dB. The IM3 of this circuit is a sum of terms that partly
+cancel, and the two sides move apart (gear raises the lower side's IIP3 by
+1.9 dB at tt and lowers the upper side's by 3.0 dB, so the upper side becomes
+the lower figure), so a small phase error of the integrator shows in IIP3 long
+before it shows in the gain. reltol 1e-5 with a 5 ps limit gives a nearly
+even step, and we keep it, because the 1 ps runs take several times as long.
+A deck that tightens reltol must shorten the step with it.
 
-The first window, from 20 ns, reads 0.94 dB high at tt and 0.37 dB high at
-fast_hot, as the review of the first circuit found, and the window from 145 ns
-is still 0.05 dB off. From 270 ns the next window agrees within 0.015 dB at
-every point of the sweep, well inside the 0.2 dB that the bench allows.
+The first window, from 20 ns, reads 0.75 dB high at tt and 0.36 dB high at
+fast_hot, and the window from 145 ns is still 0.04 and 0.01 dB off. From
+270 ns the next window agrees within 0.01 dB at every point of the sweep,
+well inside the 0.2 dB that the bench allows.
 
-At -35, -30, -25 and -20 dBm per tone the IIP3 reads 3.18, 3.22, 3.33 and
-3.61 dBm at tt (2.00, 2.07, 2.25 and 2.71 dBm at fast_hot), so the IM3 keeps
+At -35, -30, -25 and -20 dBm per tone the IIP3 reads 2.78, 2.80, 2.84 and
+2.89 dBm at tt (2.11, 2.18, 2.34 and 2.79 dBm at fast_hot), so the IM3 keeps
 close to its 3:1 slope up to -25 dBm and bends a little above it. The peak VCE
-of the cascode reaches 1.86 V at -25 dBm and 2.22 V at -20 dBm at tt, and
-2.08 V already at -25 dBm at fast_hot, against the 2 V that the specification
-holds at -30 dBm.
+of the cascode reaches 1.72 V at -25 dBm and 2.04 V at -20 dBm at tt, and
+1.97 V at -25 dBm and 2.30 V at -20 dBm at fast_hot, against the 2 V that the
+specification holds at -30 dBm.
 
 VCE2 peak against tone power
 ----------------------------
@@ -347,9 +336,9 @@ reason from signoff. The first line of each CSV names the run.
 ===========  ========================  ==================================================  ======  ========
 Sweep        Started                   Tree                                                Points  Wall time
 ===========  ========================  ==================================================  ======  ========
-vcb          2026-12-24 03:08 UTC      commit 34d9fe7, uncommitted changes in tools        60      111.7 min
+vcb          2026-12-24 22:22 UTC      commit ed963f3                                      60      81.9 min
 cex          2026-12-24 19:53 UTC      commit 2fa86ff                                      8       6.0 min
-convergence  2026-12-24 00:45 UTC      commit be31bfa                                      26      29.3 min
+convergence  2026-12-24 22:22 UTC      commit ed963f3                                      26      77.4 min
 blocker      2026-12-24 18:34 UTC      commit e2c1d25                                      10      55.9 min
 ===========  ========================  ==================================================  ======  ========
 
@@ -372,25 +361,16 @@ on commit 328473a, ``make stability`` and ``make stability_wideband`` on
 commit d8da1c0, and
 ``make compression`` on commit 287dcda, all on the extracted core.
 
-The Cex sweep ran on the repaired circuit with the present two-tone bench.
-The blocker sweep ran on a committed tree. The VCB sweep is the run before
-the bias repair, with the headroom held from 0.30 V up; its uncommitted
-change was that hold in tools/sweep.tcl, and it is listed in signoff/pending
-to be run again on a committed tree.
+Every sweep ran on the repaired circuit and on a committed tree, the VCB
+and convergence sweeps at once, with three and two runs at a time.
 
-In the VCB sweep, 23 of the 60 points failed. One is at 0 C and 0.50 V, in the
-healthy range (Ic1 3.40 mA, headroom held). Its two-tone run started from an
-operating point with vcas at 2.59 V and 22 mA drawn from vcc, and ngspice
-stopped with "timestep too small" at 50 fs in the mirror's cascode (xqc3_1).
-The other 22 are every point with a target of 0.9 V or more, and 0.8 V at
-70 C, all in the runaway region. At four of them (27 C and 0.9 V, 70 C and
-0.8, 1.0 and 1.1 V) the first op run stopped with "timestep too small" in the
-supply ramp, so no supply could be set and the twotone bench was not run. Of
-the rest, nine two-tone runs failed in their operating point, three stopped
-with "timestep too small" in the transient, and six (0 C from 1.0 to 1.5 V)
-had not finished when signoff stopped them after 30 minutes, which is most of
-the sweep's wall time. The blocker, Cex and convergence sweeps had no failed
-point.
+In the VCB sweep, 22 of the 60 points failed. At 21 of them (every target of
+0.9 V or more) the vcas clamp held VCB of Q1 at 0.69 to 0.77 V, and the
+two-tone post script refused the operating point because VCB lay more than
+0.15 V from the target. At 70 C and 0.8 V the first op run stopped with
+"timestep too small" in Q1 on its ramp to a 3.0 V supply, so no supply could
+be set and the twotone bench was not run. The blocker, Cex and convergence
+sweeps had no failed point.
 
 In the model records, 4 of the 13 points of model_power failed, every tone
 power from -17.5 dBm up, each with "timestep too small" at the mixer supply
@@ -414,7 +394,7 @@ layout in the VCB, Cex and convergence sweeps, the blocker record at
 slow_cold, and tone powers between the recorded 5 dB steps. The Cex sweep ran
 no op bench and did not retune the input match. The supplies of the VCB points
 from 0.5 V up exist only in the bench, above the 2.65 V top of the supply box,
-and reach 4.0 V at the runaway points.
+and the first estimate at a target of 1.5 V is 3.7 V.
 
 Cex fault
 ---------
