@@ -22,14 +22,17 @@ set wr_vecnames
 * operating point by optran where stepping misses it, as in benches/fallback.sp
 optran 1 1 1 10n 10u 2u
 
-* one transient a level from the operating point, read over 100 to 150 ns
+* one transient a level from the operating point, read over 250 to 300 ns
+* Each level runs to 300 ns because a strong tone about doubles the average
+* current of Q1, and the DC at b1 that carries it settles through Cin and Rb
+* with a time constant near 50 ns at slow_cold.
 let index = 0
 set suffix = ".dat"
 foreach pin -30 -20 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -2 0
   let index = index + 1
   let emf = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alter @vtone[sin] = [ 0 $&emf 2.44e9 ]
-  tran 5p 150n 0 5p
+  tran 5p 300n 0 5p
   let vout = v(rfout)
   let vce2 = v(xdut.c2) - v(xdut.xamp.x)
   let pin_dbm = 0 * vout + $pin
