@@ -69,12 +69,20 @@ H1 to H4 from measurements of that core made apart from the project's code.
        moves neither IIP3 measurably.
      - medium
      - The first circuit fault doubles the mirror ratio and is caught by the
-       power row. The model-moving fault draws Cex at a quarter in the
-       schematic and the layout script. It is caught by the s11 row at
-       fast_hot only (-8.02 dB), and the model's own IIP3 falls by 2.5 dB at
-       tt, not the 12 dB of the hand estimate.
-     - faults mirror_ratio_doubled and cex_quarter; the Cex fault section of
-       doc/records.rst
+       power row. The model-moving fault first drew Cex at a quarter in the
+       schematic and the layout script, caught by the s11 row at fast_hot
+       only (-8.02 dB), with the model's own IIP3 2.5 dB lower at tt, not the
+       12 dB of the hand estimate. The repaired circuit keeps S11 inside its
+       row with that slip (-9.40 dB at worst), so cex_quarter stands in
+       signoff/pending as a listed miss. A second fault leaves Cex out in
+       both views: the model's b1 to e1 capacitance falls from 1.42 to
+       0.06 pF and the s11 row misses at tt and fast_hot (-7.15 dB at worst).
+       Neither model row catches either Cex slip, since the model follows
+       the transistors.
+     - faults mirror_ratio_doubled, cex_quarter (listed miss) and
+       cex_missing; the Cex fault section of
+       doc/records.rst and "Planted faults for the model and the kick row" in
+       doc/failures.rst
    * - R7
      - An instance temperature on the source resistor may put it at 317 K, an
        error too small for a factor-of-2 test to see.
@@ -184,7 +192,9 @@ H1 to H4 from measurements of that core made apart from the project's code.
        at the top of the box").
      - project row kick at every corner, 2.35 and 2.65 V, 0 and 70 C; tests
        kick-3.1 and kick-3.2 (the locking case on the bias before and after
-       its repair); fault base_line_sink_missing, caught by the vcb row
+       its repair); fault base_line_sink_missing, planted against the kick
+       row and a listed miss there, since the kick bench refuses the
+       operating point that it leaves; the vcb row fails with it
    * - D2
      - Q4 (1.94 V), Qp (1.88 V), Qs (1.67 V) and Q2 (1.65 V) ran past the
        card's vce_max of 1.6 V at DC at fast_hot, 2.65 V and 70 C.

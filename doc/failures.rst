@@ -205,9 +205,10 @@ sink therefore shows in the operating point and not in a kick return: vcas
 settles near 1.36 V and VCB of Q1 near -0.15 V at tt, 2.5 V, 27 C, and the
 kick bench refuses that operating point at every corner. signoff counts a
 refused run as an error and not as a failed row, so the planted fault
-base_line_sink_missing is caught by the vcb row (VCB of -0.05 to -0.19 V over
-the box) and not by the kick row, whose returns stay exact without the sink
-(signoff run signoff/rolna.toml, faults, extracted). A kick row that caught
+base_line_sink_missing, whose entry names the kick row, is not caught by it
+and stands in signoff/pending as a listed miss; the vcb row fails with it
+(VCB of -0.05 to -0.19 V over the box), and the kick returns stay exact
+without the sink (signoff run signoff/rolna.toml, faults, extracted). A kick row that caught
 the missing sink would need a bias that returns only through the sink, which
 is weaker than the circuit as built.
 
@@ -281,10 +282,11 @@ S21 row keeps 0.78 dB of margin at its worst point.
 
 With Cex drawn at a quarter (planted fault cex_quarter), the repaired circuit
 holds S11 at -9.40 dB at worst (fast_hot, 0 C, 2.65 V), inside the -9 dB row,
-where the earlier circuit read -8.02 dB. The fault is no longer caught by the
-s11 row and stays in signoff/pending as a listed miss (signoff run
-signoff/rolna.toml, faults, extracted). The two-tone bench on a patched copy
-at fast_hot reads a tone gain of 15.9 dB, IIP3 -0.10 dBm and a VCE2 peak of
+where the earlier circuit read -8.02 dB. The fault is no longer caught by
+the s11 row and stands in signoff/pending as a listed miss (signoff run
+signoff/rolna.toml, faults, extracted); cex_missing is planted beside it
+("Planted faults for the model and the kick row"). The two-tone bench on a
+patched copy at fast_hot reads a tone gain of 15.9 dB, IIP3 -0.10 dBm and a VCE2 peak of
 1.84 V (signoff sim signoff/rolna.toml twotone --corner fast_hot, extracted),
 so no other row of the specification catches the fault either.
 
@@ -354,3 +356,63 @@ of the amp. ``make compression`` at slow_cold was refused by its post script,
 because the output at -6 dBm moved by 0.213 dB between its two windows; the
 record holds tt and fast_hot, and slow_cold stays open until the transient
 is lengthened.
+
+Planted faults for the model and the kick row
+---------------------------------------------
+
+The fault cex_missing, planted beside cex_quarter, leaves Cex out in
+both views: the schematic loses xcex, and the layout script places neither
+the MIM nor its straps to the e1 plate and to the Cin bottom plates
+(``signoff run signoff/rolna_core.toml --only drc,lvs,pex`` passes on the
+patched core). The model bench then reads the b1 to e1 capacitance as
+0.064 pF of wiring at every corner, against 1.42 pF as drawn. The figures
+below are from a patched copy of commit ed963f3, extracted.
+
+- s11 (``signoff sim signoff/rolna.toml sp --corner fast_hot,tt,slow_cold``,
+  every box point): -7.15 to -7.56 dB at fast_hot, -8.28 to -8.71 dB at tt,
+  so all eight points miss -9 dB, the worst at fast_hot, 0 C, 2.65 V. It holds
+  at slow_cold (-9.16 to -9.74 dB). S21 rises to 15.0 to 17.5 dB, and K and
+  delta hold.
+- iip3 (``twotone --corner fast_hot,tt,slow_cold``): -1.53, -2.27 and
+  -2.94 dBm, inside -10 dBm. The VCE2 peak is 1.87 V at fast_hot.
+- model_iip3 and model_iip3_upper (``model --corner CORNER``, one run a
+  corner): +0.10 and +0.31 dB at fast_hot, +0.03 and +0.13 dB at tt, -0.01
+  and +0.06 dB at slow_cold. The model follows the transistors down to
+  -1.43, -2.24 and -2.95 dBm, 3.5 to 4.2 dB below its 2.12, 1.95 and
+  1.01 dBm as drawn (the model records of doc/records.rst), so neither model
+  row catches the slip.
+
+The s11 row catches the fault at tt and fast_hot, with 1.85 dB to spare at
+the worst point, and the fault entry names that row.
+
+No single slip was found that the kick row catches. Three were tried, each in
+both views of a copy of commit ed963f3 that passed DRC, LVS and PEX, with ``signoff sim
+signoff/rolna.toml kick --corner fast_hot,tt,slow_cold`` over the whole box
+(2.35 and 2.65 V, 0 and 70 C), extracted. Ic1 is given before the kicks and
+after each of the four kicks and the dip, as the bench prints it.
+
+1. The ig sink's base line fed from vbm (Rbg and its bypass Cbg from vbm
+   instead of vbg, so that it shares vbm with Q3's line as before the
+   repair). Kick return 0% at all 12 points. Ic1 stays at 3.33426 mA at
+   fast_hot, 70 C, 2.65 V (VCB 0.275 V, against 0.262 V as drawn), 3.35925 mA
+   at tt and 3.37897 mA at slow_cold there, and at 3.33122, 3.35987 and
+   3.38193 mA at 2.35 V, 0 C.
+2. Q5's emitter resistor Rpg left out, so that Q5 carries only the base
+   currents of the ig and ip sinks. vbg rises and VCB of Q1 settles at 0.73
+   to 0.83 V, so the kick bench refuses its starting point at all 12 points,
+   which signoff counts as an error and not as a caught fault. Ic1 in those
+   logs is still the same before and after every kick: 3.62491 mA at
+   fast_hot, 3.65031 mA at tt and 3.67506 mA at slow_cold at 70 C, 2.65 V
+   (VCB 0.770, 0.775 and 0.791 V), and 3.34942, 3.37323 and 3.39226 mA at
+   2.35 V, 0 C.
+3. The bases of the vcas clamp Qcl on gnd instead of kb, so that the clamp
+   never conducts. The operating point does not move (VCB 0.262 V at
+   fast_hot, 70 C, 2.65 V), and the kick return is 0% at all 12 points, with
+   Ic1 at 3.33419, 3.35921 and 3.37895 mA at 70 C, 2.65 V and 3.33113,
+   3.35979 and 3.38189 mA at 2.35 V, 0 C.
+
+The 200 uA sink on vbm stays in all three. Slips 1 and 3 each take away
+one of the other two parts of the repair, the ig sink's own base line or the
+clamp, and the bias still returns from every kick. None of the three is
+planted, since none fails the kick row, and base_line_sink_missing stays
+planted against the kick row as a listed miss in signoff/pending.

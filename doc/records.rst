@@ -405,17 +405,20 @@ inside the -9 dB row, and the two-tone bench at fast_hot reads a tone gain of
 15.9 dB, IIP3 -0.10 dBm and a VCE2 peak of 1.84 V, inside their rows too
 (``signoff run signoff/rolna.toml`` in ``make test`` on a clean clone of
 commit 8371a34, faults, and ``signoff sim signoff/rolna.toml twotone
---corner fast_hot`` on a patched copy, extracted). The fault stays in
-signoff/pending as a listed miss. The rest of this section is the record
-of the circuit before the bias repair, on commit 34d9fe7.
+--corner fast_hot`` on a patched copy, extracted), so it stands in
+signoff/pending as a listed miss. The fault cex_missing, which leaves Cex
+out in both views, is planted beside it, and its catch is in
+doc/failures.rst ("Planted faults for the model and the kick row"). The
+rest of this section is the record of the circuit before the bias repair, on
+commit 34d9fe7.
 
-The planted fault cex_quarter (tests/faults/cex_quarter.patch) draws Cex 15 um
-square instead of 30 um, in ip/rolna_amp.sp and in layout/rolna_amp.tcl. At
-the kit's typical capacitance that is 0.34 pF in place of 1.35 pF. The patched
-core still passes DRC and LVS, so the slip has to be caught by the S11 row (at
-most -9 dB from 2.40 to 2.48 GHz). The table gives the worst S11 in that band
-at every point of the sp bench, on the extracted core, with Cex as drawn and
-with the patch applied.
+The planted fault cex_quarter (tests/faults/cex_quarter.patch) draws Cex
+15 um square instead of 30 um, in ip/rolna_amp.sp and in
+layout/rolna_amp.tcl. At the kit's typical capacitance that is 0.34 pF in
+place of 1.35 pF. The patched core still passes DRC and LVS, so the slip has
+to be caught by the S11 row (at most -9 dB from 2.40 to 2.48 GHz). The
+table gives the worst S11 in that band at every point of the sp bench, on the
+extracted core, with Cex as drawn and with the patch applied.
 
 ==========  ======  ======  ==========  ==========  ======
 Corner      Temp    Supply  S11, Cex    S11, Cex    Change
@@ -631,3 +634,13 @@ stay, so the smaller Ct detunes the input resonance, and the voltage across
 the base-emitter junction rises by about the 2 dB of the gain rather than
 fourfold. The model_iip3 row is still
 met under the slip, so it is the s11 row that catches this fault.
+
+Those runs precede the bias repair. On the repaired circuit, with Cex left
+out (the fault cex_missing, patched into a copy of commit ed963f3 and
+extracted), ``signoff sim
+signoff/rolna.toml model --corner CORNER`` reads the model less the
+transistors at +0.10 dB (lower IM3 side) and +0.31 dB (upper) at fast_hot,
++0.03 and +0.13 dB at tt, and -0.01 and +0.06 dB at slow_cold, with the
+model's IIP3 at -1.43, -2.24 and -2.95 dBm. The model again follows the
+transistors, and the s11 row catches the fault at tt and fast_hot
+(doc/failures.rst, "Planted faults for the model and the kick row").

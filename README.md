@@ -93,12 +93,18 @@ folder, took 12 min 50 s on 8 cores.
 Every row is met except the model's upper IM3 side at slow_cold, which stays
 open in signoff/pending after three recorded attempts (doc/failures.rst, "Upper
 IM3 side of the model"). `signoff run signoff/rolna.toml` therefore ends in
-SIGNOFF OPEN, with that row and the planted fault cex_quarter as its open
-items, and `signoff run signoff/rolna_core.toml` in SIGNOFF PASS. The fault
-cex_quarter draws Cex at a quarter, and the repaired circuit keeps S11 inside
-its row with it, so the s11 row no longer catches it. The kick row reads 0%
-because Ic1 returns to its value before each disturbance within the six
-digits that the bench prints. A run that signoff notes as converged only by
+SIGNOFF OPEN, and `signoff run signoff/rolna_core.toml` in SIGNOFF PASS. Two
+planted faults are listed misses in signoff/pending as well. With Cex drawn
+at a quarter (cex_quarter) the repaired circuit still holds S11 inside its
+row. With the base-line sink left out (base_line_sink_missing) the kick
+bench refuses the operating point it starts from, which signoff counts as an
+error and not as a failed kick row; the vcb row fails with that fault. The
+planted fault cex_missing leaves Cex out in both views, and the s11 row
+catches it at tt and fast_hot (doc/failures.rst, "Planted faults for the
+model and the kick row"). The kick row reads 0% because Ic1 returns to its
+value before each disturbance within the six digits that the bench prints,
+and none of the three single slips tried so far fails it.
+A run that signoff notes as converged only by
 ngspice's transient fallback can be about 0.2 dB off in S21 (doc/failures.rst,
 "Operating point missed by stepping"). The crossings of process, passives and
 supply that the corner box does not hold were run with `make crossings` on
