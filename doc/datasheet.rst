@@ -291,20 +291,21 @@ Compression
 ~~~~~~~~~~~
 
 Single-tone compression at 2.44 GHz on the extracted core, from
-``make compression`` on commit 287dcda (doc/records/compression.csv). The
+``make compression`` on commit 17fa19c (doc/records/compression.csv). The
 last column is the input level at which the VCE peak of Q2 reaches 2 V.
 
 ==========  ==========  ============  ============  ================
 Corner      Gain (dB)   Input P1dB    Output P1dB   VCE2 at 2 V from
                         (dBm)         (dBm)         (dBm)
 ==========  ==========  ============  ============  ================
-tt          13.62       -8.1          +4.5          -12.7
-fast_hot    13.88       -6.0          +6.9          -18.1
+tt          13.62       -8.2          +4.4          -12.7
+slow_cold   12.94       -9.5          +2.4          -6.5
+fast_hot    13.88       -6.2          +6.7          -18.1
 ==========  ==========  ============  ============  ================
 
-The record has no slow_cold row, because the post script refused that run
-(the output moved by 0.213 dB between its windows at -6 dBm). At both corners
-Q2 passes 2 V well before the amplifier compresses.
+At tt and fast_hot Q2 passes 2 V before the amplifier compresses, by 4.5
+and 11.9 dB of input level. At slow_cold, 2.35 V and 0 C the amplifier
+compresses first, 3.0 dB of input level before Q2 reaches 2 V.
 
 Stability
 ~~~~~~~~~

@@ -279,9 +279,8 @@ H1 to H4 from measurements of that core made apart from the project's code.
      - medium
      - A single-tone bench at 2.44 GHz gives the input and output 1 dB
        compression points at each corner, with VCE2 beside them.
-     - ``make compression`` (doc/records.rst, datasheet), at tt and
-       fast_hot; the slow_cold run is refused by its settling check and is
-       listed in signoff/pending
+     - ``make compression`` on commit 17fa19c (doc/records.rst, datasheet),
+       at tt, slow_cold and fast_hot
    * - H3
      - The datasheet quoted S22 at 2.44 GHz only.
      - low

@@ -352,10 +352,13 @@ two-tone post script refuses a VCB outside 0.15 to 0.45 V and the sweep moves
 VCB from 0 to 1.5 V on purpose, so each point's copy now moves that window
 with its target, 0.15 V either side. ``make noise_split`` stopped on a
 generator that no group claimed, the new Rld, which now belongs to the rest
-of the amp. ``make compression`` at slow_cold was refused by its post script,
-because the output at -6 dBm moved by 0.213 dB between its two windows; the
-record holds tt and fast_hot, and slow_cold stays open until the transient
-is lengthened.
+of the amp. ``make compression`` at slow_cold was refused by its post script
+(commit 287dcda), because the output at -6 dBm moved by 0.213 dB between its
+two windows of 100 to 150 ns. The tone shifts the base bias of Q1 through Cin
+and Rb, which settles with a time constant near 50 ns at slow_cold, so the
+bench now runs each level to 300 ns and reads 250 to 300 ns, and
+``make compression`` on commit 17fa19c then gave all three corners with no
+refused run (doc/records.rst, "Compression").
 
 Planted faults for the model and the kick row
 ---------------------------------------------

@@ -279,22 +279,25 @@ Compression
 
 ``make compression`` (benches/control/compression.sp) drives one tone at
 2.44 GHz at 15 levels from -30 to 0 dBm into the extracted core and reads
-the output over 100 to 150 ns of each transient. It ran on commit 287dcda
+the output over 250 to 300 ns of each transient. It ran on commit 17fa19c,
+the three corners at once, from 00:42 to 01:28 UTC in about 46 minutes
 (doc/records/compression.csv).
 
 ==========  ==========  ===========  ===========  ==================
 Corner      Gain (dB)   Input P1dB   Output P1dB  VCE2 reaches 2 V
                         (dBm)        (dBm)        from (dBm)
 ==========  ==========  ===========  ===========  ==================
-tt          13.62       -8.1         +4.5         -12.7
-fast_hot    13.88       -6.0         +6.9         -18.1
+tt          13.62       -8.2         +4.4         -12.7
+slow_cold   12.94       -9.5         +2.4         -6.5
+fast_hot    13.88       -6.2         +6.7         -18.1
 ==========  ==========  ===========  ===========  ==================
 
-The slow_cold run was refused by the post script, because the output at
--6 dBm moved by 0.213 dB between its two windows, so that corner has no
-figure and stays in signoff/pending. The cascode passes 2 V well before the
-amplifier compresses, so a single tone limits Rolna through the VCE2 of Q2
-and not through its gain.
+The runs started from Ic1 of 3.38 mA and VCB of 0.328 V at slow_cold, as
+the bench prints them. At tt and fast_hot the cascode passes 2 V 4.5 and
+11.9 dB of input level before the amplifier compresses, so a single tone
+limits Rolna there through the VCE2 of Q2 and not through its gain. At
+slow_cold, 2.35 V and 0 C the amplifier compresses first, 3.0 dB of input
+level before Q2 reaches 2 V.
 
 Stability to 60 GHz
 -------------------
@@ -359,7 +362,7 @@ The records of tools/datasheet_records.tcl name their command and tree but no
 start or wall time. ``make datasheet_plots`` ran on commit c24ecb9, ``make noise_split``
 on commit 328473a, ``make stability`` and ``make stability_wideband`` on
 commit d8da1c0, and
-``make compression`` on commit 287dcda, all on the extracted core.
+``make compression`` on commit 17fa19c, all on the extracted core.
 
 Every sweep ran on the repaired circuit and on a committed tree, the VCB
 and convergence sweeps at once, with three and two runs at a time.
@@ -381,9 +384,7 @@ temperature. At 1.2 V the two-tone reading refused them because IIP3 moved by
 before the end of the window, and at 1.4 and 1.5 V ngspice stopped with
 "timestep too small". model_vcb_schematic failed in the same way at its 12
 points from 1.2 V up. model_split and model_ct had no failed point. The
-compression record has no slow_cold row, because the post script refused
-that run when the output moved by 0.213 dB between its windows at the
-eleventh input level (-6 dBm).
+compression record had no failed point at any of the three corners.
 
 ``make crossings`` ran on commit e25cd82, with the core extracted, from 17:54
 to 18:19 UTC by its run folders, in about 25 minutes.
