@@ -282,13 +282,10 @@ S21 row keeps 0.78 dB of margin at its worst point.
 
 With Cex drawn at a quarter (planted fault cex_quarter), the repaired circuit
 holds S11 at -9.40 dB at worst (fast_hot, 0 C, 2.65 V), inside the -9 dB row,
-where the earlier circuit read -8.02 dB. The fault is no longer caught by
-the s11 row and stands in signoff/pending as a listed miss (signoff run
-signoff/rolna.toml, faults, extracted); cex_missing is planted beside it
-("Planted faults for the model and the kick row"). The two-tone bench on a
-patched copy at fast_hot reads a tone gain of 15.9 dB, IIP3 -0.10 dBm and a VCE2 peak of
-1.84 V (signoff sim signoff/rolna.toml twotone --corner fast_hot, extracted),
-so no other row of the specification catches the fault either.
+where the earlier circuit read -8.02 dB, and no other row catches it either
+(doc/records.rst, "Cex fault", on commit 9beff32, extracted). The fault stands
+in signoff/pending as a listed miss, and cex_missing is planted beside it
+("Planted faults for the model and the kick row").
 
 Model bench on the repaired amplifier
 -------------------------------------
@@ -375,7 +372,8 @@ below are from a patched copy of commit ed963f3, extracted.
   every box point): -7.15 to -7.56 dB at fast_hot, -8.28 to -8.71 dB at tt,
   so all eight points miss -9 dB, the worst at fast_hot, 0 C, 2.65 V. It holds
   at slow_cold (-9.16 to -9.74 dB). S21 rises to 15.0 to 17.5 dB, and K and
-  delta hold.
+  delta hold. The faults check of ``.ci/run`` on a clean clone of commit
+  9beff32 gave the same S11 at every point (doc/records.rst, "Cex fault").
 - iip3 (``twotone --corner fast_hot,tt,slow_cold``): -1.53, -2.27 and
   -2.94 dBm, inside -10 dBm. The VCE2 peak is 1.87 V at fast_hot.
 - model_iip3 and model_iip3_upper (``model --corner CORNER``, one run a

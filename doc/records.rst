@@ -400,72 +400,54 @@ and the first estimate at a target of 1.5 V is 3.7 V.
 Cex fault
 ---------
 
-On the repaired circuit the fault is no longer caught. With Cex drawn at a
-quarter the worst S11 over the box is -9.40 dB (fast_hot, 0 C, 2.65 V),
-inside the -9 dB row, and the two-tone bench at fast_hot reads a tone gain of
-15.9 dB, IIP3 -0.10 dBm and a VCE2 peak of 1.84 V, inside their rows too
-(``signoff run signoff/rolna.toml`` in ``make test`` on a clean clone of
-commit 8371a34, faults, and ``signoff sim signoff/rolna.toml twotone
---corner fast_hot`` on a patched copy, extracted), so it stands in
-signoff/pending as a listed miss. The fault cex_missing, which leaves Cex
-out in both views, is planted beside it, and its catch is in
-doc/failures.rst ("Planted faults for the model and the kick row"). The
-rest of this section is the record of the circuit before the bias repair, on
-commit 34d9fe7.
+Two planted faults move Cex, in ip/rolna_amp.sp and in layout/rolna_amp.tcl
+at once. cex_quarter (tests/faults/cex_quarter.patch) draws it 15 um square
+instead of 30 um, 0.34 pF in place of 1.35 pF at the kit's typical
+capacitance. cex_missing (tests/faults/cex_missing.patch) leaves it out, with
+its straps. Either patched core still passes DRC and LVS, so the slip has to
+be caught by the S11 row (at most -9 dB from 2.40 to 2.48 GHz). The table
+gives the worst S11 in that band at every point of the sp bench, on the
+extracted core, as drawn and with each patch applied. It comes from the
+faults check of ``signoff run signoff/rolna.toml`` in ``.ci/run`` on a clean
+clone of commit 9beff32, which applies each patch to a copy of that tree
+(build/signoff/rolna/spec/sp and build/signoff/rolna/faults/NAME/run/spec/sp).
 
-The planted fault cex_quarter (tests/faults/cex_quarter.patch) draws Cex
-15 um square instead of 30 um, in ip/rolna_amp.sp and in
-layout/rolna_amp.tcl. At the kit's typical capacitance that is 0.34 pF in
-place of 1.35 pF. The patched core still passes DRC and LVS, so the slip has
-to be caught by the S11 row (at most -9 dB from 2.40 to 2.48 GHz). The
-table gives the worst S11 in that band at every point of the sp bench, on the
-extracted core, with Cex as drawn and with the patch applied.
+==========  ======  ======  ==========  ==========  ==========
+Corner      Temp    Supply  S11, Cex    S11, Cex    S11, no
+            \(C)    \(V)    30 um (dB)  15 um (dB)  Cex (dB)
+==========  ======  ======  ==========  ==========  ==========
+tt          0       2.35    -16.27      -10.88      -8.28
+tt          0       2.65    -16.56      -10.94      -8.31
+tt          70      2.35    -13.72      -11.42      -8.71
+tt          70      2.65    -13.49      -11.25      -8.65
+slow_cold   0       2.35    -16.03      -12.17      -9.21
+slow_cold   0       2.65    -15.98      -12.11      -9.16
+slow_cold   70      2.35    -12.87      -12.56      -9.74
+slow_cold   70      2.65    -12.85      -12.50      -9.69
+fast_hot    0       2.35    -15.54      -9.46       -7.32
+fast_hot    0       2.65    -15.48      -9.40       -7.15
+fast_hot    70      2.35    -13.76      -9.91       -7.56
+fast_hot    70      2.65    -13.74      -9.85       -7.50
+==========  ======  ======  ==========  ==========  ==========
 
-==========  ======  ======  ==========  ==========  ======
-Corner      Temp    Supply  S11, Cex    S11, Cex    Change
-            \(C)    \(V)    30 um (dB)  15 um (dB)  (dB)
-==========  ======  ======  ==========  ==========  ======
-tt          0       2.35    -14.80      -9.38       +5.42
-tt          0       2.65    -14.81      -9.32       +5.49
-tt          70      2.35    -12.85      -9.86       +2.98
-tt          70      2.65    -12.89      -9.82       +3.07
-slow_cold   0       2.35    -14.74      -10.81      +3.93
-slow_cold   0       2.65    -14.75      -10.73      +4.02
-slow_cold   70      2.35    -12.27      -11.17      +1.10
-slow_cold   70      2.65    -12.30      -11.10      +1.20
-fast_hot    0       2.35    -14.16      -8.05       +6.11
-fast_hot    0       2.65    -14.16      -8.02       +6.15
-fast_hot    70      2.35    -13.14      -8.60       +4.54
-fast_hot    70      2.65    -13.19      -8.58       +4.60
-==========  ======  ======  ==========  ==========  ======
+As drawn, every point is at -12.85 dB or better. With the quarter Cex the
+worst point is -9.40 dB (fast_hot, 0 C, 2.65 V), 0.40 dB inside the row, so
+the s11 row does not catch cex_quarter, and it stands in signoff/pending as a
+listed miss. Nor does any other row: the two-tone bench at fast_hot on the
+same patched copy of commit 9beff32 reads a tone gain of 15.94 dB, IIP3
+-0.10 dBm and a VCE2 peak of 1.84 V, inside their rows (``signoff sim
+signoff/rolna.toml twotone --corner fast_hot`` after ``make layout``,
+extracted). With Cex left out, all eight points of tt and fast_hot miss the
+row, the worst by 1.85 dB, and slow_cold holds, so cex_missing is caught by
+the s11 row. The fast_hot corner takes the MIMs 10% below typical and
+slow_cold 10% above, which fits the order of the three corners, and both
+slips make 0 C the worse temperature.
 
-As drawn, every point is at -12.27 dB or better. With the quarter Cex, all
-four fast_hot points miss the row, the worst by 0.98 dB (-8.02 dB at 0 C and
-2.65 V). tt stays 0.32 dB inside the limit and slow_cold 1.73 dB. The fast_hot
-corner takes the MIMs 10% below typical and slow_cold 10% above, which fits
-the order of the three corners. Note also that the slip makes 0 C the worse
-temperature at every corner, where 70 C is the worse one as drawn. The fault
-is therefore caught at one corner only and with less than 1 dB to spare, so
-a later change that lifts S11 at fast_hot by that much would hide it from
-this row.
-
-The runs were made in a clone of commit 34d9fe7, whose circuit, layout
-scripts, sp bench and sign-off rows are the same as in commit 578e9b9. Each
-corner ran ``signoff sim signoff/rolna.toml sp --corner CORNER --out
-build/base/CORNER`` after ``make layout`` on the tree as committed, and the
-same command with ``--out build/cex/CORNER`` after applying the patch and
-running ``make layout`` again. ``signoff run signoff/rolna_core.toml --only
-drc,lvs,pex`` passed on the patched core. ``signoff run signoff/rolna.toml
---only faults -j 2``, with the cex_quarter entry added to signoff/rolna.toml,
-reported both planted faults caught. It ran once in the clone at 34d9fe7 and
-once with the clone moved to 578e9b9, each time with the new entry and the
-patch as the only uncommitted changes, and gave the same lines both times::
-
-   mirror_ratio_doubled: caught by spec:power: 15.8932 mW (at most 12) at tt
-   cex_quarter: caught by spec:s11: -8.0164 dB (at most -9) at fast_hot temp=0 vdd=2.65; 12 values from -11.166 to -8.0164, 4 outside
-
-That check took 1347 s on 34d9fe7 and 1390 s on 578e9b9, nearly all of it
-in the full specification run of the unpatched tree.
+The circuit before the bias repair (commit 34d9fe7) missed the row with the
+quarter Cex at fast_hot only, by 0.98 dB (-8.02 dB at 0 C and 2.65 V), with
+tt 0.32 dB and slow_cold 1.73 dB inside it (``signoff sim
+signoff/rolna.toml sp --corner CORNER`` on a clone of commit 34d9fe7 with the
+patch applied and ``make layout`` run again, extracted).
 
 Model records
 -------------
@@ -633,15 +615,10 @@ slow_cold and fast_hot, and raises its gain by 2.1 dB. The plan's hand
 estimate of a 12 dB fall does not hold with this input network. Lg and Le
 stay, so the smaller Ct detunes the input resonance, and the voltage across
 the base-emitter junction rises by about the 2 dB of the gain rather than
-fourfold. The model_iip3 row is still
-met under the slip, so it is the s11 row that catches this fault.
+fourfold. The model_iip3 row was still
+met under the slip, so on that circuit it was the s11 row that caught it.
 
-Those runs precede the bias repair. On the repaired circuit, with Cex left
-out (the fault cex_missing, patched into a copy of commit ed963f3 and
-extracted), ``signoff sim
-signoff/rolna.toml model --corner CORNER`` reads the model less the
-transistors at +0.10 dB (lower IM3 side) and +0.31 dB (upper) at fast_hot,
-+0.03 and +0.13 dB at tt, and -0.01 and +0.06 dB at slow_cold, with the
-model's IIP3 at -1.43, -2.24 and -2.95 dBm. The model again follows the
-transistors, and the s11 row catches the fault at tt and fast_hot
-(doc/failures.rst, "Planted faults for the model and the kick row").
+Those runs precede the bias repair. The model figures of the repaired circuit
+with Cex left out (the fault cex_missing) are in doc/failures.rst ("Planted
+faults for the model and the kick row"); the model follows the transistors
+there too.
