@@ -5,6 +5,8 @@ TCLSH ?= tclsh
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := op sp noise twotone vcb_loop mirror_loop
+MODE_BENCHES := off off_absent noref sp_low noise_low lowgain_rf wakeup gainstep \
+	mode_wake mode_wakelow mode_gain mode_off mode_offlow
 JOBS ?= $(shell nproc)
 
 .PHONY: all sim unit test signoff model model_power model_vcb model_vcb_schematic model_ct model_split model_plots layout rules plots records vcb_sweep cex_sweep convergence_sweep blocker_sweep record_plots crossings clean
@@ -13,7 +15,7 @@ all: sim
 
 # whole LNA at typical, every bench once, on the extracted core
 sim: layout
-	$(SIGNOFF) sim signoff/rolna.toml $(BENCHES) --corner tt --at vdd=2.5 --at temp=27 --samples 0 -j $(JOBS)
+	$(SIGNOFF) sim signoff/rolna.toml $(BENCHES) $(MODE_BENCHES) --corner tt --at vdd=2.5 --at temp=27 --samples 0 -j $(JOBS)
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -84,7 +86,7 @@ RECORD_RUNS ?= 3
 export RECORD_RUNS
 RECORDS := vcb_sweep cex_sweep convergence_sweep blocker_sweep \
 	model_power model_vcb model_vcb_schematic model_ct model_split \
-	noise_split datasheet_plots compression stability crossings
+	noise_split datasheet_plots wakeup_plot compression stability crossings
 .PHONY: records
 records: layout
 	@set -e; for record in $(RECORDS); do echo "== $$record"; $(MAKE) --no-print-directory $$record; done
@@ -112,7 +114,7 @@ crossings: layout
 
 # Datasheet records on the extracted core. They simulate the core that
 # build/layout holds and never rebuild it, because other runs may read it.
-.PHONY: noise_split datasheet_plots datasheet_table
+.PHONY: noise_split datasheet_plots datasheet_table wakeup_plot
 DATASHEET_POINTS := tt:2.5:27 slow_cold:2.35:0 fast_hot:2.65:70
 DATASHEET_CORNERS := tt slow_cold fast_hot
 DATASHEET_JOBS := 2
@@ -150,6 +152,15 @@ datasheet_plots:
 		"$$tree, signoff sim tools/datasheet.toml sparams_curve nf_curve --corner CORNER --samples 0" \
 		$$runs
 	$(PYTHON) tools/plot_datasheet.py doc/records/sparams.csv doc/records/nf.csv doc
+
+# wake-up timing diagram from one wakeup bench run at tt
+wakeup_plot:
+	$(DATASHEET_LAYOUT)
+	@set -e; tree="$(DATASHEET_TREE)"; mkdir -p build/datasheet; \
+	$(SIGNOFF) sim signoff/rolna.toml wakeup --corner tt --samples 0 --out build/datasheet/wakeup \
+		> build/datasheet/wakeup.log || { cat build/datasheet/wakeup.log; exit 1; }; \
+	$(PYTHON) tools/plot_wakeup.py build/datasheet/wakeup/spec/wakeup/tt/settle.dat \
+		"$$tree, signoff sim signoff/rolna.toml wakeup --corner tt --samples 0" doc/wakeup.png
 
 # compression at 2.44 GHz and stability from 0.1 to 60 GHz, the three corners at once
 .PHONY: compression stability

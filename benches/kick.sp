@@ -6,6 +6,13 @@ Rolna bias kicked node by node, then a supply dip
 * supply ramp, then a dip to 1.8 V and back at 32 us
 vcc vcc 0 pwl(0 0 1u {vdd} 32u {vdd} 32.2u 1.8 33u 1.8 33.2u {vdd})
 vlv vdd_lv 0 {vdd_lv}
+vlvip vdd_lv_ip 0 {vdd_lv}
+
+* high gain, through a 1.2 V gate's output resistance
+ven enable_drive 0 {vdd_lv}
+ren enable_drive enable 2k
+vlg low_gain_drive 0 0
+rlg low_gain_drive low_gain 2k
 iref 0 iref pwl(0 0 1u 100u)
 rref iref 0 1meg
 
@@ -15,7 +22,7 @@ rsrc src rfin 50
 rload rfout 0 50
 xmix rfout vdd_lv 0 rolna_mixer_input
 
-xdut rfin rfout vcc 0 iref rolna
+xdut rfin rfout vcc 0 iref enable low_gain vdd_lv_ip rolna
 
 * 100 uA for 1 us into each node of the bias loops in turn
 ikbm 0 xdut.xmirror.vbm pwl(0 0 8u 0 8.02u 100u 9u 100u 9.02u 0)

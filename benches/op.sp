@@ -6,8 +6,15 @@ Rolna operating point from a supply ramp
 * supply and bench reference
 vcc vcc 0 pwl(0 0 1u {vdd})
 vlv vdd_lv 0 {vdd_lv}
+vlvip vdd_lv_ip 0 {vdd_lv}
 iref 0 iref pwl(0 0 1u 100u)
 rref iref 0 1meg
+
+* high gain, through a 1.2 V gate's output resistance
+ven enable_drive 0 {vdd_lv}
+ren enable_drive enable 2k
+vlg low_gain_drive 0 0
+rlg low_gain_drive low_gain 2k
 
 * ports
 vsrc src 0 0
@@ -15,9 +22,9 @@ rsrc src rfin 50
 rload rfout 0 50
 xmix rfout vdd_lv 0 rolna_mixer_input
 
-xdut rfin rfout vcc 0 iref rolna
+xdut rfin rfout vcc 0 iref enable low_gain vdd_lv_ip rolna
 
-.save v(vcc) i(vcc) v(xdut.xamp.x) v(xdut.xamp.b1) v(xdut.vcas) @r.xdut.xle.r1[i]
+.save v(vcc) i(vcc) i(vlvip) v(xdut.vccs) v(xdut.irefm) v(xdut.xamp.x) v(xdut.xamp.b1) v(xdut.vcas) @r.xdut.xle.r1[i]
 .save v(iref) v(xdut.c2) v(xdut.e1) v(xdut.ig) v(xdut.ip) v(xdut.xmirror.c3) v(xdut.xmirror.cf) v(xdut.xmirror.cp) v(xdut.xmirror.e3) v(xdut.xmirror.eg) v(xdut.xmirror.ep) v(xdut.xmirror.vbg) v(xdut.xmirror.vbm) v(xdut.xvcb.k) v(xdut.xvcb.kb) v(xdut.xvcb.s) v(xdut.xvcb.y)
 
 .control
@@ -26,6 +33,10 @@ tran 10n 6u
 * idle, from the end of the ramp
 let isup = -i(vcc)
 meas tran icc avg isup from=5.5u to=6u
+let ilv = -i(vlvip)
+meas tran ilvip avg ilv from=5.5u to=6u
+let lv_on_ua = 1e6 * ilvip
+echo "lv_on_ua = $&lv_on_ua"
 meas tran vsup avg v(vcc) from=5.5u to=6u
 meas tran vx avg v(xdut.xamp.x) from=5.5u to=6u
 meas tran vb avg v(xdut.xamp.b1) from=5.5u to=6u
@@ -53,7 +64,7 @@ echo "vce_q2_v = $&dc_q2"
 let vce = v(xdut.xmirror.c3) - v(xdut.xmirror.e3)
 meas tran dc_q3 avg vce from=5.5u to=6u
 echo "vce_q3_v = $&dc_q3"
-let vce = v(iref) - v(xdut.xmirror.c3)
+let vce = v(xdut.irefm) - v(xdut.xmirror.c3)
 meas tran dc_qc3 avg vce from=5.5u to=6u
 echo "vce_qc3_v = $&dc_qc3"
 let vce = v(xdut.ig) - v(xdut.xmirror.eg)
@@ -71,7 +82,7 @@ echo "vce_q4_v = $&dc_q4"
 let vce = v(xdut.xmirror.cf) - v(xdut.xmirror.vbg)
 meas tran dc_q5 avg vce from=5.5u to=6u
 echo "vce_q5_v = $&dc_q5"
-let vce = v(vcc) - v(xdut.xmirror.cf)
+let vce = v(xdut.vccs) - v(xdut.xmirror.cf)
 meas tran dc_qdf avg vce from=5.5u to=6u
 echo "vce_qdf_v = $&dc_qdf"
 let vce = v(xdut.vcas) - v(xdut.xvcb.y)

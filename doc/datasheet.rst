@@ -20,22 +20,25 @@ Block diagram
 
 ::
 
-                                      vcc
+                         vcc --[rolna_ctrl supply switch]-- vccs (amp, mirror, generator)
                                        |
                                     [Rld 33 ohm]
                                        +-- vld, decoupled
-                                    [Ld 4.8 nH]
-       rfin --[Lg 1.8 nH]-- gin --Cin-- b1       c2 --Cs--+-- rfout --> 50 ohm port
-       (50 ohm)                    |    \  Q2 /           |            + mixer input
-                                  Rb     Q1 x            Cp
-                                   |     |   base: vcas   |
-                                  vb1    e1              gnd
+                                       |          |
+                                   [Ld 3.8 nH]  [rolna_lowgain, on in low gain]
+                                       |          |
+       rfin --[Lg 1.8 nH]-- gin --Cin-- b1       c2 -------+--Cs--+-- rfout --> 50 ohm port
+       (50 ohm)                    |    \  Q2 /                   |            + mixer input
+                                  Rb     Q1 x                     Cp
+                                   |     |   base: vcas           |
+                                  vb1    e1                      gnd
                                    |     |
                                    |  [Le 0.9 nH]   rolna_amp: Q1, Q2, Cex, Cin, Rb,
                                    |    gnd         Ccas, Cs, Cp, Rld, decoupling
-       iref --> rolna_mirror ------+
-                  |  ig, ip sinks          rolna_vcb: PMOS pull-up, Q2 replica, Rset,
-                  +----------------------> shunt HBT Qs, vcas clamp --> vcas
+       iref --> rolna_ctrl --> rolna_mirror
+       enable     |               |  ig, ip sinks      rolna_vcb: PMOS pull-up, Q2 replica, Rset,
+       low_gain --+               +------------------> shunt HBT Qs, vcas clamp --> vcas
+       vdd_lv
 
 The drawn core is three leaf cells. rolna_amp holds the signal path, with Q1
 as 17 units of eight emitters and the cascode Q2 of the same size. It also
@@ -43,6 +46,8 @@ holds Rld (33 ohm), which feeds Ld from vcc, and the MIMs that decouple vld.
 rolna_mirror mirrors the reference current into the base feed of Q1 (ratio
 34) and sinks ig = 100 uA and ip of about 28 uA for the generator. rolna_vcb
 sets vcas so that VCB of Q1 equals ig Rset, with Rset a 3 kohm rppd resistor.
+Two more blocks, not drawn yet, make the modes: rolna_ctrl takes the control
+inputs and holds the off state, and rolna_lowgain is the gain step on c2.
 
 Application
 -----------
@@ -68,7 +73,7 @@ Coil    Connects     Inductance     Q          Series loss
 ======  ===========  =============  =========  =====================
 Lg      rfin to gin  1.8 nH         10         2.76 ohm
 Le      e1 to gnd    0.9 nH         10         1.38 ohm
-Ld      vld to c2    4.8 nH         10         7.36 ohm
+Ld      vld to c2    3.8 nH         10         5.83 ohm
 ======  ===========  =============  =========  =====================
 
 ip/rolna.sp also holds estimated wire loads between the blocks and to the
@@ -78,15 +83,18 @@ because the blocks are not yet placed together in one layout.
 Ports and pins
 --------------
 
-=======  =========  ==================================================
-Port     Direction  Function
-=======  =========  ==================================================
-rfin     input      RF input from a 50 ohm source, DC-blocked on chip
-rfout    output     RF output into 50 ohm and the mixer input, DC-blocked on chip
-vcc      supply     2.35 to 2.65 V
-gnd      ground     ground and substrate
-iref     input      100 uA reference current into the pin
-=======  =========  ==================================================
+========  =========  ==================================================
+Port      Direction  Function
+========  =========  ==================================================
+rfin      input      RF input from a 50 ohm source, DC-blocked on chip
+rfout     output     RF output into 50 ohm and the mixer input, DC-blocked on chip
+vcc       supply     2.35 to 2.65 V
+gnd       ground     ground and substrate
+iref      input      100 uA reference current into the pin
+enable    input      1.2 V CMOS, high turns the amplifier on
+low_gain  input      1.2 V CMOS, high selects low gain while enable is high
+vdd_lv    supply     1.08 to 1.32 V, logic supply of the two inputs
+========  =========  ==================================================
 
 The drawn core has four more pins for the coils and shares four nets between
 its leaves, which ip/rolna.sp wires together.
@@ -115,10 +123,13 @@ temperature                    0        27       70       C
 reference current into iref             100               uA
 source impedance                        50                ohm
 port load at rfout                      50                ohm
-mixer supply vdd_lv            1.08     1.2      1.32     V
+logic supply vdd_lv            1.08     1.2      1.32     V
 =============================  =======  =======  =======  ======
 
-The mixer input sits in parallel with the 50 ohm port load. The typical
+The benches feed the IP's vdd_lv pin from its own source, apart from the
+mixer load's, and drive enable and low_gain from ideal sources through the
+2 kohm output resistance of a 1.2 V gate with 2 ns edges. The mixer input
+sits in parallel with the 50 ohm port load. The typical
 corner tt runs every device at its typical process. slow_cold runs slow MOS
 devices and the worst-case HBT, resistor and capacitor corners (ss, wcs) at
 the minimum supply and temperature, and fast_hot the fast and best-case ones
@@ -148,10 +159,50 @@ the supply to 1.8 V and back, and reads Ic1 after each. The kick row holds
 every return within 2% at every corner, and the state that locked the
 earlier bias at 28 to 49 mA (doc/failures.rst) is one of its tests.
 
-The off mode is planned on these properties. Q1 is to be turned off through
-vb1 alone, which leaves the ig and ip sinks, and so the generator and vcas,
-running from their own follower, and a restart has only the one operating
-point to return to. No mode is built or run yet.
+Modes
+-----
+
+Two 1.2 V CMOS inputs select the mode, and vdd_lv (1.08 to 1.32 V) supplies
+their input inverters. The IP draws only leakage from vdd_lv, and with vdd_lv
+at 0 V it is off whatever the inputs.
+
+======  ========  =========  ==================================================
+enable  low_gain  Mode       Amplifier
+======  ========  =========  ==================================================
+0       either    off        vccs cut, bias nets grounded, reference steered
+1       0         high gain  as the specification describes
+1       1         low gain   Q1 at its normal bias, a shunt of about 30 ohm across Ld
+======  ========  =========  ==================================================
+
+In off the supply switch of rolna_ctrl (1200 um of hv PMOS) cuts vccs, which
+feeds the amplifier, the mirror and the generator, while the bias still
+conducts. Every collector then falls with the supply, so no HBT is left near
+vcc. About 0.4 us later the bias nets (vb1, the mirror's input irefm, vcas,
+ip and ig) are grounded and the reference is steered to ground through a
+12 kohm resistor inside. A detector on the iref pin keeps the amplifier in
+this state while no reference flows, so a reference that arrives late starts
+it into its one operating point. At wake-up the switch gate is released
+slowly and vccs rises over about 0.3 us, which keeps the Q3 cascode under
+2 V while the reference lifts its collector ahead of vcas.
+
+In low gain an hv PMOS of 480 um with a 19 ohm rppd shunts Ld, so the gain
+falls by about 16 dB after Q1. Q1 keeps its bias, and its gm Le / Ct keeps
+the input matched. Off, the switch adds about 0.15 pF on c2, and Ld is tuned
+to 3.8 nH with it in place.
+
+.. image:: wakeup.png
+
+The timing diagram is the wakeup bench at tt (2.5 V, 27 C), extracted core
+with the mode blocks from their schematics, made by ``make wakeup_plot``.
+enable rises at 0 with a 2 ns edge through 2 kohm, vccs follows after the
+detector and the slow gate, Ic1 settles, and the tone gain of a -40 dBm tone
+at 2.44 GHz, read in windows of 25 ns, reaches its final value.
+
+The mode rows are in the specification table below with the others. Their
+worst values, from ``make test`` (.ci/run) on a clean clone of commit
+@COMMIT@:
+
+@MODE_TABLE@
 
 Specification
 -------------

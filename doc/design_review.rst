@@ -12,6 +12,11 @@ plan against the sign-off tool and the kit's generators and decks. Rows D1
 to D9 come from a review of the drawn and signed-off core, in which start-up,
 supply dips and current kicks were simulated on the extracted cells, and rows
 H1 to H4 from measurements of that core made apart from the project's code.
+Rows M1 to M5 come from a review of the modes plan, worked by hand with a few
+runs on the schematic in which the off switches were emulated, and rows E1 to
+E3 and F1 to F6 that bear on the modes from the reviews of the repaired bias
+and of the plan's later changes. The other rows of those reviews (E4, E5, P1
+to P5 and F5) belong to the drawn mode blocks and the macro and stay open.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +298,109 @@ H1 to H4 from measurements of that core made apart from the project's code.
      - The output is resampled with even cubic interpolation.
      - test twotone-5.1, whose time steps follow the beat, so that straight
        pieces between them miss the known IM3 lines
+   * - M1
+     - An off state that grounds vcas lets x fall to ground, so Q2 carries the
+       whole supply (2.65 V at fast_hot), and pulling vcas down kicks c2 to
+       2.8 V through the current in Ld.
+     - high
+     - The amplifier, the mirror and the generator run from vccs, which a
+       PMOS switch in rolna_ctrl cuts in off, so every HBT collector falls
+       with it instead of being held. The supply is cut first while the bias
+       still conducts, and the bias nets (vb1, the mirror's input irefm,
+       vcas, ip, ig) are grounded about 0.4 us later, so Q1 pulls x and c2
+       down with the supply and Ld's current is not broken.
+     - project rows off_vce, off_absent_vce and noref_vce (DC VCE of every
+       HBT), mode_*_vce (VCE peak through every change of mode)
+   * - M2
+     - A low-gain S21 of 0 to 6 dB cannot hold with VCE2 under 2 V at two
+       tones of -10 dBm each, because Cs and Cp step the port voltage up to
+       c2 whatever the gain step.
+     - high
+     - The low-gain S21 is -6 to -2 dB, a step of about 15 dB.
+     - project rows low_s21 and low_vce
+   * - M3
+     - A gain step sized from the first-cut load, with a switch of a few
+       ohms, adds 0.65 pF on c2 and drops the high-gain S21 to 9.8 dB.
+     - medium
+     - rolna_lowgain is a 480 um hv PMOS (about 17 ohm at ss, 70 C, 2.35 V)
+       with a 9.5 um rppd in series across Ld, drain on c2, about 0.17 pF on
+       c2 when off. Ld is tuned to 3.8 nH with the switch in place. Every
+       high-gain bench runs with the switch on c2 and its control in place.
+     - every row of the specification on the extracted core, and the project
+       row s21_peak at tt
+   * - M4
+     - The vdd_lv row would read the mixer load's 0.3 mA.
+     - medium
+     - Every bench feeds the IP's vdd_lv pin from its own source, apart from
+       the mixer load's, and reads only that current.
+     - project rows lv_current_off, lv_current_high and lv_current_low
+   * - M5
+     - The row on VCE through a change of mode had no tone level, and high
+       gain alone passes 2 V above about -27.5 dBm per tone.
+     - medium
+     - Changes of mode are judged with two tones at -30 dBm each; the strong
+       pair belongs to the low-gain row.
+     - project rows mode_wake_vce, mode_gain_vce, mode_off_vce,
+       mode_wakelow_vce and mode_offlow_vce, and low_vce at -10 dBm
+   * - E1
+     - The output tank tuned below the band, so the slow_cold S21 sat 0.78 dB
+       over its row, and the switch's capacitance would have failed it.
+     - high
+     - Ld is 3.8 nH with the switch in place, read on the extracted core. The
+       sp bench prints the S21 peak from a 1.9 to 3.0 GHz sweep, and the
+       extra decoupling on vld that the review suggests waits for the drawn
+       mode blocks.
+     - project row s21_peak at tt; row s21
+   * - E2
+     - Grounding vb1 and holding vcas cannot make the off state, because
+       vcas is pulled down through several paths and the collector diodes
+       hold nothing at zero current.
+     - high
+     - No HBT collector is held. The supply of every bias and amplifier
+       collector is cut (M1), so the paths that sink a hold do not matter.
+     - project rows off_current, off_vce and off_absent_vce
+   * - E3
+     - With the reference absent and enable high, Q2 sits at 2.46 V and Q4
+       and Q5 at 2.35 V.
+     - medium
+     - A detector of the reference current on the iref pin holds the
+       amplifier off while no reference flows, with the same switches as
+       enable low.
+     - project row noref_vce
+   * - F1
+     - A stiff vcas hold is sunk through the Q3 cascodes' base-collector
+       junctions and the clamp string.
+     - high
+     - Nothing is held up in off, so no path sinks a hold. vcas is grounded
+       with the supply cut.
+     - project rows off_current and off_vce
+   * - F2
+     - Holds released by Ic1 lock the amplifier off when the reference comes
+       late.
+     - high
+     - The holds follow enable and the reference detector, which reads the
+       pin ahead of the mirror. In off the pin is steered through about 12 kohm to
+       ground, so it sits near 1.2 V when the reference flows and near 0 V
+       without it (2 Mohm to ground), with hysteresis and a 0.3 us filter
+       against the pin's dip when the pass switch closes.
+     - project row late_reference (Ic1 within 2% after a reference 10 us
+       late)
+   * - F3
+     - A peak read from a sweep of the band alone always lies in the band.
+     - medium
+     - The peak is read from 1.9 to 3.0 GHz in 2 MHz steps, and a maximum at
+       either end is refused.
+     - tests sp-* of the peak in tests/test_sp.tcl
+   * - F4
+     - The rows from RF transients would take far past 30 minutes over the
+       box.
+     - medium
+     - They run at the three corners only, one short deck for each change of
+       mode, with tones only from just before the edge.
+     - the wall time of .ci/run
+   * - F6
+     - A 40 ohm shunt gives -0.5 dB, above the low-gain window.
+     - low
+     - The shunt is about 25 to 30 ohm in all, switch included.
+     - project row low_s21
+

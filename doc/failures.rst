@@ -417,3 +417,84 @@ one of the other two parts of the repair, the ig sink's own base line or the
 clamp, and the bias still returns from every kick. None of the three is
 planted, since none fails the kick row, and base_line_sink_missing stays
 planted against the kick row as a listed miss in signoff/pending.
+
+Reference detector reading a reference at power-up
+--------------------------------------------------
+
+In the first rolna_ctrl the filter capacitor of the reference detector and
+the capacitors of the level-shifter outputs went to ground. During the
+supply ramp with enable high and no reference, the detector's node started
+at 0 V, which reads as a reference, so vccs rose with vcc for a few hundred
+ns before the detector caught up. Cutting it then left inner collectors
+charged, with no path to discharge them: ``signoff sim signoff/rolna.toml
+noref --corner fast_hot --at vdd=2.65 --at temp=70`` (schematic of the mode
+blocks, extracted core) read cf at 0.58 V, cp at 0.87 V and x at 0.57 V
+while the reference was absent. The three capacitors now go to vcc, so each
+node rises with the supply in its off reading, and the same run reads every
+VCE under 40 uV.
+
+Qc3 past 2 V at wake-up
+-----------------------
+
+With the supply switch gate pulled down by a 1 um by 4 um NMOS, vccs rose
+in about 40 ns at wake-up. The reference then lifted irefm to about 1.8 V
+while vcas was still near 0 V, so the Q3 cascode Qc3 saw the whole of
+irefm: ``signoff sim signoff/rolna.toml mode_wake --corner slow_cold`` read
+a VCE peak of 2.16 V on Qc3 against the 2 V row (1.94 V at fast_hot). Two
+changes were tried in scratch copies of that deck without the tones. Cutting
+the supply first and releasing the bias nets about 0.1 us after it (supply
+first on the way up as well) put Q2 at 2.25 V, because c2 sat at the supply
+with x still at ground, the case of review finding M1. A slower ramp helped:
+with the gate pulled down by a 0.5 um by 20 um NMOS and no capacitor to vcc,
+vccs takes about 0.3 us, and the deck with its tones reads 1.84 V on Qc3 at
+slow_cold. The wake-up then takes about 0.6 us, inside its 2 us row.
+
+Tone gain damped by gear integration
+------------------------------------
+
+The first wake-up deck ran with gear integration and reltol = 1e-3, which
+left about 11 time points a period of 2.44 GHz. Its tone gain read 7.2 dB
+at tt against 11.2 dB from the same deck with trapezoidal steps and a step
+of at most 20 ps, because gear damps the output tank numerically at so few
+points. The mode decks now run trapezoidal, and a pulse source with no load
+on the circuit gives a breakpoint every 12 ps from just before the edge, so
+the steps before it stay long.
+
+Planted fault for the control
+-----------------------------
+
+The first slip tried for the control fed the enable level shifter from the
+inverted input (enable_b instead of enable_lv). The amplifier then stays
+off with enable high, and the off bench refuses the high-gain operating
+point that it must start from, which signoff counts as an error and not as
+a failed row. A second slip drove the supply switch's gate from the delayed
+hold (late_b instead of on), so that the bias nets are grounded before the
+supply is cut. Its off state still read a DC VCE of 0.55 V at most (Q4,
+fast_hot, 2.65 V, 70 C), inside the 1.6 V row. The planted fault is the
+supply switch's gate taken from on instead of power_gate, which leaves the
+switch conducting in off. With vdd_lv absent the off current reads 1.69 mA
+at slow_cold, 2.35 V, 0 C, and the off_absent_current row catches it.
+
+Low-gain shunt too strong
+-------------------------
+
+The first gain step had a 16 um by 0.5 um rppd (12.5 ohm) in series with
+the switch. ``signoff sim`` of the low-gain S-parameter deck over the box
+(extracted core, gain step from its schematic) gave -4.4 to -7.1 dB at
+2.44 GHz, below the -6 dB floor at fast_hot, 70 C, 2.65 V, where the switch
+is strongest. A 10.5 um resistor gave -3.1 to -5.65 dB, still centred low,
+and 9.5 um (about 19 ohm) centres the window: -2.78 to -5.28 dB over the
+box, with the whole shunt at 27 to 36 ohm.
+
+S21 read low from optran's operating point
+------------------------------------------
+
+An Ld sweep for the retune gave S21 that jumped between neighbouring
+inductances (11.86 dB at 4.0 nH). Where Newton and stepping miss the
+operating point, the sp and noise decks start from the end of optran's
+transient, and the HBTs keep conductances from its last time step (gmu of
+about 4e-7 S where it should be near 1e-12 S). S21 then reads 0.25 to 1.5 dB
+low and K a little high; at 3.9 nH it read 12.79 dB against 13.31 dB from a
+true operating point. The retune was read with each such point run again
+from nodesets of the optran point in a scratch copy. The benches themselves
+still take the fallback, which is open as review finding P3.

@@ -1,15 +1,20 @@
-* rolna: the whole LNA with its three coils
+* rolna: the whole LNA with its three coils and the mode control
 .include rolna_coil.sp
-.subckt rolna rfin rfout vcc gnd iref
+.include rolna_ctrl.sp
+.include rolna_lowgain.sp
+.subckt rolna rfin rfout vcc gnd iref enable low_gain vdd_lv
 
 xlg rfin gin rolna_coil l=1.8n q=10
 xle e1 gnd rolna_coil l=0.9n q=10
-* Ld is 4.8 nH, because the 9.6 pF that decouples vld sits in series with it
-xld vld c2 rolna_coil l=4.8n q=10
+* Ld is tuned with the gain step (rolna_lowgain) on c2 and off, for an S21 peak
+* at 2.44 GHz at tt. Without that switch the tank peaks near 2.59 GHz.
+xld vld c2 rolna_coil l=3.8n q=10
 
-xamp gin e1 c2 rfout vb1 vcas vld vcc gnd rolna_amp
-xmirror iref vb1 ig ip vcas vcc gnd rolna_mirror
-xvcb vcas ig ip vcc gnd rolna_vcb
+xctrl enable low_gain vdd_lv iref irefm vb1 vcas ig ip vccs low_on vcc gnd rolna_ctrl
+xamp gin e1 c2 rfout vb1 vcas vld vccs gnd rolna_amp
+xmirror irefm vb1 ig ip vcas vccs gnd rolna_mirror
+xvcb vcas ig ip vccs gnd rolna_vcb
+xlow c2 vld low_on vcc gnd rolna_lowgain
 
 * estimated wire loads between blocks and to the coils
 cwgin gin gnd 40f
@@ -20,4 +25,7 @@ cwvb1 vb1 gnd 20f
 cwvcas vcas gnd 30f
 cwig ig gnd 20f
 cwip ip gnd 20f
+cwiref irefm gnd 20f
+cwvccs vccs gnd 60f
+cwlow low_on gnd 20f
 .ends rolna

@@ -57,7 +57,24 @@ test compression-1.2 {files in the other order} -body {
 
 test compression-1.3 {twice the output at the top level is no compression} -body {
     level_file up.dat -2 19.0 2.1
-    failed [compression {l1.dat l2.dat l3.dat up.dat}] "*1 dB compression is not reached*"
+    set result [compression {l1.dat l2.dat l3.dat up.dat}]
+    list [dict exists [figures $result] ip1db_dbm] [near [figures $result] compression_db 0.7 0.02] \
+            [string match "*1 dB compression is not reached*" [dict get $result err]]
+} -result {0 ok 1}
+
+test compression-1.5 {the largest drop is taken, whichever level holds it} -body {
+    level_file m1.dat -20 13.6 1.5
+    level_file m2.dat -10 14.2 1.6
+    set first [figures [compression {l1.dat m1.dat m2.dat}]]
+    level_file n1.dat -20 14.2 1.5
+    level_file n2.dat -10 13.6 1.6
+    set second [figures [compression {l1.dat n1.dat n2.dat}]]
+    list [near $first compression_db 0.9 0.02] [near $second compression_db 0.9 0.02]
+} -result {ok ok}
+
+test compression-1.6 {a drop of 1.5 dB at the top level} -body {
+    set figures [figures [compression {l1.dat l2.dat l4.dat}]]
+    near $figures compression_db 1.5 0.02
 } -result ok
 
 test compression-1.4 {VCE under 2 V leaves out its figure} -body {

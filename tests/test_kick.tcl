@@ -91,8 +91,16 @@ proc kick_deck {folder leaves amplitude} {
     set deck [read $channel]
     close $channel
     set includes ""
-    foreach cell {rolna_amp rolna_mirror rolna_vcb rolna} {
-        append includes ".include [file join $leaves $cell.sp]\n"
+    foreach cell {rolna_amp rolna_mirror rolna_vcb rolna_ctrl rolna_lowgain rolna} {
+        if {[file exists [file join $leaves $cell.sp]]} {
+            append includes ".include [file join $leaves $cell.sp]\n"
+        }
+    }
+
+    # the circuit before its repair had no mode inputs
+    if {![file exists [file join $leaves rolna_ctrl.sp]]
+            && ![regsub -line {^xdut rfin rfout vcc 0 iref .* rolna$} $deck "xdut rfin rfout vcc 0 iref rolna" deck]} {
+        error "kick.sp has no xdut line"
     }
     if {![regsub -line {^\.include ip/rolna\.sp$} $deck "$header\n$includes" deck]
             || ![regsub -line {^\.include benches/} $deck ".include $root/benches/" deck]
@@ -113,6 +121,17 @@ proc kick_deck {folder leaves amplitude} {
     catch {run_ngspice $folder kick.sp}
     file copy -force [file join $folder ngspice.log] [file join $folder run.log]
 }
+
+test kick-2.7 {a late reference is judged under its own name} -body {
+    write_text run.log "ic1_before_ma = 3.4\nvcb_before_v = 0.3\nic1_late_ma = 3.332\n"
+    set result [figures [post kick.tcl {--ic1 3.06,3.74 --vcb 0.15,0.45 --after late --name late_reference_pct run.log}]]
+    list [dict keys $result] [format %.4f [dict get $result late_reference_pct]]
+} -result {late_reference_pct 2.0000}
+
+test kick-2.8 {a figure name without its unit fails} -body {
+    write_text run.log "ic1_before_ma = 3.4\nvcb_before_v = 0.3\nic1_late_ma = 3.4\n"
+    failed [post kick.tcl {--ic1 3.06,3.74 --vcb 0.15,0.45 --after late --name late run.log}] "*option --name*"
+} -result ok
 
 test kick-3.1 {the bias before its repair locks after 50 uA into vbm} -body {
     kick_deck [file join $work prerepair] [file join $root tests cases prerepair] 50u

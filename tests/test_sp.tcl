@@ -296,5 +296,70 @@ test sp-6.7 {window with its edges swapped} -body {
             band.dat wide_a.dat]] "*--ic1*above*"
 } -result ok
 
+# S21 peak
+
+# S21 of a parallel tank of quality q tuned to f0, 2 MHz steps from start to stop
+proc tank_sweep {name f0 q {start 1.9e9} {stop 3.0e9}} {
+    set rows {}
+    set count [expr {int(round(($stop - $start) / 2e6))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set f [expr {$start + $index * 2e6}]
+        set x [expr {$q * ($f / $f0 - $f0 / $f)}]
+        set scale [expr {5.0 / (1 + $x * $x)}]
+        lappend rows [unilateral $f {0.1 0} [list $scale [expr {-$x * $scale}]] {0.2 0}]
+    }
+    write_sp $name $rows
+}
+
+tank_sweep peak_in_band.dat 2.46e9 8
+tank_sweep peak_low.dat 2.28e9 8
+tank_sweep peak_below.dat 1.6e9 8
+tank_sweep peak_above.dat 3.4e9 8
+tank_sweep peak_band_only.dat 2.28e9 8 2.40e9 2.48e9
+write_text peak_garbled.dat " frequency s21r s21i\n 2.40e9 1 0\n 2.44e9 3 nan\n 2.48e9 1 0\n"
+write_text peak_no_s21i.dat " frequency s21r\n 2.40e9 1\n 2.44e9 3\n 2.48e9 1\n"
+
+proc with_peak {file} {
+    global options
+    list {*}$options --peak $file band.dat wide_a.dat
+}
+
+test sp-7.1 {peak at 2.46 GHz reads 2.46 GHz} -body {
+    near [figures [post sp.tcl [with_peak peak_in_band.dat]]] s21_peak_ghz 2.46 1e-6
+} -result ok
+
+test sp-7.2 {peak below the band is read where it lies} -body {
+    near [figures [post sp.tcl [with_peak peak_low.dat]]] s21_peak_ghz 2.28 1e-6
+} -result ok
+
+test sp-7.3 {no peak figure without --peak} -body {
+    dict exists [figures [post sp.tcl [list {*}$options band.dat wide_a.dat]]] s21_peak_ghz
+} -result 0
+
+test sp-7.4 {maximum at the low end of the sweep} -body {
+    failed [post sp.tcl [with_peak peak_below.dat]] "*largest at the end of the sweep (1.9 GHz)*"
+} -result ok
+
+test sp-7.5 {maximum at the high end of the sweep} -body {
+    failed [post sp.tcl [with_peak peak_above.dat]] "*largest at the end of the sweep (3 GHz)*"
+} -result ok
+
+# The case that a sweep of the band alone hides: a tank at 2.28 GHz
+test sp-7.6 {sweep of the band alone with the tank below it} -body {
+    failed [post sp.tcl [with_peak peak_band_only.dat]] "*largest at the end of the sweep (2.4 GHz)*"
+} -result ok
+
+test sp-7.7 {missing peak file} -body {
+    failed [post sp.tcl [with_peak absent.dat]] "*no data file*"
+} -result ok
+
+test sp-7.8 {garbled peak file} -body {
+    failed [post sp.tcl [with_peak peak_garbled.dat]] "*line 3*'nan' is not a finite number*"
+} -result ok
+
+test sp-7.9 {peak file without s21i} -body {
+    failed [post sp.tcl [with_peak peak_no_s21i.dat]] "*no column 's21i'*"
+} -result ok
+
 file delete -force $work
 cleanupTests

@@ -4,6 +4,13 @@ Rolna single-tone compression at 2.44 GHz
 
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
+vlvip vdd_lv_ip 0 {vdd_lv}
+
+* high gain, through a 1.2 V gate's output resistance
+ven enable_drive 0 {vdd_lv}
+ren enable_drive enable 2k
+vlg low_gain_drive 0 0
+rlg low_gain_drive low_gain 2k
 iref 0 iref 100u
 rref iref 0 1meg
 
@@ -12,7 +19,7 @@ rsrc src rfin 50
 rload rfout 0 50
 xmix rfout vdd_lv 0 rolna_mixer_input
 
-xdut rfin rfout vcc 0 iref rolna
+xdut rfin rfout vcc 0 iref enable low_gain vdd_lv_ip rolna
 
 .save v(rfout) v(xdut.c2) v(xdut.xamp.x) @r.xdut.xle.r1[i] v(xdut.xamp.b1)
 
@@ -20,7 +27,7 @@ xdut rfin rfout vcc 0 iref rolna
 set wr_singlescale
 set wr_vecnames
 * operating point by optran where stepping misses it, as in benches/fallback.sp
-optran 1 1 1 10n 10u 2u
+optran 1 1 1 2n 10u 2u
 
 * one transient a level from the operating point, read over 250 to 300 ns
 * Each level runs to 300 ns because a strong tone about doubles the average

@@ -4,6 +4,13 @@ Rolna S-parameters from 0.1 to 60 GHz with the lumped coils
 
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
+vlvip vdd_lv_ip 0 {vdd_lv}
+
+* high gain, through a 1.2 V gate's output resistance
+ven enable_drive 0 {vdd_lv}
+ren enable_drive enable 2k
+vlg low_gain_drive 0 0
+rlg low_gain_drive low_gain 2k
 iref 0 iref 100u
 rref iref 0 1meg
 
@@ -11,7 +18,7 @@ vp1 rfin 0 dc 0 ac 1 portnum=1 z0=50
 vp2 rfout 0 dc 0 ac 0 portnum=2 z0=50
 xmix rfout vdd_lv 0 rolna_mixer_input
 
-xdut rfin rfout vcc 0 iref rolna
+xdut rfin rfout vcc 0 iref enable low_gain vdd_lv_ip rolna
 
 .include benches/fallback.sp
 
@@ -19,7 +26,7 @@ xdut rfin rfout vcc 0 iref rolna
 set wr_singlescale
 set wr_vecnames
 * operating point by optran where stepping misses it (benches/fallback.sp)
-optran 1 1 1 10n 10u 2u
+optran 1 1 1 2n 10u 2u
 op
 let ic1 = 1e3 * @r.xdut.xle.r1[i]
 let vcb = v(xdut.xamp.x) - v(xdut.xamp.b1)

@@ -21,16 +21,18 @@ c1 a b {1 / ((2 * 3.14159265 * srf) ** 2 * l)}
 * The whole LNA as in ip/rolna.sp, with these coils and the inductance of
 * the drawn straps: e1 from the Q1 row to its port, the ground strap from
 * the decoupling and the rings to the gnd port, and the supply strap.
-.subckt rolna_wideband rfin rfout vcc gnd iref
+.subckt rolna_wideband rfin rfout vcc gnd iref enable low_gain vdd_lv
 xlg rfin gin rolna_coil_wideband l=1.8n q=10 srf=25e9
 xle e1p gnd rolna_coil_wideband l=0.9n q=10 srf=40e9
-xld vld c2 rolna_coil_wideband l=4.8n q=10 srf=12e9
+xld vld c2 rolna_coil_wideband l=3.8n q=10 srf=12e9
 le1 e1 e1p {le1_strap}
 lgnd gcore gnd {lgnd_strap}
 lvcc vcc vccp {lvcc_strap}
-xamp gin e1 c2 rfout vb1 vcas vld vccp gcore rolna_amp
-xmirror iref vb1 ig ip vcas vccp gcore rolna_mirror
-xvcb vcas ig ip vccp gcore rolna_vcb
+xctrl enable low_gain vdd_lv iref irefm vb1 vcas ig ip vccs low_on vccp gcore rolna_ctrl
+xamp gin e1 c2 rfout vb1 vcas vld vccs gcore rolna_amp
+xmirror irefm vb1 ig ip vcas vccs gcore rolna_mirror
+xvcb vcas ig ip vccs gcore rolna_vcb
+xlow c2 vld low_on vccp gcore rolna_lowgain
 cwgin gin gnd 40f
 cwe1 e1 gnd 40f
 cwc2 c2 gnd 40f
@@ -39,6 +41,9 @@ cwvb1 vb1 gnd 20f
 cwvcas vcas gnd 30f
 cwig ig gnd 20f
 cwip ip gnd 20f
+cwiref irefm gnd 20f
+cwvccs vccs gnd 60f
+cwlow low_on gnd 20f
 .ends rolna_wideband
 
 * strap inductance from the drawn size, 0.2 l (ln(2 l / w) + 0.5) nH with l in mm
@@ -48,6 +53,7 @@ cwip ip gnd 20f
 
 vcc vcc 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
+vlvip vdd_lv_ip 0 {vdd_lv}
 iref 0 iref 100u
 rref iref 0 1meg
 
@@ -55,7 +61,13 @@ vp1 rfin 0 dc 0 ac 1 portnum=1 z0=50
 vp2 rfout 0 dc 0 ac 0 portnum=2 z0=50
 xmix rfout vdd_lv 0 rolna_mixer_input
 
-xdut rfin rfout vcc 0 iref rolna_wideband
+* high gain, through a 1.2 V gate's output resistance
+ven enable_drive 0 {vdd_lv}
+ren enable_drive enable 2k
+vlg low_gain_drive 0 0
+rlg low_gain_drive low_gain 2k
+
+xdut rfin rfout vcc 0 iref enable low_gain vdd_lv_ip rolna_wideband
 
 .include benches/fallback.sp
 
@@ -63,7 +75,7 @@ xdut rfin rfout vcc 0 iref rolna_wideband
 set wr_singlescale
 set wr_vecnames
 * operating point by optran where stepping misses it (benches/fallback.sp)
-optran 1 1 1 10n 10u 2u
+optran 1 1 1 2n 10u 2u
 op
 let ic1 = 1e3 * @r.xdut.xle.r1[i]
 let vcb = v(xdut.xamp.x) - v(xdut.xamp.b1)

@@ -9,6 +9,13 @@ Rolna bias loop gain by Tian's method
 * DC values, and the ramp of the power-up transient is set at its run.
 vcc vcc 0 dc {vdd}
 vlv vdd_lv 0 {vdd_lv}
+vlvip vdd_lv_ip 0 {vdd_lv}
+
+* high gain, through a 1.2 V gate's output resistance
+ven enable_drive 0 {vdd_lv}
+ren enable_drive enable 2k
+vlg low_gain_drive 0 0
+rlg low_gain_drive low_gain 2k
 iref 0 iref dc 100u
 rref iref 0 1meg
 
@@ -18,7 +25,7 @@ rsrc src rfin 50
 rload rfout 0 50
 xmix rfout vdd_lv 0 rolna_mixer_input
 
-xdut rfin rfout vcc 0 iref rolna
+xdut rfin rfout vcc 0 iref enable low_gain vdd_lv_ip rolna
 
 .control
 set num_threads=1
@@ -28,7 +35,7 @@ set wr_vecnames
 * HBTs' self-heating stalls from an all-zero start at some box points), a
 * transient from a 2 us ramp of the DC sources finds it. The op is still
 * compared with the end of the power-up transient at the end.
-optran 1 1 1 10n 10u 2u
+optran 1 1 1 2n 10u 2u
 save v(xdut.vcas) v(xdut.xamp.x) v(xdut.xamp.b1) v(xdut.e1) v(@PATH@.loop_in) i(v.@PATH@.vloop)
 
 * operating point of the AC runs

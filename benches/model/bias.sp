@@ -1,6 +1,7 @@
 Rolna model bench: mirror and generator admittances at the difference frequency
 @COMMON@
-vcc vcc 0 {vdd}
+* the bias runs from vccs, after the mode control's supply switch
+vcc vcc 0 @VCCS@
 iref 0 iref 100u
 rref iref 0 1meg
 xmirror iref vb1 ig ip vcas vcc 0 rolna_mirror

@@ -102,8 +102,14 @@ if {![llength $q1_units] || [llength $q1_units] != [llength $q2_units]} {
 }
 set coils [netlist::coils $top_lines]
 set wires [netlist::wire_loads $top_lines]
+
+# The nets of the mode control carry no signal in high gain.
+set mode_nets {irefm vccs low_on}
 foreach node [dict keys $wires] {
-    if {$node ni [concat $network_ports {ig ip}]} {
+    if {$node in $mode_nets} {
+        note "wire load on the mode net $node left out"
+        dict unset wires $node
+    } elseif {$node ni [concat $network_ports {ig ip}]} {
         fail "wire load on $node, which neither the network nor the bias deck holds"
     }
 }
@@ -117,7 +123,7 @@ set common [string map [list @HEADER@ $header @CELLS@ $env(SIGNOFF_NETLIST) @ROO
 # Operating point of the whole LNA
 
 set values [simulate op [string map [list @COMMON@ $common @ROOT@ $root] [measure::read_text [file join $here op.sp]]]]
-foreach name {vb1 b1 e1 x c2 vcas ie1 ig ip} {
+foreach name {vb1 b1 e1 x c2 vcas ie1 ig ip vccs} {
     set op($name) [value $values op_$name]
 }
 set vbe1 [expr {$op(b1) - $op(e1)}]
@@ -321,7 +327,7 @@ note [format "Cin %.3f pF, Cex %.3f pF, Cs %.3f pF, Rb %.0f ohm, Lg %.3f nH with
 # Mirror and generator at the difference frequency
 
 set values [simulate bias [string map [list @COMMON@ $common \
-        @VB1@ $op(vb1) @VCAS@ $op(vcas) @FREQUENCY@ $difference_frequency \
+        @VB1@ $op(vb1) @VCAS@ $op(vcas) @VCCS@ $op(vccs) @FREQUENCY@ $difference_frequency \
         @WIRES@ [netlist::wire_lines $wires {ig ip}] @ROOT@ $root] \
         [measure::read_text [file join $here bias.sp]]]]
 set own [dict create ig [value $values bias_ig] ip [value $values bias_ip]]

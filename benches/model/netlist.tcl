@@ -434,7 +434,7 @@ proc netlist::twotone_model {bench header root osdi card} {
             [list ".include $header" ".include $card"]]
     set text [replace_line $text ".include benches/loads/rolna_load.sp" \
             [list ".include $root/benches/loads/rolna_load.sp"]]
-    set text [replace_line $text "xdut rfin rfout vcc 0 iref rolna" \
+    set text [replace_line $text "xdut rfin rfout vcc 0 iref enable low_gain vdd_lv_ip rolna" \
             [list "nlna rfin rfout vce 0 rolna_card" "rvce vce 0 1meg"]]
     set text [replace_line $text \
             ".save v(rfout) v(xdut.c2) v(xdut.xamp.x) v(xdut.vcas) v(xdut.xamp.b1) @r.xdut.xle.r1\[i\]" \

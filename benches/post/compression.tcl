@@ -68,10 +68,16 @@ proc run {arguments} {
     set gains [lmap point $levels {dict get $point gain}]
     set peaks [lmap point $levels {dict get $point vce}]
 
-    # small-signal gain from the weakest level
+    # small-signal gain from the weakest level, and the most that it drops
     set gain [lindex $gains 0]
-    set input [crossing $pins $gains [expr {$gain - 1}] 0 "1 dB compression"]
-    set figures [dict create gain_db $gain ip1db_dbm $input op1db_dbm [expr {$input + $gain - 1}]]
+    set drop [tcl::mathfunc::max {*}[lmap value $gains {expr {$gain - $value}}]]
+    set figures [dict create gain_db $gain compression_db $drop]
+    if {[catch {crossing $pins $gains [expr {$gain - 1}] 0 "1 dB compression"} input]} {
+        puts stderr "compression: $input"
+    } else {
+        dict set figures ip1db_dbm $input
+        dict set figures op1db_dbm [expr {$input + $gain - 1}]
+    }
     if {[catch {crossing $pins $peaks 2.0 1 "VCE2 of 2 V"} vce_limit]} {
         puts stderr "compression: VCE2 stays under 2 V up to [lindex $pins end] dBm"
     } else {

@@ -27,7 +27,7 @@ proc log_figures {text names} {
 }
 
 proc run {arguments} {
-    set options [measure::options $arguments {ic1 {} vcb {} after {}} 1]
+    set options [measure::options $arguments {ic1 {} vcb {} after {} name kick_return_pct} 1]
     lassign [split [dict get $options ic1] ,] ic1_low ic1_high
     lassign [split [dict get $options vcb] ,] vcb_low vcb_high
     set ic1_low [measure::number $ic1_low "option --ic1"]
@@ -62,8 +62,12 @@ proc run {arguments} {
             set worst_pct $pct
         }
     }
+    set figure [dict get $options name]
+    if {![regexp {^\w+_pct$} $figure]} {
+        error "option --name: expected a figure name ending in _pct, got '$figure'"
+    }
     puts stderr "kick: Ic1 returns worst after $worst"
-    return [dict create kick_return_pct $worst_pct]
+    return [dict create $figure $worst_pct]
 }
 
 measure::main kick run $argv

@@ -514,9 +514,13 @@ proc measure::noise_figure {density rs temp} {
 # S-parameters
 
 proc measure::read_sparameters {file} {
+    read_sparameter_columns $file {s11r s11i s21r s21i s12r s12i s22r s22i}
+}
+
+proc measure::read_sparameter_columns {file names} {
     set table [read_table $file]
     set columns [list [column $table frequency]]
-    foreach name {s11r s11i s21r s21i s12r s12i s22r s22i} {
+    foreach name $names {
         lappend columns [column $table $name]
     }
     set frequencies [lindex $columns 0]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Largest DC VCE over the HBT groups that the op deck prints
+# Largest VCE over the HBT groups that a deck prints
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -29,15 +29,21 @@ proc largest {values} {
 }
 
 proc run {arguments} {
-    set options [measure::options $arguments {groups {}} 1]
+    set options [measure::options $arguments \
+            [dict merge {groups {} name vce_dc_max_v} [measure::operating_point_options]] 1]
+    measure::check_operating_point $options
     set groups [measure::option $options groups]
+    set figure [dict get $options name]
+    if {![regexp {^vce_\w+_v$} $figure]} {
+        error "option --name: expected vce_..._v, got '$figure'"
+    }
     set values [vce_lines [measure::read_text [lindex [dict get $options files] 0] "ngspice log"]]
     if {[dict size $values] != $groups} {
         error "[dict size $values] HBT groups in the log, expected $groups"
     }
     set worst [largest $values]
-    puts stderr "op: largest DC VCE on $worst"
-    return [dict create vce_dc_max_v [dict get $values $worst]]
+    puts stderr "op: largest VCE on $worst"
+    return [dict create $figure [dict get $values $worst]]
 }
 
 measure::main op run $argv

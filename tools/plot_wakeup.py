@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Wake-up timing diagram of the datasheet, from the settle.dat of one wakeup bench run."""
+
+import io
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image, PngImagePlugin  # noqa: E402
+
+FREQUENCY_HZ = 2.44e9
+WINDOW_S = 25e-9
+PIN_DBM = -40.0
+RLOAD_OHM = 50.0
+EDGE_S = 3e-6
+
+
+def read_settle(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle)
+    needed = ["time", "vout", "ile", "enable_v", "vccs_v"]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        sys.exit(f"{path}: no column {', '.join(missing)}")
+    if rows.ndim != 2 or len(rows) < 100:
+        sys.exit(f"{path}: too few rows")
+    return {name: rows[:, names.index(name)] for name in needed}
+
+
+# Tone gain in whole windows from the enable edge, as settle.tcl reads it
+def tone_gain(time, vout):
+    starts = np.arange(EDGE_S, time[-1] - WINDOW_S, WINDOW_S)
+    gains = []
+    for start in starts:
+        grid = start + (np.arange(2048) + 0.5) * WINDOW_S / 2048
+        samples = np.interp(grid, time, vout)
+        amplitude = 2 * abs(np.mean(samples * np.exp(-2j * np.pi * FREQUENCY_HZ * grid)))
+        pout = 10 * np.log10(amplitude ** 2 / (2 * RLOAD_OHM) / 1e-3)
+        gains.append(pout - PIN_DBM)
+    return starts + WINDOW_S, np.array(gains)
+
+
+def save(figure, path, source):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=100, format="png")
+    plt.close(figure)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colors=64)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "tools/plot_wakeup.py")
+    info.add_text("Source", source)
+    image.save(path, optimize=True, pnginfo=info)
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_wakeup.py SETTLE.dat RUN_DESCRIPTION OUT.png")
+    data = read_settle(sys.argv[1])
+    time_us = (data["time"] - EDGE_S) * 1e6
+    shown = time_us >= -0.1
+
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    axes[0].plot(time_us[shown], data["enable_v"][shown], color="tab:gray", label="enable")
+    axes[0].plot(time_us[shown], data["vccs_v"][shown], color="tab:blue", label="vccs")
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7, loc="center right")
+    axes[1].plot(time_us[shown], 1e3 * data["ile"][shown], color="tab:red")
+    axes[1].set_ylabel("Ic1 (mA)")
+    ends, gains = tone_gain(data["time"], data["vout"])
+    axes[2].step((ends - EDGE_S) * 1e6, gains, where="post", color="tab:green")
+    axes[2].set_ylabel("tone gain (dB)")
+    axes[2].set_xlabel("time from enable rising (us)")
+    for row in axes:
+        row.grid(True, color="0.85", linewidth=0.5)
+    axes[0].set_title("Wake-up with a -40 dBm tone at 2.44 GHz", fontsize=9)
+    figure.tight_layout()
+    save(figure, Path(sys.argv[3]), sys.argv[2])
+
+
+if __name__ == "__main__":
+    main()

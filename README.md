@@ -10,23 +10,36 @@ at high VCB and of collector-base capacitance nonlinearity at low VCB (Niu et
 al., RF Linearity Characteristics of SiGe HBTs, sections V.C and V.D).
 
 ```
-                                  vcc
+                     vcc --[rolna_ctrl supply switch]-- vccs (amp, mirror, generator)
                                    |
                                  [Rld 33 ohm]
                                    +-- vld, decoupled
-                                [Ld 4.8 nH]
-   rfin --[Lg 1.8 nH]-- gin --Cin-- b1       c2 --Cs--+-- rfout --> 50 ohm port
-   (50 ohm)                    |    \  Q2 /           |            + mixer input
-                              Rb     Q1 x            Cp
-                               |     |   base: vcas   |
-                              vb1    e1              gnd
+                                   |          |
+                               [Ld 3.8 nH]  [rolna_lowgain, on in low gain]
+                                   |          |
+   rfin --[Lg 1.8 nH]-- gin --Cin-- b1       c2 -------+--Cs--+-- rfout --> 50 ohm port
+   (50 ohm)                    |    \  Q2 /                   |            + mixer input
+                              Rb     Q1 x                     Cp
+                               |     |   base: vcas           |
+                              vb1    e1                      gnd
                                |     |
                                |  [Le 0.9 nH]   rolna_amp: Q1, Q2, Cex, Cin, Rb,
                                |    gnd         Ccas, Cs, Cp, Rld, decoupling
-   iref --> rolna_mirror ------+
-              |  ig, ip sinks          rolna_vcb: PMOS pull-up, Q2 replica, Rset,
-              +----------------------> shunt HBT Qs, vcas clamp --> vcas
+   iref --> rolna_ctrl --> rolna_mirror
+   enable     |               |  ig, ip sinks      rolna_vcb: PMOS pull-up, Q2 replica, Rset,
+   low_gain --+               +------------------> shunt HBT Qs, vcas clamp --> vcas
+   vdd_lv     rolna_ctrl: level shifters, reference detector, decode, off-state switches
 ```
+
+Two control inputs from the radio's 1.2 V logic select one of three modes.
+In off the amplifier draws nanoamperes, and in low gain the gain drops by
+about 15 dB after Q1, which keeps its bias and the input match.
+
+| enable | low_gain | Mode | Amplifier | Supply current |
+|---|---|---|---|---|
+| 0 | either | off | vccs cut, bias nets grounded, reference steered to ground inside | at most 1 uA |
+| 1 | 0 | high gain | as the specification describes | as in high gain |
+| 1 | 1 | low gain | Q1 at its normal bias, a switched shunt of about 27 ohm across Ld | that of high gain |
 
 The three coils are lumped models with a Q of 10 outside the drawn core. Every
 block is a hand-written SPICE subcircuit in ip/, and each leaf is drawn by its
@@ -37,10 +50,12 @@ records behind it are in doc/records.rst.
 
 | Block | Schematic | Layout | Contents |
 |---|---|---|---|
-| rolna | ip/rolna.sp | not drawn | the three leaves, the coils, estimated wire loads between blocks |
+| rolna | ip/rolna.sp | not drawn | the five blocks, the coils, estimated wire loads between blocks |
 | rolna_amp | ip/rolna_amp.sp | layout/rolna_amp.tcl | Q1 (136 emitters), cascode Q2, Cex, Cin, Rb, Ccas with damping, Cs and Cp, the Ld feed Rld with the vld decoupling |
 | rolna_mirror | ip/rolna_mirror.sp | layout/rolna_mirror.tcl | Q3 (4 emitters) with its cascode, beta helper Q4 with the 200 uA base-line sink, follower Q5 that feeds the ig and ip sinks, collector diodes, vb1 filter |
 | rolna_vcb | ip/rolna_vcb.sp | layout/rolna_vcb.tcl | PMOS pull-up, Q2 replica, Rset (VCB = ig Rset), shunt HBT Qs with its collector diode, vcas clamp |
+| rolna_ctrl | ip/rolna_ctrl.sp | not drawn yet | input inverters on vdd_lv, level shifters to vcc that read off without vdd_lv, the reference detector on the iref pin, the decode of the three modes, the supply switch for vccs, the reference pass and steering switches, and the switches that ground vb1, irefm, vcas, ip and ig in off |
+| rolna_lowgain | ip/rolna_lowgain.sp | not drawn yet | hv PMOS switch of 480 um with a series rppd across Ld, and its gate inverter |
 | rolna_coil | ip/rolna_coil.sp | not drawn | L with a series loss for Q = 10 at 2.44 GHz |
 
 | Port | Direction | Function |
@@ -50,6 +65,9 @@ records behind it are in doc/records.rst.
 | vcc | supply | 2.35 to 2.65 V |
 | gnd | ground | ground and substrate |
 | iref | input | 100 uA into the pin from the bench reference |
+| enable | input | 1.2 V CMOS, high turns the amplifier on |
+| low_gain | input | 1.2 V CMOS, high selects low gain while enable is high |
+| vdd_lv | supply | 1.08 to 1.32 V, the logic supply of the two inputs; with vdd_lv at 0 V the amplifier is off |
 
 ## Results
 
