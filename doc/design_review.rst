@@ -379,10 +379,10 @@ to P5 and F5) belong to the drawn mode blocks and the macro and stay open.
        late.
      - high
      - The holds follow enable and the reference detector, which reads the
-       pin ahead of the mirror. In off the pin is steered through about 12 kohm to
-       ground, so it sits near 1.2 V when the reference flows and near 0 V
-       without it (2 Mohm to ground), with hysteresis and a 0.3 us filter
-       against the pin's dip when the pass switch closes.
+       pin ahead of the mirror. In off the pin is steered through about
+       12 kohm to ground, so it sits near 1.3 V when the reference flows and
+       near 0 V without it (2 Mohm to ground), with hysteresis and a 0.3 us
+       filter against the pin's dip when the pass switch closes.
      - project row late_reference (Ic1 within 2% after a reference 10 us
        late)
    * - F3

@@ -337,6 +337,13 @@ slow_cold that no single term produces, so at least two terms of the model
 are wrong together. The row stays in signoff/pending with its best figure,
 -0.66 dB at slow_cold.
 
+With Ld at 3.8 nH and the gain step's capacitance on c2, the model bench in
+``make test`` on commit bd0e15e reads the upper side at -1.83 dB at
+slow_cold, +0.32 dB at tt and +0.30 dB at fast_hot, and the lower side within
+0.51 dB at every corner. The larger miss at slow_cold follows the retuned
+tank, and the search for the wrong terms was not taken up again in that
+change.
+
 Records refused by the repaired benches
 ---------------------------------------
 

@@ -12,7 +12,10 @@ sweeps at process tt, and the blocker, compression and stability records and
 the crossings from the extracted core. The full records, one row per point,
 are in doc/records/, each with its command, commit and netlist in its first
 line. Every record below is from the repaired circuit (doc/failures.rst,
-"Second bias state at the top of the box").
+"Second bias state at the top of the box"), before the modes. That circuit
+had Ld at 4.8 nH, no gain step on c2 and no supply switch, so these records
+describe it and not the present one. They are not made again yet, and the
+datasheet says so where it quotes them.
 
 IIP3 against VCB
 ----------------

@@ -135,6 +135,15 @@ test datasheet_table-1.8 {two runs in one table} -body {
 
 # Refused inputs
 
+test datasheet_table-1.9 {a stretch row that the report gives on the schematic} -body {
+    set folder [run_copy schematic_stretch report.json [string map \
+            {{stretch row nf_stretch, missed: } {stretch row nf_stretch, missed on the schematic: }} $report]]
+    write_file [file join $folder spec table.md] [string map \
+            {{| missed (stretch) |} {| missed on the schematic (stretch) |}} $spec_table]
+    table [list {*}$options $folder]
+    lindex [dict get [read_table $out] nf_stretch] end
+} -result {missed on the schematic (stretch)}
+
 test datasheet_table-2.1 {missing report} -body {
     set folder [run_copy no_report]
     file delete [file join $folder report.json]

@@ -68,7 +68,7 @@ proc spec_rows {folder report table} {
     set stretches {}
     set notes [expr {[dict exists $report checks spec notes] ? [dict get $report checks spec notes] : {}}]
     foreach note $notes {
-        if {[regexp {^stretch row (\S+), (met|missed): (.*)$} $note -> name verdict text]} {
+        if {[regexp {^stretch row (\S+), (met|missed)(?: on the \w+)?: (.*)$} $note -> name verdict text]} {
             lappend stretches [list $name [expr {$verdict eq "met" ? "pass" : "fail"}] $text]
         }
     }

@@ -71,62 +71,87 @@ records behind it are in doc/records.rst.
 
 ## Results
 
-The core is drawn and every bench runs on its extraction (Magic,
-capacitance only), with the estimated wire loads between the blocks kept in
-ip/rolna.sp. The coils stay lumped models. The typical column is the run of
-benches of `make sim` (tt, 2.5 V, 27 C, extracted; `signoff sim
-signoff/rolna.toml op sp noise twotone vcb_loop mirror_loop --corner tt --at
-vdd=2.5 --at temp=27 --samples 0`) on commit 1918925, and the model rows at
-tt from the run of the worst column. The worst column is
-`signoff run signoff/rolna.toml` in `make test` (.ci/run) on a clean clone of
-commit 8371a34, which covers tt, slow_cold and fast_hot on the extracted core,
-each over 2.35 and 2.65 V and 0 and 70 C where the row asks for it, and 30
-mismatch samples for the mismatch rows. That CI run, with HOME an empty
-folder, took 12 min 50 s on 8 cores.
+Every figure below is from `signoff run signoff/rolna.toml` in `make test`
+(.ci/run) on a clean clone of commit bd0e15e, with HOME an empty folder. That
+CI run took 32 min 53 s on 8 cores. The three drawn leaves are simulated from
+their extraction (Magic, capacitance only) and the two mode blocks from their
+schematics, with the estimated wire loads between the blocks kept in
+ip/rolna.sp and the coils as lumped models. Because two listed cells have no
+layout yet, the sign-off report calls each row "met on the schematic". Rows
+over the box run at 2.35 and 2.65 V and 0 and 70 C at each of tt, slow_cold
+and fast_hot; rows from an RF transient run at the three corners only. The
+typical column is tt at 2.5 V and 27 C where the row runs there, and the
+range over the tt box otherwise.
+
+High gain, every row of the specification and the project rows of the bias:
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 13.6 dB | 11.8 dB | slow_cold, 70 C, 2.35 V |
-| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.88 dB | 2.59 dB | slow_cold, 70 C, 2.65 V |
-| IIP3, two tones at -30 dBm | at least -10 dBm | 1.9 dBm | 1.0 dBm | slow_cold |
-| S11, 2.40 to 2.48 GHz | at most -9 dB | -15.1 dB | -12.9 dB | slow_cold, 70 C, 2.65 V |
-| Rollett K, 0.1 to 20 GHz | above 1 | 1.98 | 1.83 | fast_hot, 0 C, 2.65 V |
-| abs(delta), 0.1 to 20 GHz | below 1 | 0.990 | 0.991 | fast_hot, 0 C, 2.65 V |
-| power, reference included | at most 12 mW (tt) | 10.06 mW | 10.68 mW | mismatch sample 9 |
-| VCB of Q1 | 0.15 to 0.45 V | 0.293 V | 0.251 to 0.352 V | over corners |
-| VCB of Q1 over mismatch | 0.15 to 0.45 V | | 0.245 to 0.329 V | 30 samples |
-| headroom vcc - vcas at 2.35 V, 0 C | at least 0.1 V | 0.70 V (2.5 V, 27 C) | 0.44 V | slow_cold |
-| VCE peak of Q2 | at most 2 V | 1.51 V | 1.78 V | fast_hot |
-| generator loop phase margin | at least 45 deg | 80.1 deg | 76.0 deg | slow_cold, 70 C, 2.65 V |
-| mirror loop phase margin | at least 45 deg | 81.9 deg | 79.8 deg | slow_cold, 70 C, 2.65 V |
-| tone gain in the transient | at least 11 dB | 13.6 dB | 12.9 dB | slow_cold |
-| Ic1 (project row) | 3.06 to 3.74 mA | 3.36 mA | 3.33 mA | fast_hot, 0 C, 2.35 V |
-| largest DC VCE of every HBT (project row) | at most 1.6 V | 1.29 V | 1.54 V (Q2) | fast_hot, 70 C, 2.65 V |
+| S21 at 2.44 GHz | at least 11 dB | 12.12 to 13.24 dB | 11.52 dB | slow_cold, 70 C, 2.35 V |
+| noise figure at 2.44 GHz (290 K) | at most 4.0 dB | 1.70 to 2.32 dB | 2.65 dB | slow_cold, 70 C, 2.65 V |
+| IIP3, two tones at -30 dBm | at least -10 dBm | 1.50 dBm | 0.83 dBm | slow_cold |
+| S11, 2.40 to 2.48 GHz | at most -9 dB | -15.2 to -13.0 dB | -12.4 dB | slow_cold, 70 C, 2.65 V |
+| Rollett K, 0.1 to 20 GHz | above 1 | 3.42 to 3.60 | 3.29 | fast_hot, 0 C, 2.35 V |
+| abs(delta), 0.1 to 20 GHz | below 1 | 0.987 | 0.987 | fast_hot, 0 C, 2.35 V |
+| power, reference included | at most 12 mW (tt) | 9.99 mW | 10.66 mW | mismatch sample 26 |
+| VCB of Q1 | 0.15 to 0.45 V | 0.284 to 0.300 V | 0.249 to 0.349 V | over corners |
+| VCB of Q1 over mismatch | 0.15 to 0.45 V | | 0.246 to 0.345 V | 30 samples |
+| headroom vcc - vcas at 2.35 V, 0 C | at least 0.1 V | 0.50 V | 0.44 V | slow_cold |
+| VCE peak of Q2 | at most 2 V | 1.47 V | 1.73 V | fast_hot |
+| generator loop phase margin | at least 45 deg | 79.6 to 79.9 deg | 75.7 deg | slow_cold, 70 C, 2.65 V |
+| mirror loop phase margin | at least 45 deg | 81.6 to 82.4 deg | 80.0 deg | slow_cold, 70 C, 2.65 V |
+| tone gain in the transient | at least 11 dB | 12.79 dB | 12.25 dB | fast_hot |
+| S21 peak frequency (project row, tt) | 2.40 to 2.48 GHz | 2.44 GHz | | |
+| Ic1 (project row) | 3.06 to 3.74 mA | 3.33 mA | 3.30 mA | fast_hot, 70 C, 2.65 V |
+| largest DC VCE of every HBT (project row) | at most 1.6 V | 1.10 to 1.47 V | 1.53 V (Q2) | fast_hot, 70 C, 2.65 V |
 | Ic1 return after kicks and a supply dip (project row) | within 2% | | 0% | every corner over the box |
-| model IIP3 less transistor IIP3, lower IM3 side | within 1 dB | +0.05 dB | +0.14 dB | fast_hot |
-| model IIP3 less transistor IIP3, upper IM3 side (project row) | within 0.5 dB | -0.48 dB | -0.85 dB, open | slow_cold |
-| stretch: IIP3 at tt | at least -5 dBm | 1.9 dBm | | |
-| stretch: NF at tt | at most 3 dB | 1.88 dB | | |
+| model IIP3 less transistor IIP3, lower IM3 side | within 1 dB | +0.38 dB | +0.51 dB | fast_hot |
+| model IIP3 less transistor IIP3, upper IM3 side (project row) | within 0.5 dB | +0.32 dB | -1.83 dB, open | slow_cold |
+| stretch: IIP3 at tt | at least -5 dBm | 1.50 dBm | | |
+| stretch: NF at tt | at most 3 dB | 1.93 dB | | |
+
+Modes, the project rows of the mode table:
+
+| Row | Limit | Typical | Worst | Where |
+|---|---|---|---|---|
+| off: vcc current, reference steered inside | at most 1 uA | 0.08 to 1.9 nA | 8.5 nA | fast_hot, 70 C, 2.65 V |
+| off with vdd_lv at 0 V, inputs driven high: vcc current | at most 1 uA | 0.04 to 1.8 nA | 8.4 nA | fast_hot, 70 C, 2.65 V |
+| vdd_lv pin current in off, high gain and low gain | at most 1 uA | 0.06 to 0.85 nA | 6.4 nA | fast_hot, 70 C, 2.35 V |
+| off after high gain: DC VCE of every HBT | at most 1.6 V | 0.17 to 0.29 V | 0.30 V | fast_hot, 0 C, 2.35 V |
+| off with vdd_lv at 0 V: DC VCE of every HBT | at most 1.6 V | 0.12 to 0.20 V | 0.21 V | slow_cold, 0 C, 2.65 V |
+| reference absent, enable high: DC VCE of every HBT | at most 1.6 V | under 20 uV | 38 uV | fast_hot, 70 C, 2.65 V |
+| reference 10 us late: Ic1 against a start with it | within 2% | | 0% | every corner over the box |
+| wake-up: Ic1 within 2% and tone gain within 1 dB | within 2 us | 0.60 us | 0.70 us | slow_cold |
+| high to low gain: tone gain within 1 dB | within 1 us | 0.025 us | 0.025 us | every corner |
+| low to high gain: tone gain within 1 dB | within 1 us | 0.10 us | 0.125 us | slow_cold |
+| low gain: S21 at 2.44 GHz | -6 to -2 dB | -4.67 to -3.49 dB | -5.35 and -2.78 dB | fast_hot, 70 C, 2.65 V and slow_cold, 0 C, 2.35 V |
+| low gain: S11, 2.40 to 2.48 GHz | at most -9 dB | -16.5 to -14.3 dB | -13.5 dB | slow_cold, 70 C, 2.35 V |
+| low gain: NF at 2.44 GHz | at most 8 dB | 3.03 to 4.11 dB | 4.30 dB | slow_cold, 70 C, 2.65 V |
+| low gain: gain drop of a tone up to -10 dBm (input P1dB at or above -10 dBm) | at most 1 dB | 0.06 dB | 0.33 dB | slow_cold |
+| low gain: VCE peak, two tones at -10 dBm each | at most 2 V | 1.35 V | 1.55 V | fast_hot |
+| off to high gain, two tones at -30 dBm: VCE peak | at most 2 V | 1.75 V | 1.84 V (Qc3) | slow_cold |
+| high to low gain and back: VCE peak | at most 2 V | 1.47 V | 1.73 V | fast_hot |
+| high gain to off: VCE peak | at most 2 V | 1.47 V | 1.73 V | fast_hot |
+| off to low gain: VCE peak | at most 2 V | 1.75 V | 1.84 V (Qc3) | slow_cold |
+| low gain to off: VCE peak | at most 2 V | 1.44 V | 1.69 V | fast_hot |
 
 Every row is met except the model's upper IM3 side at slow_cold, which stays
-open in signoff/pending after three recorded attempts (doc/failures.rst, "Upper
-IM3 side of the model"). `signoff run signoff/rolna.toml` therefore ends in
-SIGNOFF OPEN, and `signoff run signoff/rolna_core.toml` in SIGNOFF PASS. Two
-planted faults are listed misses in signoff/pending as well. With Cex drawn
-at a quarter (cex_quarter) the repaired circuit still holds S11 inside its
-row. With the base-line sink left out (base_line_sink_missing) the kick
-bench refuses the operating point it starts from, which signoff counts as an
-error and not as a failed kick row; the vcb row fails with that fault. The
-planted fault cex_missing leaves Cex out in both views, and the s11 row
-catches it at tt and fast_hot (doc/failures.rst, "Planted faults for the
-model and the kick row"). The kick row reads 0% because Ic1 returns to its
-value before each disturbance within the six digits that the bench prints,
-and none of the three single slips tried so far fails it.
-A run that signoff notes as converged only by
-ngspice's transient fallback can be about 0.2 dB off in S21 (doc/failures.rst,
-"Operating point missed by stepping"). The crossings of process, passives and
-supply that the corner box does not hold were run with `make crossings` on
-the extracted core, and every row was met there (doc/records.rst).
+open in signoff/pending after three recorded attempts (doc/failures.rst,
+"Upper IM3 side of the model"). `signoff run signoff/rolna.toml` therefore
+ends in SIGNOFF OPEN, and `signoff run signoff/rolna_core.toml` in SIGNOFF
+PASS. signoff/pending also lists the two mode blocks, which are not drawn
+yet, and the inner collectors of the drawn leaves that only junctions hold in
+off. The planted fault base_line_sink_missing is a listed miss, because the
+kick bench refuses the operating point it leaves, which signoff counts as an
+error and not as a failed kick row; the vcb row fails with it. The planted
+faults mirror_ratio_doubled, cex_quarter and cex_missing are caught by the
+power and s11 rows, and power_switch_polarity, the supply switch of the mode
+control driven from the wrong polarity, by the off current with vdd_lv
+absent (doc/failures.rst, "Planted fault for the control"). The sp and noise
+benches still start some points from optran's transient, which can read S21
+low by up to 1.5 dB (doc/failures.rst, "S21 read low from optran's operating
+point"). The crossings and the records of doc/records.rst were made before
+the modes and are not made again yet.
 
 ## Layout
 
