@@ -9,11 +9,12 @@ base-bias generator sets the collector-base voltage of Q1 to 0.30 V, the
 middle of the 0.15 to 0.45 V window of the specification.
 
 On the extracted core at the typical corner (tt, 2.5 V, 27 C) Rolna gives
-13.6 dB of S21 and an S11 of -15.5 dB at 2.44 GHz, an NF of 1.88 dB, an IIP3
-of 1.90 dBm and draws 10.06 mW with the reference included. The S-parameters
-come from ``make datasheet_plots`` on commit c24ecb9, and the other three
-figures from ``make test`` (.ci/run) on a clean clone of commit 8371a34. Both
-runs are described with their figures below.
+12.4 dB of S21 and an S11 of -15.2 dB at 2.44 GHz, an NF of 1.93 dB, an IIP3
+of 1.50 dBm and draws 9.99 mW with the reference included, in high gain. The
+S-parameters come from ``make datasheet_plots`` on commit 70c5aaa, and the
+other three figures from ``make test`` (.ci/run) on a clean clone of commit
+bd0e15e. Both runs are described with their figures below. In low gain S21
+falls to about -4 dB, and in off Rolna draws nanoamperes.
 
 Block diagram
 -------------
@@ -150,8 +151,9 @@ them down and not up. The generator holds vcas at VBE1 + ig Rset + VBE2, and a
 clamp row stops vcas about 0.4 V above that. Every HBT whose collector would
 sit near the supply has a diode-connected HBT in series, and Ld is fed from
 vld, 0.1 V below the supply, so every HBT stays within the kit's 1.6 V at DC.
-The largest DC VCE over the box is 1.54 V (fast_hot, 2.65 V, 70 C, in
-``make test`` (.ci/run) on a clean clone of commit 8371a34, extracted).
+The largest DC VCE over the box is 1.53 V (fast_hot, 2.65 V, 70 C, in
+``make test`` (.ci/run) on a clean clone of commit bd0e15e, extracted leaves
+with the mode blocks from their schematics).
 
 The bias has one operating point. The kick bench (benches/kick.sp) powers the
 LNA up, drives 100 uA for 1 us into vbm, vb1, ig and vcas in turn, then dips
@@ -193,10 +195,12 @@ to 3.8 nH with it in place.
 .. image:: wakeup.png
 
 The timing diagram is the wakeup bench at tt (2.5 V, 27 C), extracted core
-with the mode blocks from their schematics, made by ``make wakeup_plot``.
+with the mode blocks from their schematics, made by ``make wakeup_plot`` on
+commit 70c5aaa.
 enable rises at 0 with a 2 ns edge through 2 kohm, vccs follows after the
 detector and the slow gate, Ic1 settles, and the tone gain of a -40 dBm tone
-at 2.44 GHz, read in windows of 25 ns, reaches its final value.
+at 2.44 GHz, read in windows of 25 ns, reaches its final value. Ic1 is the
+mean of the Le current over the same windows.
 
 The mode rows are in the specification table below with the others. Their
 worst values, from ``make test`` (.ci/run) on a clean clone of commit
@@ -258,32 +262,32 @@ S-parameters
 
 .. image:: sparams.png
 
-S21, S11 and S22 from 1 to 4 GHz at the three corners, on the extracted core,
-from ``make datasheet_plots`` (the sparams_curve bench of tools/datasheet.toml)
-on commit c24ecb9. Each corner runs at its own supply and temperature (tt at
-2.5 V and 27 C, slow_cold at 2.35 V and 0 C, fast_hot at 2.65 V and 70 C). The
-data are in doc/records/sparams.csv. The grey band is 2.40 to 2.48 GHz.
+S21, S11 and S22 from 1 to 4 GHz at the three corners, on the extracted core
+with the mode blocks from their schematics in high gain, from ``make
+datasheet_plots`` (the sparams_curve bench of tools/datasheet.toml) on commit
+70c5aaa. Each corner runs at its own supply and temperature (tt at 2.5 V and
+27 C, slow_cold at 2.35 V and 0 C, fast_hot at 2.65 V and 70 C). The data are
+in doc/records/sparams.csv, in 20 MHz steps. The grey band is 2.40 to
+2.48 GHz.
 
-The output tank now peaks below the band. S21 is highest at 2.28 GHz at tt
-(14.3 dB), 2.20 GHz at slow_cold and 2.38 GHz at fast_hot, so it falls across
-the band, by 0.6 dB at tt (13.9 to 13.3 dB), 0.8 dB at slow_cold and 0.3 dB at
-fast_hot. At 2.44 GHz it reads 13.6, 13.0 and 13.9 dB. The input match is
-broad, with its minimum near 2.8 GHz (-17.2 dB at tt), so S11 is worst at the
-lower band edge (-15.1, -16.0 and -13.7 dB at 2.40 GHz). The output match
-follows the tank and is best at its peak (-25.5 dB at tt), so S22 is worst at
-the upper band edge.
+With Ld at 3.8 nH and the gain step's switch on c2, the output tank peaks at
+2.44 GHz at tt (12.4 dB), at 2.36 GHz at slow_cold (12.9 dB) and at 2.52 GHz
+at fast_hot (12.5 dB), so S21 varies by at most 0.4 dB across the band at any
+corner. The input match is broad, with its minimum near 2.8 GHz (-16.8 dB at
+tt), so S11 is worst at the lower band edge (-14.9, -15.1 and -13.3 dB at
+2.40 GHz). The output match follows the tank and is best at its peak.
 
 ==========  ==============  ==================
 Corner      S21 at 2.44     Worst S22 from
             GHz (dB)        2.40 to 2.48 GHz
 ==========  ==============  ==================
-tt          13.63           -6.78 dB
-slow_cold   12.96           -4.79 dB
-fast_hot    13.88           -10.89 dB
+tt          12.40           -17.90 dB
+slow_cold   12.71           -11.19 dB
+fast_hot    12.24           -10.05 dB
 ==========  ==============  ==================
 
-Every worst S22 is at 2.48 GHz. No row of the specification bounds S22, but
-the mixer behind the port sees this mismatch at slow_cold.
+The worst S22 lies at 2.48 GHz at slow_cold and at 2.40 GHz at tt and
+fast_hot. No row of the specification bounds S22.
 
 Noise figure
 ~~~~~~~~~~~~
@@ -293,8 +297,8 @@ Noise figure
 NF from 2.0 to 2.9 GHz at the three corners, referred to 290 K, on the
 extracted core, from the same ``make datasheet_plots`` run (the nf_curve bench).
 The data are in doc/records/nf.csv. NF rises slowly with frequency, from
-1.85 dB at 2.40 GHz to 1.91 dB at 2.475 GHz at tt and from 1.88 to 1.94 dB at
-slow_cold, and it is highest at fast_hot (1.96 to 2.01 dB over the same
+1.90 dB at 2.40 GHz to 1.96 dB at 2.475 GHz at tt and from 1.92 to 1.98 dB at
+slow_cold, and it is highest at fast_hot (2.02 to 2.08 dB over the same
 points).
 
 IIP3 against VCB
@@ -569,9 +573,10 @@ and 70 C, before the reading fails from 1.2 V.
 So in this kit the balance lies near 1.0 to 1.1 V, outside the 0.15 to
 0.45 V window of the specification. Between 0.15 and 0.45 V IIP3 is flat to
 within 0.1 dB, so the generator holds 0.30 V, the middle of the window, which
-keeps the corners (0.251 to 0.352 V over the box) and 30 mismatch samples
-(0.245 to 0.329 V) inside it with the most margin (``make test`` (.ci/run) on
-a clean clone of commit 8371a34, extracted).
+keeps the corners (0.249 to 0.349 V over the box) and 30 mismatch samples
+(0.246 to 0.345 V) inside it with the most margin (``make test`` (.ci/run) on
+a clean clone of commit bd0e15e, extracted leaves with the mode blocks from
+their schematics).
 
 Verilog-A model
 ---------------
@@ -629,11 +634,14 @@ at 0 holds its term linear at the operating point, and bias_network = 0
 replaces Rb, the mirror and the generator by ideal chokes.
 
 In the model bench of ``make test`` (.ci/run) on a clean clone of commit
-8371a34 the model's IIP3 on the lower IM3 side reads +0.054, +0.001 and
-+0.142 dB from the extracted transistors at tt, slow_cold and fast_hot. Its
-upper side reads -0.48, -0.85 and +0.18 dB, so it misses its 0.5 dB row at
-slow_cold, which stays open (doc/failures.rst). The model's gain reads 13.74,
-13.02 and 14.05 dB against 13.61, 12.93 and 13.88 dB, 0.09 to 0.17 dB high.
+bd0e15e the model's IIP3 on the lower IM3 side reads +0.38, +0.05 and
++0.51 dB from the extracted transistors at tt, slow_cold and fast_hot. Its
+upper side reads +0.32, -1.83 and +0.30 dB, so it misses its 0.5 dB row at
+slow_cold, which stays open (doc/failures.rst). The model's gain reads 13.39,
+13.15 and 12.93 dB against 12.79, 12.69 and 12.25 dB, 0.46 to 0.68 dB high,
+against 0.09 to 0.17 dB before the tank was retuned with the gain step on c2.
+The model's network takes the switch off as a load on c2 and vld, so the
+larger gap points at the retuned tank's losses, which are not traced yet.
 It makes no noise, holds the
 operating point fixed (so it cannot show the runaway of the bias at high VCB),
 and sees the bias blocks only through their admittances.

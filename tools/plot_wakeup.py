@@ -32,17 +32,19 @@ def read_settle(path):
     return {name: rows[:, names.index(name)] for name in needed}
 
 
-# Tone gain in whole windows from the enable edge, as settle.tcl reads it
-def tone_gain(time, vout):
+# Tone gain and mean Ic1 in whole windows from the enable edge, as settle.tcl reads them
+def windows(time, vout, current):
     starts = np.arange(EDGE_S, time[-1] - WINDOW_S, WINDOW_S)
     gains = []
+    means = []
     for start in starts:
         grid = start + (np.arange(2048) + 0.5) * WINDOW_S / 2048
         samples = np.interp(grid, time, vout)
         amplitude = 2 * abs(np.mean(samples * np.exp(-2j * np.pi * FREQUENCY_HZ * grid)))
         pout = 10 * np.log10(amplitude ** 2 / (2 * RLOAD_OHM) / 1e-3)
         gains.append(pout - PIN_DBM)
-    return starts + WINDOW_S, np.array(gains)
+        means.append(np.mean(np.interp(grid, time, current)))
+    return starts + WINDOW_S, np.array(gains), np.array(means)
 
 
 def save(figure, path, source):
@@ -69,10 +71,10 @@ def main():
     axes[0].plot(time_us[shown], data["vccs_v"][shown], color="tab:blue", label="vccs")
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7, loc="center right")
-    axes[1].plot(time_us[shown], 1e3 * data["ile"][shown], color="tab:red")
+    ends, gains, means = windows(data["time"], data["vout"], data["ile"])
+    axes[1].step((ends - EDGE_S) * 1e6, 1e3 * means, where="pre", color="tab:red")
     axes[1].set_ylabel("Ic1 (mA)")
-    ends, gains = tone_gain(data["time"], data["vout"])
-    axes[2].step((ends - EDGE_S) * 1e6, gains, where="post", color="tab:green")
+    axes[2].step((ends - EDGE_S) * 1e6, gains, where="pre", color="tab:green")
     axes[2].set_ylabel("tone gain (dB)")
     axes[2].set_xlabel("time from enable rising (us)")
     for row in axes:

@@ -199,7 +199,8 @@ project needs, not part of it. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-Run the whole LNA at typical and print its figures:
+Run the whole LNA at typical, every bench of the three modes once, and print
+its figures:
 
     make sim
 
@@ -219,6 +220,7 @@ doc/records/:
 | `make vcb_sweep` | IIP3 against VCB with the headroom held | schematic |
 | `make blocker_sweep` | VCE2 peak and tone gain against tone power | extracted |
 | `make noise_split`, `make datasheet_plots`, `make datasheet_table` | NF split, S-parameter and NF curves, the datasheet's table | extracted |
+| `make wakeup_plot` | the wake-up timing diagram of the datasheet (doc/wakeup.png) | extracted leaves, mode blocks from their schematics |
 | `make cex_sweep`, `make convergence_sweep` | IIP3 and NF against Cex, two-tone convergence | schematic |
 | `make compression`, `make stability` | 1 dB compression at 2.44 GHz, mu from 0.1 to 60 GHz with lossy self-resonant coils and strap inductances | extracted |
 | `make crossings` | every short bench at the crossings of the corner box | extracted |
