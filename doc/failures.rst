@@ -447,8 +447,9 @@ With the supply switch gate pulled down by a 1 um by 4 um NMOS, vccs rose
 in about 40 ns at wake-up. The reference then lifted irefm to about 1.8 V
 while vcas was still near 0 V, so the Q3 cascode Qc3 saw the whole of
 irefm: ``signoff sim signoff/rolna.toml mode_wake --corner slow_cold`` read
-a VCE peak of 2.16 V on Qc3 against the 2 V row (1.94 V at fast_hot). Two
-changes were tried in scratch copies of that deck without the tones. Cutting
+a VCE peak of 2.16 V on Qc3 against the 2 V row (1.94 V at fast_hot), on the
+extracted leaves with the mode blocks from their schematics. Two changes were
+tried in scratch copies of that run's deck and netlist without the tones. Cutting
 the supply first and releasing the bias nets about 0.1 us after it (supply
 first on the way up as well) put Q2 at 2.25 V, because c2 sat at the supply
 with x still at ground, the case of review finding M1. A slower ramp helped:
@@ -460,9 +461,10 @@ Tone gain damped by gear integration
 ------------------------------------
 
 The first wake-up deck ran with gear integration and reltol = 1e-3, which
-left about 11 time points a period of 2.44 GHz. Its tone gain read 7.2 dB
-at tt against 11.2 dB from the same deck with trapezoidal steps and a step
-of at most 20 ps, because gear damps the output tank numerically at so few
+left about 11 time points a period of 2.44 GHz. In a scratch copy of its
+run at tt (extracted leaves, mode blocks from their schematics, a first
+gain step of 400 um) the tone gain read 7.2 dB against 11.2 dB from the same
+deck with trapezoidal steps and a step of at most 20 ps, because gear damps the output tank numerically at so few
 points. The mode decks now run trapezoidal, and a pulse source with no load
 on the circuit gives a breakpoint every 12 ps from just before the edge, so
 the steps before it stay long.
@@ -477,10 +479,13 @@ point that it must start from, which signoff counts as an error and not as
 a failed row. A second slip drove the supply switch's gate from the delayed
 hold (late_b instead of on), so that the bias nets are grounded before the
 supply is cut. Its off state still read a DC VCE of 0.55 V at most (Q4,
-fast_hot, 2.65 V, 70 C), inside the 1.6 V row. The planted fault is the
+fast_hot, 2.65 V, 70 C, ``signoff sim signoff/rolna.toml off`` on a patched
+copy, extracted leaves with the mode blocks from their schematics), inside
+the 1.6 V row. The planted fault is the
 supply switch's gate taken from on instead of power_gate, which leaves the
 switch conducting in off. With vdd_lv absent the off current reads 1.69 mA
-at slow_cold, 2.35 V, 0 C, and the off_absent_current row catches it.
+at slow_cold, 2.35 V, 0 C (``signoff sim signoff/rolna.toml off_absent`` on
+a patched copy, same netlists), and the off_absent_current row catches it.
 
 Low-gain shunt too strong
 -------------------------
@@ -502,6 +507,7 @@ operating point, the sp and noise decks start from the end of optran's
 transient, and the HBTs keep conductances from its last time step (gmu of
 about 4e-7 S where it should be near 1e-12 S). S21 then reads 0.25 to 1.5 dB
 low and K a little high; at 3.9 nH it read 12.79 dB against 13.31 dB from a
-true operating point. The retune was read with each such point run again
+true operating point (``signoff sim`` of the sp bench at tt in a scratch
+copy, extracted core, gain step from its schematic). The retune was read with each such point run again
 from nodesets of the optran point in a scratch copy. The benches themselves
 still take the fallback, which is open as review finding P3.
