@@ -511,3 +511,25 @@ true operating point (``signoff sim`` of the sp bench at tt in a scratch
 copy, extracted core, gain step from its schematic). The retune was read with each such point run again
 from nodesets of the optran point in a scratch copy. The benches themselves
 still take the fallback, which is open as review finding P3.
+
+Fault copies built with a broken core
+-------------------------------------
+
+Two CI runs (on the commit that made the op and noref benches take their
+VCE groups from benches/include, and on the commit after its revert) failed
+the faults check: in the cex_quarter copy the sp bench refused its
+operating point at every corner (Ic1 of 4.6e-10 mA, iref pin at 3.24 V),
+and in base_line_sink_missing the kick bench refused Ic1 of 6.6e-8 mA. The
+benches were not the cause; the same fault run failed on a clean clone of
+the revert (``signoff run signoff/rolna.toml --only faults``). signoff
+builds the fault copies at the same time, each with ``make layout``, and
+the kit's KLayout PCell library writes its preprocessed modules to the
+temporary folder under fixed names (via_stack_code_pre.py among them). One
+build read a file that another had just removed, the library failed to
+load, KLayout still exited 0, no kit cell was written, and Magic drew the
+mirror without its HBTs and resistors. The extracted mirror then held only
+its capacitors, so no bias current flowed. Fix: each layout build gives
+KLayout its own TMPDIR under build/layout, and the build fails unless
+kit_cells.py prints its closing line and the KLayout log holds no error.
+A build with the kit path wrong (``make layout KIT=/nokit``) now stops with
+"kit_cells.py did not finish".
