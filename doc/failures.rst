@@ -518,9 +518,9 @@ Fault copies built with a broken core
 Two CI runs (on the commit that made the op and noref benches take their
 VCE groups from benches/include, and on the commit after its revert) failed
 the faults check: in the cex_quarter copy the sp bench refused its
-operating point at every corner (Ic1 of 4.6e-10 mA, iref pin at 3.24 V),
-and in base_line_sink_missing the kick bench refused Ic1 of 6.6e-8 mA. The
-benches were not the cause; the same fault run failed on a clean clone of
+operating point at every corner (Ic1 of 4.6e-10 mA, iref pin at 3.24 V).
+(base_line_sink_missing is refused by the kick bench on every run, as
+signoff/pending lists.) The benches were not the cause; the same fault run failed on a clean clone of
 the revert (``signoff run signoff/rolna.toml --only faults``). signoff
 builds the fault copies at the same time, each with ``make layout``, and
 the kit's KLayout PCell library writes its preprocessed modules to the
