@@ -520,16 +520,18 @@ VCE groups from benches/include, and on the commit after its revert) failed
 the faults check: in the cex_quarter copy the sp bench refused its
 operating point at every corner (Ic1 of 4.6e-10 mA, iref pin at 3.24 V).
 (base_line_sink_missing is refused by the kick bench on every run, as
-signoff/pending lists.) The benches were not the cause; the same fault run failed on a clean clone of
-the revert (``signoff run signoff/rolna.toml --only faults``). signoff
+signoff/pending lists.) The benches were not the cause; the same fault
+run failed on a clean clone of the revert (``signoff run signoff/rolna.toml --only faults``). signoff
 builds the fault copies at the same time, each with ``make layout``, and
 the kit's KLayout PCell library writes its preprocessed modules to the
 temporary folder under fixed names (via_stack_code_pre.py among them). One
 build read a file that another had just removed, the library failed to
-load, KLayout still exited 0, no kit cell was written, and Magic drew the
-mirror without its HBTs and resistors. The extracted mirror then held only
-its capacitors, so no bias current flowed. Fix: each layout build gives
-KLayout its own TMPDIR under build/layout, and the build fails unless
-kit_cells.py prints its closing line and the KLayout log holds no error.
-A build with the kit path wrong (``make layout KIT=/nokit``) now stops with
-"kit_cells.py did not finish".
+load, and kit_cells.py stopped at its first cell with SystemExit, which
+KLayout ends with exit status 0. No kit cell was written, the build went
+on, and Magic drew the mirror without its HBTs and resistors. The extracted
+mirror then held only its capacitors, so no bias current flowed. Fix: each
+layout build gives KLayout its own TMPDIR under build/layout, and
+kit_cells.py raises an exception when a PCell is missing, which KLayout
+ends with status 1. Both a wrong kit path (``make layout KIT=/nokit``) and
+a library that fails to load (its preprocessed module's path taken by a
+folder) now stop the build.

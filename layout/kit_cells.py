@@ -31,14 +31,13 @@ for name, pcell_name, parameters in cells:
     layout.technology_name = "sg13g2"
     pcell = layout.create_cell(pcell_name, "SG13_dev", parameters)
     if pcell is None:
-        raise SystemExit("kit_cells: no SG13_dev %s (is KLAYOUT_PATH set?)" % pcell_name)
+        # KLayout exits 0 on SystemExit with a message, so fail by an exception.
+        # The library is missing when KLAYOUT_PATH is wrong or when the kit's
+        # PCell code failed to load.
+        raise RuntimeError("kit_cells: no SG13_dev %s (is KLAYOUT_PATH set?)" % pcell_name)
     static = layout.cell(layout.convert_cell_to_static(pcell.cell_index()))
     static.name = name
     layout.delete_cell(pcell.cell_index())
     layout.write(os.path.join(out, name + ".gds"))
     box = static.dbbox()
     print("%s: %.3f x %.3f um, origin %.3f %.3f" % (name, box.width(), box.height(), box.left, box.bottom))
-
-# the layout build requires this line: KLayout exits 0 even when the kit's
-# library fails to load and no cell is written
-print("kit_cells: all %d cells written" % len(cells))
