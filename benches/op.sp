@@ -55,53 +55,8 @@ echo "headroom_v = $&headroom_v"
 echo "ic1_ma = $&ic1_ma"
 
 * DC VCE of every HBT group, held under the npn13G2 card's vce_max of 1.6 V
-let vce = v(xdut.xamp.x) - v(xdut.e1)
-meas tran dc_q1 avg vce from=5.5u to=6u
-echo "vce_q1_v = $&dc_q1"
-let vce = v(xdut.c2) - v(xdut.xamp.x)
-meas tran dc_q2 avg vce from=5.5u to=6u
-echo "vce_q2_v = $&dc_q2"
-let vce = v(xdut.xmirror.c3) - v(xdut.xmirror.e3)
-meas tran dc_q3 avg vce from=5.5u to=6u
-echo "vce_q3_v = $&dc_q3"
-let vce = v(xdut.irefm) - v(xdut.xmirror.c3)
-meas tran dc_qc3 avg vce from=5.5u to=6u
-echo "vce_qc3_v = $&dc_qc3"
-let vce = v(xdut.ig) - v(xdut.xmirror.eg)
-meas tran dc_qg avg vce from=5.5u to=6u
-echo "vce_qg_v = $&dc_qg"
-let vce = v(xdut.xmirror.cp) - v(xdut.xmirror.ep)
-meas tran dc_qp avg vce from=5.5u to=6u
-echo "vce_qp_v = $&dc_qp"
-let vce = v(xdut.ip) - v(xdut.xmirror.cp)
-meas tran dc_qdp avg vce from=5.5u to=6u
-echo "vce_qdp_v = $&dc_qdp"
-let vce = v(xdut.xmirror.cf) - v(xdut.xmirror.vbm)
-meas tran dc_q4 avg vce from=5.5u to=6u
-echo "vce_q4_v = $&dc_q4"
-let vce = v(xdut.xmirror.cf) - v(xdut.xmirror.vbg)
-meas tran dc_q5 avg vce from=5.5u to=6u
-echo "vce_q5_v = $&dc_q5"
-let vce = v(xdut.vccs) - v(xdut.xmirror.cf)
-meas tran dc_qdf avg vce from=5.5u to=6u
-echo "vce_qdf_v = $&dc_qdf"
-let vce = v(xdut.vcas) - v(xdut.xvcb.y)
-meas tran dc_qr avg vce from=5.5u to=6u
-echo "vce_qr_v = $&dc_qr"
-let vce = v(xdut.xvcb.s)
-meas tran dc_qs avg vce from=5.5u to=6u
-echo "vce_qs_v = $&dc_qs"
-let vce = v(xdut.vcas) - v(xdut.xvcb.s)
-meas tran dc_qsc avg vce from=5.5u to=6u
-echo "vce_qsc_v = $&dc_qsc"
-let vce = v(xdut.vcas) - v(xdut.xvcb.k)
-meas tran dc_qk1 avg vce from=5.5u to=6u
-echo "vce_qk1_v = $&dc_qk1"
-let vce = v(xdut.xvcb.k) - v(xdut.xvcb.kb)
-meas tran dc_qk2 avg vce from=5.5u to=6u
-echo "vce_qk2_v = $&dc_qk2"
-let vce = v(xdut.xvcb.s)
-meas tran dc_qcl avg vce from=5.5u to=6u
-echo "vce_qcl_v = $&dc_qcl"
+let vce_from = 5.5u
+let vce_to = 6u
+.include benches/include/vce_mean.inc
 .endc
 .end

@@ -42,7 +42,7 @@ def legend_label(rows):
     return f"{row['corner']} ({float(row['vdd_v']):g} V, {float(row['temp_c']):g} C)"
 
 
-def save(figure, path, source):
+def save(figure, path, source, software="tools/plot_datasheet.py"):
     # A 64-colour palette keeps a 600 x 400 plot well under 60 kB. The run goes
     # into the PNG's text chunks, because a picture has no first line.
     buffer = io.BytesIO()
@@ -51,7 +51,7 @@ def save(figure, path, source):
     buffer.seek(0)
     image = Image.open(buffer).convert("RGB").quantize(colors=64)
     info = PngImagePlugin.PngInfo()
-    info.add_text("Software", "tools/plot_datasheet.py")
+    info.add_text("Software", software)
     info.add_text("Source", source)
     image.save(path, optimize=True, pnginfo=info)
 

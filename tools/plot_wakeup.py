@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Wake-up timing diagram of the datasheet, from the settle.dat of one wakeup bench run."""
 
-import io
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
-from PIL import Image, PngImagePlugin  # noqa: E402
+from plot_datasheet import save  # noqa: E402
 
 FREQUENCY_HZ = 2.44e9
 WINDOW_S = 25e-9
@@ -47,18 +46,6 @@ def windows(time, vout, current):
     return starts + WINDOW_S, np.array(gains), np.array(means)
 
 
-def save(figure, path, source):
-    buffer = io.BytesIO()
-    figure.savefig(buffer, dpi=100, format="png")
-    plt.close(figure)
-    buffer.seek(0)
-    image = Image.open(buffer).convert("RGB").quantize(colors=64)
-    info = PngImagePlugin.PngInfo()
-    info.add_text("Software", "tools/plot_wakeup.py")
-    info.add_text("Source", source)
-    image.save(path, optimize=True, pnginfo=info)
-
-
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: plot_wakeup.py SETTLE.dat RUN_DESCRIPTION OUT.png")
@@ -81,7 +68,7 @@ def main():
         row.grid(True, color="0.85", linewidth=0.5)
     axes[0].set_title("Wake-up with a -40 dBm tone at 2.44 GHz", fontsize=9)
     figure.tight_layout()
-    save(figure, Path(sys.argv[3]), sys.argv[2])
+    save(figure, Path(sys.argv[3]), sys.argv[2], "tools/plot_wakeup.py")
 
 
 if __name__ == "__main__":
