@@ -442,7 +442,7 @@ The three leaf cells as built by ``make layout`` and drawn by ``make plots``
 NF split between the core and its bias
 --------------------------------------
 
-We split the output noise of a .noise run at 2.44 GHz into groups of devices.
+The output noise of a .noise run at 2.44 GHz is split into groups of devices.
 The benches/control/noise_split.sp deck runs the point with a noise summary,
 so ngspice reports the output density of every noise generator.
 benches/post/noise_split.tcl then sorts the generators into the groups of
@@ -496,7 +496,7 @@ that the core would like. At 4.9 GHz Rb isolates the mirror, so the second
 harmonic is terminated by the input network of the core itself (Lg, Cin, Cex
 and the base-emitter capacitance).
 
-We take the split from the model (models/rolna.va), whose terms can be switched
+The split is taken from the model (models/rolna.va), whose terms can be switched
 off one at a time, with its card from the extracted core at each corner. The
 card comes from the model bench, which holds the model's IIP3 to the
 transistors' in the same two-tone deck (the model_iip3 row). The columns are:

@@ -12,7 +12,7 @@ holds at about 2 VBE, so Q3 ran at a VCB of about 0.77 V against 0.30 V for Q1.
 ``signoff sim signoff/rolna.toml op --corner tt`` gave Ic1 = 3.02 mA at typical
 instead of 3.4 mA. The base line of Q3 dropped 6.4 mV against 9.7 mV for the
 base feed of Q1, because avalanche in Q3 returned about a third of its base
-current. We cascoded Q3 with four unit HBTs whose bases sit on vcas, so Q3 now
+current. Q3 is cascoded by four unit HBTs whose bases sit on vcas, so it now
 sees the VCB of Q1 at every corner. The same run then gave 3.37 mA.
 
 Ic1 following the supply

@@ -5,7 +5,7 @@ Rolna holds the collector-base voltage of the input HBT Q1 at VCB = ig * Rset,
 with ig = 100 uA from the mirror and Rset (xrset in ip/rolna_vcb.sp) an rppd
 resistor, so the set point of 0.30 V is a 3 kohm resistor. The total input
 capacitance Ct = Cpi + Cex sets how IIP3 trades against NF, and Cex (xcex in
-ip/rolna_amp.sp) is a 30 um square MIM of about 1.35 pF. We sweep both on the
+ip/rolna_amp.sp) is a 30 um square MIM of about 1.35 pF. Both are swept on the
 whole LNA, because the set point of each was chosen from hand estimates. The
 two sweeps and the two-tone convergence record come from the schematic, the
 sweeps at process tt, and the blocker, compression and stability records and
@@ -173,7 +173,7 @@ window from 20 ns                      3.55        2.54
 window from 145 ns                     2.84        2.20
 =====================================  ==========  ==========
 
-The bench reads within 0.02 dB of the two runs at a 1 ps step, which we take
+The bench reads within 0.02 dB of the two runs at a 1 ps step, which serve
 as the reference. Two settings read far off. With reltol 1e-6 and a 5 ps
 limit, ngspice cuts the step unevenly and the IM3 sides trade places, so
 IIP3 moves by +0.44 dB at tt and -0.29 dB at fast_hot, and gear integration
@@ -183,7 +183,7 @@ cancel, and the two sides move apart (gear raises the lower side's IIP3 by
 1.9 dB at tt and lowers the upper side's by 3.0 dB, so the upper side becomes
 the lower figure), so a small phase error of the integrator shows in IIP3 long
 before it shows in the gain. reltol 1e-5 with a 5 ps limit gives a nearly
-even step, and we keep it, because the 1 ps runs take several times as long.
+even step, and the model records keep it, because the 1 ps runs take several times as long.
 A deck that tightens reltol must shorten the step with it.
 
 The first window, from 20 ns, reads 0.75 dB high at tt and 0.36 dB high at
@@ -560,7 +560,7 @@ starts to cancel the other terms. IIP3 is still rising at 1.1 V, the last
 point before the runs fail, where it lies 1.7, 2.3 and 1.4 dB above the set
 point at 0, 27 and 70 C. The collector-base charge costs 1.0, 0.8 and 0.5 dB
 at the set point at 0, 27 and 70 C. Most of that is not Q1's own term, which
-the no-avalanche column shows to be nearly flat, and we take it to come from
+the no-avalanche column shows to be nearly flat, and it is taken to come from
 the cascode Q2, whose collector carries the whole output swing.
 
 So in this kit the balance of avalanche and Cbc lies at 1.1 V or above,
