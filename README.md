@@ -73,7 +73,9 @@ records behind it are in doc/records.rst.
 
 Every figure below is from `signoff run signoff/rolna.toml` in `make test`
 (.ci/run) on a clean clone of commit bd0e15e, with HOME an empty folder. That
-CI run took 32 min 53 s on 8 cores. The three drawn leaves are simulated from
+CI run took 32 min 53 s on 8 cores. The CI run on a clean clone of commit
+f5fab92 (36 min 31 s), whose changes since bd0e15e touch no circuit and
+leave every bench's output as it was, gave the same figures. The three drawn leaves are simulated from
 their extraction (Magic, capacitance only) and the two mode blocks from their
 schematics, with the estimated wire loads between the blocks kept in
 ip/rolna.sp and the coils as lumped models. Because two listed cells have no
@@ -158,8 +160,9 @@ the modes and are not made again yet.
 Each leaf is drawn by a short Magic Tcl script in layout/. The HBTs and the
 rppd resistors come from the kit's KLayout PCells (layout/kit_cells.py), the
 MIMs and PMOS devices from Magic's generators. `make layout` builds
-build/layout/CELL.gds from source and fails on any size that a generator
-clamps. signoff/rolna_core.toml holds the drawn core to the kit's DRC, to
+build/layout/CELL.gds from source, fails on any size that a generator
+clamps and when a kit PCell is missing, and gives KLayout a temporary folder
+of its own, because the kit's PCell library writes fixed file names there. signoff/rolna_core.toml holds the drawn core to the kit's DRC, to
 LVS against the schematic, and to the S21 row on its extraction. The sizes
 are those of the built GDS, and the wiring is the extracted capacitance in
 the rolna_core run of `make test` (.ci/run) on a clean clone of commit 8371a34.
