@@ -121,11 +121,14 @@ Condition                      Minimum  Typical  Maximum  Unit
 =============================  =======  =======  =======  ======
 supply vcc                     2.35     2.5      2.65     V
 temperature                    0        27       70       C
-reference current into iref             100               uA
+reference current into iref    100      100      100      uA
 source impedance                        50                ohm
 port load at rfout                      50                ohm
 logic supply vdd_lv            1.08     1.2      1.32     V
 =============================  =======  =======  =======  ======
+
+Ic1 follows the reference in proportion, so S21 falls with it, and a
+reference 10% low fails the S21 row at slow_cold, 2.35 V and 70 C.
 
 The benches feed the IP's vdd_lv pin from its own source, apart from the
 mixer load's, and drive enable and low_gain from ideal sources through the

@@ -64,7 +64,7 @@ records behind it are in doc/records.rst.
 | rfout | output | RF output into 50 ohm in parallel with the mixer input, DC-blocked on chip |
 | vcc | supply | 2.35 to 2.65 V |
 | gnd | ground | ground and substrate |
-| iref | input | 100 uA into the pin from the bench reference |
+| iref | input | exactly 100 uA into the pin from the bench reference |
 | enable | input | 1.2 V CMOS, high turns the amplifier on |
 | low_gain | input | 1.2 V CMOS, high selects low gain while enable is high |
 | vdd_lv | supply | 1.08 to 1.32 V, the logic supply of the two inputs; with vdd_lv at 0 V the amplifier is off |
